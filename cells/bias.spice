@@ -1,0 +1,42 @@
+.subckt bias NB VDD VSS
+
+* core nmos, 8:1
+* 16/4: long for low drain sensitivity, so the current stays within 2 % over the last 10 % of a supply ramp
+xm1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 8 x 16/4: ratio 8 rather than 4 halves the loop's sensitivity to mirror error
+xm2a PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2b PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2c PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2d PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2e PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2f PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2g PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2h PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 1/27.3: about 9.5 kohm sets 10 uA per branch at tt
+xrs NS VSS VSS sky130_fd_pr__res_high_po w=1 l=27.3
+
+* pmos mirror
+* 32/4: low overdrive leaves headroom at 1.71 V, L = 4 so that the current moves under 2 %
+* over the last 10 % of a supply ramp
+xmp1 NG PG VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmp2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* output branch, 2 x 10 uA into the NB diode
+* 32/4: copies of the mirror unit
+xmp3a NB PG VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmp3b NB PG VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 2 x 4/1: the tail unit at twice its current, so 4/1 on NB carries 10 uA
+xmnba NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnbb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up
+* 2 x 0.42/20 in series: weak pull-up of about 0.2 uA, which moves the block current little with VDD
+xms1a SU VSS SM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms1b SM VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1/1: holds SU near VSS once NG is up
+xms2 SU NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/4: feeds NG from VDD while the loop is off. It pulls from VDD and not from PG because
+* PG must fall to 0.4 V at slow_cold, below NG, and a PG-to-NG device would hold the loop off there
+xms3 VDD SU NG VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends bias

@@ -1,0 +1,68 @@
+.subckt ladder VREFP VREFN T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS
+* two 5.73/2.84 strips per unit: 117 ohm at tt, so 133 uA and 0.93 kohm at the mid tap
+* with about 0.5 % unit mismatch
+xr00a VREFN T01 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr00b VREFN T01 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr01a T01 T02 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr01b T01 T02 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr02a T02 T03 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr02b T02 T03 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr03a T03 T04 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr03b T03 T04 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr04a T04 T05 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr04b T04 T05 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr05a T05 T06 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr05b T05 T06 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr06a T06 T07 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr06b T06 T07 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr07a T07 T08 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr07b T07 T08 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr08a T08 T09 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr08b T08 T09 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr09a T09 T10 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr09b T09 T10 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr10a T10 T11 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr10b T10 T11 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr11a T11 T12 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr11b T11 T12 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr12a T12 T13 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr12b T12 T13 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr13a T13 T14 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr13b T13 T14 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr14a T14 T15 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr14b T14 T15 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr15a T15 T16 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr15b T15 T16 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr16a T16 T17 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr16b T16 T17 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr17a T17 T18 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr17b T17 T18 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr18a T18 T19 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr18b T18 T19 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr19a T19 T20 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr19b T19 T20 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr20a T20 T21 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr20b T20 T21 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr21a T21 T22 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr21b T21 T22 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr22a T22 T23 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr22b T22 T23 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr23a T23 T24 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr23b T23 T24 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr24a T24 T25 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr24b T24 T25 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr25a T25 T26 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr25b T25 T26 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr26a T26 T27 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr26b T26 T27 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr27a T27 T28 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr27b T27 T28 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr28a T28 T29 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr28b T28 T29 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr29a T29 T30 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr29b T29 T30 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr30a T30 T31 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr30b T30 T31 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr31a T31 VREFP VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+xr31b T31 VREFP VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+.ends ladder
