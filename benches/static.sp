@@ -25,7 +25,7 @@ xdut VINP VINN VREFP VREFN n00 n01 n02 n03 n04 n05 n06 n07 n08 n09 n10 n11 n12 n
 set wr_singlescale
 set wr_vecnames
 save v(vx) v(n00) v(n01) v(n02) v(n03) v(n04) v(n05) v(n06) v(n07) v(n08) v(n09) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16) v(n17) v(n18) v(n19) v(n20) v(n21) v(n22) v(n23) v(n24) v(n25) v(n26) v(n27) v(n28) v(n29) v(n30) v(n31)
-dc vsweep -0.6 0.6 2m
+dc vsweep -0.6 0.6 5m
 let vd = v(vx)
 let f0 = v(n00) - v(n16)
 let f1 = v(n01) - v(n17)
@@ -45,7 +45,7 @@ let f14 = v(n14) - v(n30)
 let f15 = v(n15) - v(n31)
 wrdata static.txt vd f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 alter vcommon dc = 1.22
-dc vsweep -0.6 0.6 2m
+dc vsweep -0.6 0.6 5m
 let vd = v(vx)
 let f0 = v(n00) - v(n16)
 let f1 = v(n01) - v(n17)

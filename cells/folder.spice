@@ -87,4 +87,8 @@ xrp VDD FP VSS sky130_fd_pr__res_high_po w=4 l=54
 * 4/54: as xrp
 xrn VDD FN VSS sky130_fd_pr__res_high_po w=4 l=54
 
+* output wires to the ring
+cwire_fp FP VSS 10f
+cwire_fn FN VSS 10f
+
 .ends folder

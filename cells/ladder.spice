@@ -65,4 +65,37 @@ xr30a T30 T31 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
 xr30b T30 T31 VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
 xr31a T31 VREFP VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
 xr31b T31 VREFP VSS sky130_fd_pr__res_high_po w=5.73 l=2.84
+* tap wires along the preamp row
+cwire_t01 T01 VSS 4f
+cwire_t02 T02 VSS 4f
+cwire_t03 T03 VSS 4f
+cwire_t04 T04 VSS 4f
+cwire_t05 T05 VSS 4f
+cwire_t06 T06 VSS 4f
+cwire_t07 T07 VSS 4f
+cwire_t08 T08 VSS 4f
+cwire_t09 T09 VSS 4f
+cwire_t10 T10 VSS 4f
+cwire_t11 T11 VSS 4f
+cwire_t12 T12 VSS 4f
+cwire_t13 T13 VSS 4f
+cwire_t14 T14 VSS 4f
+cwire_t15 T15 VSS 4f
+cwire_t16 T16 VSS 4f
+cwire_t17 T17 VSS 4f
+cwire_t18 T18 VSS 4f
+cwire_t19 T19 VSS 4f
+cwire_t20 T20 VSS 4f
+cwire_t21 T21 VSS 4f
+cwire_t22 T22 VSS 4f
+cwire_t23 T23 VSS 4f
+cwire_t24 T24 VSS 4f
+cwire_t25 T25 VSS 4f
+cwire_t26 T26 VSS 4f
+cwire_t27 T27 VSS 4f
+cwire_t28 T28 VSS 4f
+cwire_t29 T29 VSS 4f
+cwire_t30 T30 VSS 4f
+cwire_t31 T31 VSS 4f
+
 .ends ladder

@@ -12,6 +12,11 @@
 xladder VREFP VREFN T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23
 + T24 T25 T26 T27 T28 T29 T30 T31 VSS ladder
 xbias NB VDD VSS bias
+* bias rail to the 54 tails, and the coarse taps across to the latches
+cwire_nb NB VSS 100f
+cwire_t08 T08 VSS 10f
+cwire_t16 T16 VSS 10f
+cwire_t24 T24 VSS 10f
 
 * averaged preamps with the moebius closure
 xarray VINP VINN VREFN T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23

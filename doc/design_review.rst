@@ -34,16 +34,16 @@ come from a second reading of the plan and the specification.
        of 0.4 LSB passed all 63 rows only 3 to 40% of the time, and the folder pairs were left out.
      - serious
      - True 3 sigma budget of 0.33 LSB split over array, folder pairs and passives; a 200-draw run is
-       recorded as a make target.
-     - ``static`` t01 .. t63 over 20 seeds at tt
+       to be recorded as a make target.
+     - ``static`` t01 .. t63 over 20 seeds at tt; the 200-draw target is not built yet (pending)
    * - 4
      - A fine decode by counting ones reads one code low everywhere, and a testbench reference written from
        the same text agrees with it.
      - serious
      - Decode from the crossing table with anchor states; the testbench reference is a forward model and an
        ideal quantizer.
-     - ``encoder_tb`` vectors at every code with single fine-bit errors and coarse errors of up to 7 LSB;
-       ``ramp``
+     - ``encoder`` bench (the Icarus testbench): every code, every single fine-bit error, and coarse
+       thresholds shifted by up to 7 LSB; ``ramp``
    * - 5
      - A 0.2 V load drop cannot give a preamp gain of 3 to 4, and at a fixed bias current the cascade's
        shapes drift with temperature, so the ring misplaced its quarter crossings by 0.45 LSB at slow_cold.
@@ -63,7 +63,7 @@ come from a second reading of the plan and the specification.
        so a positive overload read 0.
      - serious
      - Signed fold index of at least 3 bits until the clamp; the ramp runs to 110% of full scale.
-     - ``ramp`` over_range_errors; ``encoder_tb`` over- and under-range vectors
+     - ``ramp`` over_range_errors; ``encoder`` bench over- and under-range vectors with the edge bit both ways
    * - 8
      - An input common mode 50 mV off the ladder midpoint cut the preamp gain and moved preamp 15's crossing
        by about 0.6 LSB.

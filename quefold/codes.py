@@ -20,17 +20,21 @@ def sample(time, value, at):
     return np.interp(at, time, np.asarray(value, float))
 
 
-def read_codes(time, bits, at, vdd):
-    """Codes from the output bits (analog levels, bit 0 first) sampled at the given instants.
+def read_codes(bits, at):
+    """Codes from the output bits' value changes ((times, values), bit 0 first) at the given instants.
 
-    A bit between 20% and 80% of the supply is undecided, and fails.
+    A bit that is unknown at an instant, or has no value yet, fails.
     """
+    at = np.asarray(at, float)
     code = np.zeros(len(at), dtype=int)
-    for weight, bit in enumerate(bits):
-        level = sample(time, bit, at) / vdd
-        if np.any((level > 0.2) & (level < 0.8)):
-            raise MeasurementError(f"output bit {weight} is undecided at a sampling instant")
-        code += (level >= 0.5).astype(int) << weight
+    for weight, (times, values) in enumerate(bits):
+        last = np.searchsorted(times, at, side="right") - 1
+        if np.any(last < 0):
+            raise MeasurementError(f"output bit {weight} has no value at {at[last < 0][0]:.4g} s")
+        level = np.asarray(values)[last]
+        if np.any(level < 0):
+            raise MeasurementError(f"output bit {weight} is unknown at {at[level < 0][0]:.4g} s")
+        code += level.astype(int) << weight
     return code
 
 

@@ -12,11 +12,10 @@ import numpy as np
 from . import MeasurementError, codes, transitions, waveforms
 
 FINE = [f"f{j}" for j in range(transitions.FINE_SIGNALS)]
-BITS = [f"dout{bit}" for bit in range(6)]
+BITS = [f"encoder_d{bit}" for bit in range(6)]
 SAMPLE_AFTER_EDGE = 5e-9
 DELAYS = np.arange(15e-9, 35e-9, 10e-12)
 FILL_CLOCKS = 4
-LOGIC_HIGH = 1.0
 
 
 def show(figures):
@@ -43,17 +42,18 @@ def rising_edges(time, clock, threshold):
     return np.array([np.interp(threshold, clock[i:i + 2], time[i:i + 2]) for i in found])
 
 
-def converted(folder, table, extra=()):
-    data = waveforms.read_table(folder / f"{table}.txt", ["time", "vd", "clk", *BITS, *extra])
-    edges = rising_edges(data["time"], data["clk"], data["clk"].max() / 2)[FILL_CLOCKS:]
+def converted(folder, table, extra, vdd):
+    data = waveforms.read_table(folder / f"{table}.txt", ["time", "vd", "clk", *extra])
+    bits = waveforms.read_vcd(folder / f"{table}.vcd", BITS)
+    edges = rising_edges(data["time"], data["clk"], vdd / 2)[FILL_CLOCKS:]
     at = edges + SAMPLE_AFTER_EDGE
     at = at[at <= data["time"][-1]]
-    output = codes.read_codes(data["time"], [data[bit] for bit in BITS], at, LOGIC_HIGH)
+    output = codes.read_codes([bits[bit] for bit in BITS], at)
     return data, at, output
 
 
-def ramp(folder):
-    data, at, output = converted(folder, "ramp")
+def ramp(folder, vdd):
+    data, at, output = converted(folder, "ramp", [], vdd)
     figures = codes.fitted_error(at, output, data["time"], data["vd"], DELAYS, select=codes.in_range)
     level = codes.sample(data["time"], data["vd"], at - figures["delay_ns"] * 1e-9)
     figures["over_range_errors"] = codes.over_range_errors(output, level)
@@ -63,7 +63,7 @@ def ramp(folder):
 
 
 def sine(folder, vdd):
-    data, at, output = converted(folder, "sine", ["ivdd", "iref"])
+    data, at, output = converted(folder, "sine", ["ivdd", "iref"], vdd)
     figures = codes.fitted_error(at, output, data["time"], data["vd"], DELAYS)
     start, stop = at[0] - SAMPLE_AFTER_EDGE, at[-1] - SAMPLE_AFTER_EDGE
     current = waveforms.average(data["time"], -data["ivdd"], start, stop)
@@ -80,11 +80,13 @@ def main(argv):
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if argv[1] == "sine":
-            figures = sine(folder, float(os.environ["SIGNOFF_VDD"]))
+        if argv[1] == "static":
+            figures = static(folder)
         else:
-            figures = static(folder) if argv[1] == "static" else ramp(folder)
-    except (MeasurementError, KeyError) as error:
+            if "SIGNOFF_VDD" not in os.environ:
+                raise MeasurementError("SIGNOFF_VDD is not set, so the logic levels are unknown")
+            figures = (sine if argv[1] == "sine" else ramp)(folder, float(os.environ["SIGNOFF_VDD"]))
+    except MeasurementError as error:
         print(f"error: {argv[1]}: {error}", file=sys.stderr)
         return 1
     show(figures)

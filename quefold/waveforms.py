@@ -52,3 +52,51 @@ def average(time, value, start, stop):
     grid = np.concatenate([[start], time[inside], [stop]])
     samples = np.interp(grid, time, value)
     return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+
+
+def read_vcd(path, names):
+    """Value changes of single-bit wires in a VCD file, as {name: (times in s, values)}.
+
+    Values are 1, 0, or -1 for an unknown or floating bit. Every asked wire must be declared.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such VCD file")
+    words = path.read_text().split()
+    scale, codes, position = None, {}, 0
+    while position < len(words) and words[position] != "$enddefinitions":
+        word = words[position]
+        if word == "$timescale":
+            text = "".join(words[position + 1:words.index("$end", position)])
+            units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+            number = text.rstrip("munpfs")
+            if text[len(number):] not in units or not number.isdigit():
+                raise MeasurementError(f"{path}: timescale '{text}' not understood")
+            scale = int(number) * units[text[len(number):]]
+        elif word == "$var":
+            if words[position + 2] != "1":
+                raise MeasurementError(f"{path}: {words[position + 4]} is not a single bit")
+            codes[words[position + 3]] = words[position + 4]
+        position += 1
+    if position == len(words) or scale is None:
+        raise MeasurementError(f"{path}: no timescale or no end of definitions")
+    missing = [name for name in names if name not in codes.values()]
+    if missing:
+        raise MeasurementError(f"{path}: no wire {', '.join(missing)}")
+    changes = {name: ([], []) for name in codes.values()}
+    time = 0.0
+    for word in words[position + 2:]:
+        if word in ("$dumpvars", "$end"):
+            continue
+        if word.startswith("#"):
+            try:
+                time = int(word[1:]) * scale
+            except ValueError:
+                raise MeasurementError(f"{path}: bad time '{word}'") from None
+        elif word[0] in "01xXzZ" and word[1:] in codes:
+            times, values = changes[codes[word[1:]]]
+            times.append(time)
+            values.append({"0": 0, "1": 1}.get(word[0], -1))
+        else:
+            raise MeasurementError(f"{path}: '{word}' is not a value change")
+    return {name: (np.array(changes[name][0]), np.array(changes[name][1])) for name in names}

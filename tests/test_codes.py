@@ -62,10 +62,12 @@ def test_over_range_and_missing_codes():
 
 
 def test_reading_bits():
-    time = np.array([0.0, 1.0, 2.0])
-    bits = [np.array([1.0, 1.0, 0.0]), np.array([0.0, 1.0, 1.0])] + [np.zeros(3)] * 4
-    assert list(codes.read_codes(time, bits, [0.0, 1.0, 2.0], 1.0)) == [1, 3, 2]
-    with pytest.raises(MeasurementError, match="undecided"):
-        codes.read_codes(time, bits, [0.5], 1.0)
-    with pytest.raises(MeasurementError, match="outside"):
-        codes.read_codes(time, bits, [3.0], 1.0)
+    times = np.array([0.0, 1.0, 2.0])
+    bits = [(times, np.array([1, 1, 0])), (times, np.array([0, 1, 1]))] + [(np.array([0.0]), np.array([0]))] * 4
+    assert list(codes.read_codes(bits, [0.0, 1.5, 2.0])) == [1, 3, 2]
+    assert list(codes.read_codes(bits[::-1], [1.5])) == [3 << 4]
+    unknown = [(times, np.array([1, -1, 0]))] + bits[1:]
+    with pytest.raises(MeasurementError, match="unknown"):
+        codes.read_codes(unknown, [1.5])
+    with pytest.raises(MeasurementError, match="no value"):
+        codes.read_codes(bits, [-1.0])

@@ -43,17 +43,22 @@ def converter_table(path, vd_of_time, delay, extra=None, clocks=90, spoil=None):
     code = codes.quantize(vd_of_time(edges - delay + post.SAMPLE_AFTER_EDGE))
     if spoil:
         code = spoil(edges, code)
-    held = code[np.clip(np.searchsorted(edges, time - 1e-9, side="right") - 1, 0, None)]
     columns = {"time": time, "vd": vd_of_time(time), "clk": clock}
-    columns |= {f"dout{bit}": ((held >> bit) & 1) * post.LOGIC_HIGH for bit in range(6)}
     write_table(path, columns | (extra(time) if extra else {}))
+    lines = ["$timescale 1 fs $end"] + [f"$var wire 1 {chr(33 + bit)} encoder_d{bit} $end" for bit in range(6)]
+    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{chr(33 + bit)}" for bit in range(6)] + ["$end"]
+    for edge, value in zip(edges, code):
+        lines.append(f"#{round((edge + 1e-9) * 1e15)}")
+        lines += [f"{(value >> bit) & 1}{chr(33 + bit)}" for bit in range(6)]
+    path.with_suffix(".vcd").write_text("\n".join(lines) + "\n")
 
 
 def ramp_input(time):
     return -0.55 + 1.1 * time / 1.7e-6
 
 
-def test_ramp_figures(tmp_path, capsys):
+def test_ramp_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     converter_table(tmp_path / "ramp.txt", ramp_input, 25e-9)
     assert post.main(["post", "ramp", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -62,7 +67,8 @@ def test_ramp_figures(tmp_path, capsys):
     assert float(printed["missing_codes"]) == 0
 
 
-def test_ramp_that_wraps_at_over_range(tmp_path, capsys):
+def test_ramp_that_wraps_at_over_range(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     def wrap(edges, code):
         beyond = ramp_input(edges - 25e-9) > 0.5 + 2 * LSB
         return np.where(beyond, 0, code)
@@ -92,3 +98,10 @@ def test_sine_power(tmp_path, capsys, monkeypatch):
 
 def test_unknown_bench_is_refused():
     assert post.main(["post", "noise"]) == 2
+
+
+def test_converter_bench_without_its_supply_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    converter_table(tmp_path / "ramp.txt", ramp_input, 25e-9)
+    assert post.main(["post", "ramp", str(tmp_path)]) == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err

@@ -46,3 +46,47 @@ def test_average_window_must_lie_inside():
         waveforms.average([0.0, 1.0], [1.0, 1.0], 0.0, 2.0)
     with pytest.raises(MeasurementError, match="empty"):
         waveforms.average([0.0, 1.0], [1.0, 1.0], 0.5, 0.5)
+
+
+VCD = """$date today $end
+$timescale 1 fs $end
+$var wire 1 ! a $end
+$var wire 1 " b $end
+$enddefinitions $end
+$dumpvars
+0!
+x"
+$end
+#2000000
+1!
+1"
+#5000000
+0"
+"""
+
+
+def test_reads_vcd_changes(tmp_path):
+    changes = waveforms.read_vcd(write(tmp_path / "t.vcd", VCD), ["b", "a"])
+    assert list(changes["a"][0]) == pytest.approx([0.0, 2e-9])
+    assert list(changes["a"][1]) == [0, 1]
+    assert list(changes["b"][1]) == [-1, 1, 0]
+    assert list(changes["b"][0]) == pytest.approx([0.0, 2e-9, 5e-9])
+
+
+@pytest.mark.parametrize("text, message", [
+    (VCD.replace("1 fs", "1 furlong"), "timescale"),
+    (VCD.replace("$enddefinitions $end", ""), "end of definitions"),
+    (VCD.replace("#5000000", "#5e6"), "bad time"),
+    (VCD.replace('0"\n', '7"\n'), "not a value change"),
+    (VCD.replace('$var wire 1 " b $end', '$var wire 4 " b $end'), "single bit"),
+])
+def test_garbled_vcd_fails(tmp_path, text, message):
+    with pytest.raises(MeasurementError, match=message):
+        waveforms.read_vcd(write(tmp_path / "t.vcd", text), ["a"])
+
+
+def test_vcd_without_a_wire_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no wire c"):
+        waveforms.read_vcd(write(tmp_path / "t.vcd", VCD), ["a", "c"])
+    with pytest.raises(MeasurementError, match="no such VCD"):
+        waveforms.read_vcd(tmp_path / "none.vcd", ["a"])
