@@ -63,6 +63,13 @@ driver switched. DOUT now stays digital and the benches write it with eprvcd, an
 2.1 ns after the clock edge, and the benches read it 5 ns after the edge.
 
 ## Open items
+- At fast_hot the near-Nyquist sine misses by 2 LSB (rms 0.80 LSB, against 0.40 at tt and 0.35 at
+  slow_cold), while the static transitions there lie within 0.20 LSB. The fine bits taken straight from the
+  folder nodes (0, 4, 8) and the midpoints between them (2, 6) are wrong up to 1 LSB of input away from
+  their crossings, which is about 200 ps at the sine's slope. The cause is not found yet. The latch
+  kickback is largest at fast_hot (about 0.55 V common mode on a 2 kohm source) and is the first suspect.
+  The same run is voided by a time reversal in d_cosim's Icarus shim at two clock edges, so its figure was
+  read from the run's tables with quefold.post.
 - The ring spread across nodes is about 18 ps at tt and 24 ps at slow_cold on the folder bench, against a
   budget of 20 ps. A unit of about 430 ohm would meet it at about 15% less gain.
 - The fine latch offset sigma was 3.97 mV at 1.41 V input common mode over 20 draws, at the 4 mV budget.
