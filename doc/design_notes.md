@@ -52,24 +52,23 @@ fast_hot at about 2.5 minutes. At tt a 5 mV step moved no transition by more tha
 Ten clocks of the whole converter with the encoder took 195 s at tt with a 50 ps step limit. With KLU and
 a 200 ps step limit the same stretch takes about half the time, and the transient benches use both.
 
-## Encoder co-simulation at fast_hot
-The sine bench at fast_hot stopped with "time reversal in Icarus Shim VPI" 75 to 80 ps after clock edges:
-ngspice rejected an analog step after the event had reached Icarus, which cannot go back in time. Two things
-put events there. DOUT went back into analog nodes through a dac_bridge, and each output event made ngspice
-reject the step that held it; without the dac_bridge a 300 ns stretch ran clean, but the whole sine still
-met two reversals, where the clock edge reached Icarus 10 ps after crossing half supply, while the clock
-driver switched. DOUT now stays digital and the benches write it with eprvcd, and the adc_bridge delays are
-2 ns, as through a clock buffer, so every event reaches Icarus in a quiet stretch. DOUT then changes about
-2.1 ns after the clock edge, and the benches read it 5 ns after the edge.
+## Encoder co-simulation
+The sine bench at fast_hot stopped with "time reversal in Icarus Shim VPI" 75 to 80 ps after clock edges,
+and a 2 ns input bridge delay moved the reversals to 2 ns after the edges at every corner. d_cosim cuts the
+analog step short wherever the step has passed an encoder output by more than the model's output delay,
+which was 10 ps against a 200 ps step limit, and where ngspice then rejected the shortened step it went back
+behind the time that Icarus had reached. The output delay is now 2 ns, like a register and its output
+buffer, so no step passes an output by more than it, and the input bridges are back at 10 ps. DOUT stays
+digital and the benches write it with eprvcd, because a dac_bridge back into analog nodes added more cut
+steps. With these the ramp and the three sine corners ran without a reversal, and about a third faster.
 
 ## Open items
-- At fast_hot the near-Nyquist sine misses by 2 LSB (rms 0.80 LSB, against 0.40 at tt and 0.35 at
-  slow_cold), while the static transitions there lie within 0.20 LSB. The fine bits taken straight from the
-  folder nodes (0, 4, 8) and the midpoints between them (2, 6) are wrong up to 1 LSB of input away from
-  their crossings, which is about 200 ps at the sine's slope. The cause is not found yet. The latch
-  kickback is largest at fast_hot (about 0.55 V common mode on a 2 kohm source) and is the first suspect.
-  The same run is voided by a time reversal in d_cosim's Icarus shim at two clock edges, so its figure was
-  read from the run's tables with quefold.post.
+- At fast_hot the near-Nyquist sine has an rms code error of 0.63 LSB, against 0.35 at tt and slow_cold,
+  while its static transitions lie within 0.20 LSB. Before the wire loads were added it read 2 LSB at
+  worst (rms 0.80). The fine bits taken straight from the folder nodes (0, 4, 8) and the midpoints between
+  them (2, 6) were then wrong up to 1 LSB of input away from their crossings, about 200 ps at the sine's
+  slope. The cause is not found yet. The latch kickback is largest at fast_hot (about 0.55 V common mode on
+  a 2 kohm source) and is the first suspect.
 - The ring spread across nodes is about 18 ps at tt and 24 ps at slow_cold on the folder bench, against a
   budget of 20 ps. A unit of about 430 ohm would meet it at about 15% less gain.
 - The fine latch offset sigma was 3.97 mV at 1.41 V input common mode over 20 draws, at the 4 mV budget.
