@@ -33,7 +33,35 @@ the cyclic fine code and the coarse code into binary.
 
 ## Results
 
-RESULTS
+The figures below come from `signoff run signoff/quefold.toml` as `.ci/run` ran it on commit ad8579a, in a
+fresh clone, on 2026-12-21. Every figure is from the schematic netlists (transistors with junction areas and
+estimated wire loads). No block has a layout yet. The run ended SIGNOFF OPEN: every row that it judged was met,
+and the rows still open (the error model and the encoder's flow) are on the pending list with the parts not
+built yet.
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| DNL, largest (LSB) | 0.5 | 0.15 | 0.21 | 0.19 |
+| INL, largest, endpoint fit (LSB) | 0.75 | 0.23 | 0.27 | 0.32 |
+| code 1 width error (LSB) | 0.2 | 0.137 | 0.123 | 0.186 |
+| code 62 width error (LSB) | 0.2 | 0.137 | 0.123 | 0.186 |
+| largest transition error, absolute (LSB) | | 0.35 | 0.43 | 0.20 |
+| transition shift at +20 mV common mode (LSB) | | 0.057 | 0.073 | 0.049 |
+| worst transition sigma, 20 draws (LSB) | 0.167 | 0.098 (t27) | | |
+| ramp, largest code error (LSB) | 1 | 1 | | |
+| ramp, over-range samples not clamped | | 0 | | |
+| ramp, codes not seen at 0.88 LSB a clock | | 2 | | |
+| near-Nyquist sine, largest code error (LSB) | 1 | 1 | 1 | 1 |
+| near-Nyquist sine, rms code error (LSB) | | 0.35 | 0.35 | 0.63 |
+| power, VDD x (supply + ladder current) (mW) | 10 (stretch 6) | 5.49 | 3.95 | 8.29 |
+| bias start-up, settling (us) | 10 | 0.90 | 1.22 | 0.69 |
+| bias current, final (uA) | | 41.8 | 29.6 | 63.0 |
+| encoder testbench mismatches | 0 | 0 | | |
+| encoder outputs unknown after reset | 0 | 0 | | |
+
+Power is judged at tt only. The mismatch figure carries transistor mismatch only, because res_high_po draws no
+per-instance mismatch in these runs. The model rows (SNDR, SFDR, agreement with `static`) and the flow rows
+have no bench yet.
 
 ## Use
 

@@ -53,10 +53,48 @@ tolerates a coarse error of up to 7 LSB, and is carried as a signed value until 
 
 ## Characteristics
 
-CHARACTERISTICS
+From `signoff run` on commit ad8579a (CI, fresh clone, 2026-12-21), schematic netlists with junction areas
+and estimated wire loads. The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.71 V, -40 C, high
+resistance) and fast_hot (ff, 1.89 V, 125 C, low resistance).
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| DNL, largest (LSB) | 0.5 | 0.15 | 0.21 | 0.19 |
+| INL, largest, endpoint fit (LSB) | 0.75 | 0.23 | 0.27 | 0.32 |
+| code 1 width error (LSB) | 0.2 | 0.137 | 0.123 | 0.186 |
+| code 62 width error (LSB) | 0.2 | 0.137 | 0.123 | 0.186 |
+| largest transition error, absolute (LSB) | | 0.35 | 0.43 | 0.20 |
+| transition shift at +20 mV common mode (LSB) | | 0.057 | 0.073 | 0.049 |
+| worst transition sigma, 20 draws (LSB) | 0.167 | 0.098 (t27) | | |
+| ramp, largest code error (LSB) | 1 | 1 | | |
+| ramp, over-range samples not clamped | | 0 | | |
+| ramp, codes not seen at 0.88 LSB a clock | | 2 | | |
+| near-Nyquist sine, largest code error (LSB) | 1 | 1 | 1 | 1 |
+| near-Nyquist sine, rms code error (LSB) | | 0.35 | 0.35 | 0.63 |
+| power, VDD x (supply + ladder current) (mW) | 10 (stretch 6) | 5.49 | 3.95 | 8.29 |
+| bias start-up, settling (us) | 10 | 0.90 | 1.22 | 0.69 |
+| bias current, final (uA) | | 41.8 | 29.6 | 63.0 |
+| encoder testbench mismatches | 0 | 0 | | |
+| encoder outputs unknown after reset | 0 | 0 | | |
+
+The static figures come from .dc zero-crossings of the 16 interpolated fine signals, so they exclude latch
+offset, and are measured against the endpoint line. The mismatch figure is transistor mismatch only, over
+20 fixed-seed draws at tt. The ramp runs over 110% of full scale at 0.88 LSB a clock, so a narrow code can
+be stepped over without being missing. The sine is 49 cycles in 100 clocks (24.5 MHz), full scale through
+50 ohm, judged against an ideal quantizer of the input delayed by one fitted time. The code is read 5 ns
+after each clock edge and was sampled at the edge before, so the fitted time of about 25.7 ns holds 0.7 ns
+of front-end delay.
 
 ## Curves
 
-LINEARITY
+![DNL and INL at the three corners](linearity.png)
 
-SINE
+DNL and INL at tt, slow_cold and fast_hot. The pattern that repeats every four codes is the plain
+interpolation ring's own error: the folded waveforms are squarer than a sine, so the quarter-position
+crossings lean toward the nearer folder node.
+
+![near-Nyquist sine at tt](sine_tt.png)
+
+The 100 output codes of the near-Nyquist sine at tt against the delayed input, and the code error.
+
+Both plots are made by `make plots` (`quefold/plots.py`) from the tables of that run.
