@@ -54,7 +54,7 @@ a 200 ps step limit the same stretch takes about half the time, and the transien
 
 ## Encoder co-simulation
 The sine bench at fast_hot stopped with "time reversal in Icarus Shim VPI" 75 to 80 ps after clock edges,
-and a 2 ns input bridge delay moved the reversals to 2 ns after the edges at every corner. d_cosim cuts the
+and a 2 ns input bridge delay moved the reversals to 2 ns after the edges, at tt too. d_cosim cuts the
 analog step short wherever the step has passed an encoder output by more than the model's output delay,
 which was 10 ps against a 200 ps step limit, and where ngspice then rejected the shortened step it went back
 behind the time that Icarus had reached. The output delay is now 2 ns, like a register and its output
