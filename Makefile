@@ -6,10 +6,6 @@ VVP := build/rtl/encoder_cosim.vvp
 
 all: $(VVP)
 
-$(VVP): rtl/encoder.sv rtl/encoder_cosim.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s encoder_cosim $^
-
 build/rtl/%.vvp: rtl/%.sv rtl/encoder.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s $* $^

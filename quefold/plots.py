@@ -27,11 +27,9 @@ def static_levels(run, corner):
 def linearity_plot(run, output):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for corner in CORNERS:
-        levels = static_levels(run, corner)
-        widths = np.diff(levels)
-        mean = (levels[-1] - levels[0]) / (CODES - 2)
-        upper.plot(np.arange(1, CODES - 1), widths / mean - 1, marker=".", label=corner)
-        lower.plot(np.arange(1, CODES), (levels - levels[0] - mean * np.arange(CODES - 1)) / mean, marker=".", label=corner)
+        dnl, inl, _ = transitions.endpoint_fit(static_levels(run, corner))
+        upper.plot(np.arange(1, CODES - 1), dnl, marker=".", label=corner)
+        lower.plot(np.arange(1, CODES), inl, marker=".", label=corner)
     upper.set_ylabel("DNL (LSB)")
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("code, transition")

@@ -53,8 +53,9 @@ def transitions(vd, fine):
     return np.array([found[k] for k in range(1, CODES)])
 
 
-def linearity(levels):
-    """Static figures in LSB from t_1 .. t_63 (volts), against the endpoint line through t_1 and t_63."""
+def endpoint_fit(levels):
+    """DNL of codes 1 .. 62 and INL of t_1 .. t_63 in LSB, and the mean code width (volts), against the
+    endpoint line through t_1 and t_63."""
     levels = np.asarray(levels, float)
     if levels.shape != (CODES - 1,):
         raise MeasurementError(f"expected {CODES - 1} transitions, got {levels.shape}")
@@ -62,14 +63,18 @@ def linearity(levels):
     if np.any(widths <= 0):
         raise MeasurementError("transitions out of order, so a code is missing")
     mean = (levels[-1] - levels[0]) / (CODES - 2)
-    dnl = widths / mean - 1
-    inl = (levels - (levels[0] + mean * np.arange(CODES - 1))) / mean
+    return widths / mean - 1, (levels - (levels[0] + mean * np.arange(CODES - 1))) / mean, mean
+
+
+def linearity(levels):
+    """Static figures in LSB from t_1 .. t_63 (volts), against the endpoint line through t_1 and t_63."""
+    dnl, inl, mean = endpoint_fit(levels)
     return {
         "dnl_max_lsb": float(np.max(np.abs(dnl))),
         "inl_max_lsb": float(np.max(np.abs(inl))),
         "first_width_err_lsb": float(abs(dnl[0])),
         "last_width_err_lsb": float(abs(dnl[-1])),
-        "abs_err_max_lsb": float(np.max(np.abs(levels - ideal(np.arange(1, CODES)))) / LSB),
+        "abs_err_max_lsb": float(np.max(np.abs(np.asarray(levels) - ideal(np.arange(1, CODES)))) / LSB),
         "gain_err_pct": float((mean / LSB - 1) * 100),
     }
 
