@@ -12,8 +12,8 @@ xm2e PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=3
 xm2f PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2g PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2h PG NG NS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 1/27.3: about 9.5 kohm sets 10 uA per branch at tt
-xrs NS VSS VSS sky130_fd_pr__res_high_po w=1 l=27.3
+* 1.41/38.95: about 9.26 kohm sets 10 uA per branch at tt
+xrs NS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=38.95
 
 * pmos mirror
 * 32/4: low overdrive leaves headroom at 1.71 V, L = 4 so that the current moves under 2 %

@@ -1,91 +1,62 @@
 .subckt folder IP0 IP1 IP2 IP3 IP4 IN0 IN1 IN2 IN3 IN4 FP FN NB VDD VSS
 
 * pair 0, rising
-* 16/0.5: gm/id near 19 at 20 uA, 8 um2 keeps the pair offset near 2.4 mV
+* 16/0.5 pairs: gm/id near 19 at 20 uA, 8 um2 keeps the pair offset near 2.4 mV
 xp0 FN IP0 S0 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/0.5: as xp0
 xn0 FP IN0 S0 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail 0
-* four 16/1 in series-parallel: the 40 uA of one 16/1 on NB with half its current
+* each tail is four 16/1 in series-parallel: the 40 uA of one 16/1 on NB with half its current
 * mismatch, because every crossing carries the error of four other tails
 xt0a1 S0 NB T0a VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt0a2 T0a NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt0b1 S0 NB T0b VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt0b2 T0b NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pair 1, falling
-* 16/0.5: as xp0
 xp1 FP IP1 S1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/0.5: as xp0
 xn1 FN IN1 S1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail 1
-* 16/1: as xt0a1
 xt1a1 S1 NB T1a VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt1a2 T1a NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt1b1 S1 NB T1b VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt1b2 T1b NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pair 2, rising
-* 16/0.5: as xp0
 xp2 FN IP2 S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/0.5: as xp0
 xn2 FP IN2 S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail 2
-* 16/1: as xt0a1
 xt2a1 S2 NB T2a VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt2a2 T2a NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt2b1 S2 NB T2b VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt2b2 T2b NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pair 3, falling
-* 16/0.5: as xp0
 xp3 FP IP3 S3 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/0.5: as xp0
 xn3 FN IN3 S3 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail 3
-* 16/1: as xt0a1
 xt3a1 S3 NB T3a VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt3a2 T3a NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt3b1 S3 NB T3b VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt3b2 T3b NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pair 4, rising (balance or dummy)
-* 16/0.5: as xp0
 xp4 FN IP4 S4 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/0.5: as xp0
 xn4 FP IN4 S4 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail 4
-* 16/1: as xt0a1
 xt4a1 S4 NB T4a VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt4a2 T4a NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt4b1 S4 NB T4b VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: as xt0a1
 xt4b2 T4b NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * loads
-* 4/54: about 4.4 kohm for a largest drop near 0.42 V at fast_hot, and 216 um2 for matching
-xrp VDD FP VSS sky130_fd_pr__res_high_po w=4 l=54
-* 4/54: as xrp
-xrn VDD FN VSS sky130_fd_pr__res_high_po w=4 l=54
+* 5.73/77.9: about 4.49 kohm for a largest drop near 0.42 V at fast_hot, 446 um2 for matching
+xrp VDD FP VSS sky130_fd_pr__res_high_po w=5.73 l=77.9
+xrn VDD FN VSS sky130_fd_pr__res_high_po w=5.73 l=77.9
 
 * output wires to the ring
 cwire_fp FP VSS 10f

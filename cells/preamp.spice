@@ -16,8 +16,8 @@ xm5 OUTN REFN TB VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 p
 xm6 TB NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * loads
-* 2/36: about 6 kohm for a 0.3 V drop at 50 uA, 2 um wide for about 0.4 % matching
-xr1 VDD OUTP VSS sky130_fd_pr__res_high_po w=2 l=36
-xr2 VDD OUTN VSS sky130_fd_pr__res_high_po w=2 l=36
+* 2.85/51.81: about 6.05 kohm for a 0.3 V drop at 50 uA, 148 um2 for about 0.3 % matching
+xr1 VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=51.81
+xr2 VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=51.81
 
 .ends preamp
