@@ -20,24 +20,29 @@ rtails2 vdd2 dt2 750
 xfold2 df2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 rfold2 vdd2 df2 1.6k
 
-* kelvin temperature for the band
-btk tk 0 v=temper+273.15
-rtk tk 0 1meg
+* reference copy, forced on: full supply from the start and the core gate set high, so that it
+* settles in the loop's on-state whatever its start-up branch does
+vdd3 vdd3 0 {vdd}
+vsense3 vdd3 vb3 0
+xbias3 nb3 vb3 0 bias
+xtails3 dt3 nb3 0 0 sky130_fd_pr__nfet_01v8 w=680 l=1 nf=34 ad=98.6 as=98.6 pd=704.7 ps=704.7
+rtails3 vdd3 dt3 750
+xfold3 df3 nb3 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
+rfold3 vdd3 df3 1.6k
+.ic v(xbias3.ng)={vdd/2} v(vb3)={vdd} v(vdd3)={vdd}
 
 .control
 set wr_singlescale
 
-* the bias block draws 41.9 uA at tt, and the constant-gm law I = 2 (1 - 1/sqrt(K))^2 / (mu Cox W/L Rs^2)
-* scales it with the mobility, as (T / 300.15 K)^1.5. The tt, slow_cold and fast_hot runs lie within
-* 4 % of that law, so a final current outside +-20 % of it means the loop did not start.
-let band = 0.2
+* a ramped copy that started ends within 5 % of the forced copy at the same corner. One that did not
+* start sits at its leakage level, far outside.
+let band = 0.05
 
 tran 5n 40u uic
-let tk = v(tk)[0]
-let expected = 41.9u * (tk / 300.15)^1.5
 let ib = i(vsense1)
 let n = length(ib)
 let final = ib[n - 1]
+let forced = i(vsense3)[n - 1]
 let t90 = 0.1u + 0.9u
 let outside = abs(ib - final) gt (0.02 * final)
 let after = time gt t90
@@ -46,14 +51,12 @@ let settle_fast = tlast - t90
 if settle_fast < 0
   let settle_fast = 0
 end
-let final_ua = final * 1e6
 let ok_fast = 1
-if abs(final - expected) > band * expected
+if abs(final - forced) > band * forced
   let ok_fast = 0
 end
 
 tran 100n 1040u uic
-let band = 0.2
 let ib = i(vsense2)
 let n = length(ib)
 let final = ib[n - 1]
@@ -65,9 +68,8 @@ let settle_slow = tlast - t90
 if settle_slow < 0
   let settle_slow = 0
 end
-let final_slow_ua = final * 1e6
 let ok_slow = 1
-if abs(final - tran1.expected) > band * tran1.expected
+if abs(final - tran1.forced) > tran1.band * tran1.forced
   let ok_slow = 0
 end
 
@@ -78,11 +80,12 @@ end
 if tran1.ok_fast * ok_slow = 0
   let settle_us = 1000
 end
-let expected_ua = tran1.expected * 1e6
+let forced_ua = tran1.forced * 1e6
+let final_ua = tran1.final * 1e6
+let final_slow_ua = final * 1e6
 let settle_fast_us = 1e6 * tran1.settle_fast
 let settle_slow_us = 1e6 * settle_slow
-print expected_ua settle_fast_us settle_slow_us
-let final_ua = tran1.final_ua
-print final_ua final_slow_ua settle_us
+print forced_ua final_ua final_slow_ua
+print settle_fast_us settle_slow_us settle_us
 .endc
 .end
