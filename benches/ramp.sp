@@ -4,23 +4,14 @@ quefold slow ramp over 110% of full scale with the encoder
 .include ../cells/quefold.spice
 .include cosim_snippet.sp
 
-* supplies and references
-vdd vdd 0 {vdd}
-vrefp refp 0 1.45
-vrefn refn 0 0.95
-rrefp refp VREFP 10
-rrefn refn VREFN 10
+.include supplies.sp
+.include clock.sp
 
 * -0.55 V to +0.55 V over 80 clocks, 0.88 LSB a clock
 vinp inp 0 pwl(0 0.925 60n 0.925 1660n 1.475 1760n 1.475)
 vinn inn 0 pwl(0 1.475 60n 1.475 1660n 0.925 1760n 0.925)
 rinp inp VINP 50
 rinn inn VINN 50
-
-* 50 MHz clock, rising at 5 ns + k 20 ns, and reset for the first clock
-vclk clkin 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-rclk clkin CLK 50
-vrst RST_N 0 pwl(0 0 25n 0 25.1n {vdd})
 
 xdut VINP VINN VREFP VREFN CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 vdd 0 quefold
 
