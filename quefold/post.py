@@ -24,11 +24,15 @@ def show(figures):
 
 
 def static(folder):
-    levels = {}
+    levels, slopes = {}, {}
     for table in ("static", "static_cm"):
         data = waveforms.read_table(folder / f"{table}.txt", ["vd", *FINE])
-        levels[table] = transitions.transitions(data["vd"], np.array([data[name] for name in FINE]))
+        fine = np.array([data[name] for name in FINE])
+        levels[table] = transitions.transitions(data["vd"], fine)
+        slopes[table] = transitions.slopes(data["vd"], fine, levels[table])
     figures = transitions.linearity(levels["static"])
+    figures["slope_min_vv"] = float(np.min(slopes["static"]))
+    figures["slope_max_vv"] = float(np.max(slopes["static"]))
     figures["cm_shift_lsb"] = transitions.shift_max_lsb(levels["static"], levels["static_cm"])
     figures |= transitions.errors_lsb(levels["static"])
     return figures

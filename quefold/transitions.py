@@ -53,6 +53,20 @@ def transitions(vd, fine):
     return np.array([found[k] for k in range(1, CODES)])
 
 
+def slopes(vd, fine, levels):
+    """|d fine / d vd| of each transition's own signal at t_1 .. t_63 (V/V), from the sweep's local gradient."""
+    vd, fine, levels = np.asarray(vd, float), np.asarray(fine, float), np.asarray(levels, float)
+    if fine.ndim != 2 or fine.shape != (FINE_SIGNALS, len(vd)):
+        raise MeasurementError(f"expected {FINE_SIGNALS} fine signals over the sweep, got shape {fine.shape}")
+    if levels.shape != (CODES - 1,):
+        raise MeasurementError(f"expected {CODES - 1} transitions, got {levels.shape}")
+    found = []
+    for k, level in zip(range(1, CODES), levels):
+        gradient = np.gradient(fine[crossing_of(k)[0]], vd)
+        found.append(abs(float(np.interp(level, vd, gradient))))
+    return np.array(found)
+
+
 def endpoint_fit(levels):
     """DNL of codes 1 .. 62 and INL of t_1 .. t_63 in LSB, and the mean code width (volts), against the
     endpoint line through t_1 and t_63."""
@@ -72,6 +86,7 @@ def linearity(levels):
     return {
         "dnl_max_lsb": float(np.max(np.abs(dnl))),
         "inl_max_lsb": float(np.max(np.abs(inl))),
+        "inl_rms_lsb": float(np.sqrt(np.mean(inl ** 2))),
         "first_width_err_lsb": float(abs(dnl[0])),
         "last_width_err_lsb": float(abs(dnl[-1])),
         "abs_err_max_lsb": float(np.max(np.abs(np.asarray(levels) - ideal(np.arange(1, CODES)))) / LSB),

@@ -108,3 +108,37 @@ def test_garbled_shapes_fail():
     found[[10, 11]] = found[[11, 10]]
     with pytest.raises(MeasurementError, match="out of order"):
         transitions.linearity(found)
+
+
+def test_slopes_follow_the_signal_scale():
+    vd = sweep()
+    found = transitions.transitions(vd, fine_signals(vd))
+    assert np.allclose(transitions.slopes(vd, fine_signals(vd), found), 1 / LSB, rtol=0.02)
+    assert np.allclose(transitions.slopes(vd, 2 * fine_signals(vd), found), 2 / LSB, rtol=0.02)
+    assert np.allclose(transitions.slopes(vd, -fine_signals(vd), found), 1 / LSB, rtol=0.02)
+
+
+def test_slopes_pick_each_transitions_own_signal():
+    vd = sweep()
+    fine = fine_signals(vd)
+    fine[5] *= 3
+    found = transitions.transitions(vd, fine)
+    slopes = transitions.slopes(vd, fine, found)
+    own = np.array([transitions.crossing_of(k)[0] == 5 for k in range(1, 64)])
+    assert np.allclose(slopes[own], 3 / LSB, rtol=0.02)
+    assert np.allclose(slopes[~own], 1 / LSB, rtol=0.02)
+
+
+def test_slopes_refuse_a_missing_signal():
+    vd = sweep()
+    fine = fine_signals(vd)
+    found = transitions.transitions(vd, fine)
+    with pytest.raises(MeasurementError):
+        transitions.slopes(vd, fine[:15], found)
+    with pytest.raises(MeasurementError):
+        transitions.slopes(vd, fine, found[:62])
+
+
+def test_rms_inl_of_one_shifted_transition():
+    figures = transitions.linearity(levels({20: 0.63}))
+    assert figures["inl_rms_lsb"] == pytest.approx(0.63 / np.sqrt(63), rel=1e-3)
