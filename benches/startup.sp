@@ -10,6 +10,9 @@ rtails1 vdd1 dt1 750
 * folder tails, 20 x 16/1
 xfold1 df1 nb1 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 rfold1 vdd1 df1 1.6k
+* fine amplifier tails, 32 x 4/1, drains near 0.75 V
+xamp1 da1 nb1 0 0 sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=18.56 pd=132.6 ps=132.6
+ramp1 vdd1 da1 3.3k
 
 * slow copy, 1 ms ramp
 vramp2 vdd2 0 pwl(0 0 0.1u 0 1000.1u {vdd})
@@ -19,6 +22,8 @@ xtails2 dt2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=680 l=1 nf=34 ad=98.6 as=98.6 pd=7
 rtails2 vdd2 dt2 750
 xfold2 df2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 rfold2 vdd2 df2 1.6k
+xamp2 da2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=18.56 pd=132.6 ps=132.6
+ramp2 vdd2 da2 3.3k
 
 * reference copy, forced on: full supply from the start and the core gate set high, so that it
 * settles in the loop's on-state whatever its start-up branch does
@@ -29,6 +34,8 @@ xtails3 dt3 nb3 0 0 sky130_fd_pr__nfet_01v8 w=680 l=1 nf=34 ad=98.6 as=98.6 pd=7
 rtails3 vdd3 dt3 750
 xfold3 df3 nb3 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 rfold3 vdd3 df3 1.6k
+xamp3 da3 nb3 0 0 sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=18.56 pd=132.6 ps=132.6
+ramp3 vdd3 da3 3.3k
 .ic v(xbias3.ng)={vdd/2} v(vb3)={vdd} v(vdd3)={vdd}
 
 .control

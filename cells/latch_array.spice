@@ -1,4 +1,4 @@
-.subckt latch_array FP0 FP1 FP2 FP3 FP4 FP5 FP6 FP7 FP8 FP9 FP10 FP11 FP12 FP13 FP14 FP15 FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 FN8 FN9 FN10 FN11 FN12 FN13 FN14 FN15 VINP VINN RP0 RN0 RP1 RN1 RP2 RN2 CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 VDD VSS
+.subckt latch_array FP0 FP1 FP2 FP3 FP4 FP5 FP6 FP7 FP8 FP9 FP10 FP11 FP12 FP13 FP14 FP15 FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 FN8 FN9 FN10 FN11 FN12 FN13 FN14 FN15 VINP VINN RP0 RN0 RP1 RN1 RP2 RN2 CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 NB VDD VSS
 
 * clock driver
 xm1 clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out of about 4 into xm3 and xm4
@@ -7,28 +7,56 @@ xm3 clki clkb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.
 xm4 clki clkb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ reset edge is not critical
 c1 clki VSS 60f $ estimated clock wire across 19 latch cells
 
+* fine amplifiers, which keep the latches' kickback off the ring and raise the signal at the latch
+xamp0 FP0 FN0 ap0 an0 NB VDD VSS fine_amp
+xamp1 FP1 FN1 ap1 an1 NB VDD VSS fine_amp
+xamp2 FP2 FN2 ap2 an2 NB VDD VSS fine_amp
+xamp3 FP3 FN3 ap3 an3 NB VDD VSS fine_amp
+xamp4 FP4 FN4 ap4 an4 NB VDD VSS fine_amp
+xamp5 FP5 FN5 ap5 an5 NB VDD VSS fine_amp
+xamp6 FP6 FN6 ap6 an6 NB VDD VSS fine_amp
+xamp7 FP7 FN7 ap7 an7 NB VDD VSS fine_amp
+xamp8 FP8 FN8 ap8 an8 NB VDD VSS fine_amp
+xamp9 FP9 FN9 ap9 an9 NB VDD VSS fine_amp
+xamp10 FP10 FN10 ap10 an10 NB VDD VSS fine_amp
+xamp11 FP11 FN11 ap11 an11 NB VDD VSS fine_amp
+xamp12 FP12 FN12 ap12 an12 NB VDD VSS fine_amp
+xamp13 FP13 FN13 ap13 an13 NB VDD VSS fine_amp
+xamp14 FP14 FN14 ap14 an14 NB VDD VSS fine_amp
+xamp15 FP15 FN15 ap15 an15 NB VDD VSS fine_amp
+
 * fine latches
-xfine0 FP0 FN0 clki F0 fineb0 VDD VSS latch
-xfine1 FP1 FN1 clki F1 fineb1 VDD VSS latch
-xfine2 FP2 FN2 clki F2 fineb2 VDD VSS latch
-xfine3 FP3 FN3 clki F3 fineb3 VDD VSS latch
-xfine4 FP4 FN4 clki F4 fineb4 VDD VSS latch
-xfine5 FP5 FN5 clki F5 fineb5 VDD VSS latch
-xfine6 FP6 FN6 clki F6 fineb6 VDD VSS latch
-xfine7 FP7 FN7 clki F7 fineb7 VDD VSS latch
-xfine8 FP8 FN8 clki F8 fineb8 VDD VSS latch
-xfine9 FP9 FN9 clki F9 fineb9 VDD VSS latch
-xfine10 FP10 FN10 clki F10 fineb10 VDD VSS latch
-xfine11 FP11 FN11 clki F11 fineb11 VDD VSS latch
-xfine12 FP12 FN12 clki F12 fineb12 VDD VSS latch
-xfine13 FP13 FN13 clki F13 fineb13 VDD VSS latch
-xfine14 FP14 FN14 clki F14 fineb14 VDD VSS latch
-xfine15 FP15 FN15 clki F15 fineb15 VDD VSS latch
+xfine0 ap0 an0 clki F0 fineb0 VDD VSS latch
+xfine1 ap1 an1 clki F1 fineb1 VDD VSS latch
+xfine2 ap2 an2 clki F2 fineb2 VDD VSS latch
+xfine3 ap3 an3 clki F3 fineb3 VDD VSS latch
+xfine4 ap4 an4 clki F4 fineb4 VDD VSS latch
+xfine5 ap5 an5 clki F5 fineb5 VDD VSS latch
+xfine6 ap6 an6 clki F6 fineb6 VDD VSS latch
+xfine7 ap7 an7 clki F7 fineb7 VDD VSS latch
+xfine8 ap8 an8 clki F8 fineb8 VDD VSS latch
+xfine9 ap9 an9 clki F9 fineb9 VDD VSS latch
+xfine10 ap10 an10 clki F10 fineb10 VDD VSS latch
+xfine11 ap11 an11 clki F11 fineb11 VDD VSS latch
+xfine12 ap12 an12 clki F12 fineb12 VDD VSS latch
+xfine13 ap13 an13 clki F13 fineb13 VDD VSS latch
+xfine14 ap14 an14 clki F14 fineb14 VDD VSS latch
+xfine15 ap15 an15 clki F15 fineb15 VDD VSS latch
+
+* coarse input delay
+* 10 kohm into about 150 fF of gate: the coarse latches see the input about 1.5 ns late, as the fine
+* latches do through preamps, folders, ring and amplifiers. Without it the coarse and fine decisions of a
+* near-Nyquist input lay more than 8 LSB apart and the fold index came out 32 codes wrong
+xrdp VINP VINPD VSS sky130_fd_pr__res_high_po w=1.41 l=42.18
+xrdn VINN VINND VSS sky130_fd_pr__res_high_po w=1.41 l=42.18
+* 4.2/4: about 140 fF in strong inversion across the whole input range
+xcdp VSS VINPD VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xcdn VSS VINND VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
 
 * coarse latches
-xcoarse0 VINP VINN RP0 RN0 clki C0 coarseb0 VDD VSS latch4
-xcoarse1 VINP VINN RP1 RN1 clki C1 coarseb1 VDD VSS latch4
-xcoarse2 VINP VINN RP2 RN2 clki C2 coarseb2 VDD VSS latch4
+xcoarse0 VINPD VINND RP0 RN0 clki C0 coarseb0 VDD VSS latch4
+xcoarse1 VINPD VINND RP1 RN1 clki C1 coarseb1 VDD VSS latch4
+xcoarse2 VINPD VINND RP2 RN2 clki C2 coarseb2 VDD VSS latch4
 
 * estimated wire to the encoder
 cf0 F0 VSS 15f

@@ -1,4 +1,4 @@
-.subckt preamp_array VINP VINN T00 T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 OP0 OP1 OP2 OP3 OP4 OP5 OP6 OP7 OP8 OP9 OP10 OP11 OP12 OP13 OP14 OP15 ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 ON9 ON10 ON11 ON12 ON13 ON14 ON15 DP DN NB VDD VSS
+.subckt preamp_array VINP VINN T00 T02 T04 T06 T08 T10 T12 T14 T16 T18 T20 T22 T24 T26 T28 T30 T32 OP0 OP1 OP2 OP3 OP4 OP5 OP6 OP7 OP8 OP9 OP10 OP11 OP12 OP13 OP14 OP15 ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 ON9 ON10 ON11 ON12 ON13 ON14 ON15 DP DN NB VDD VSS
 
 * preamps, crossing at (4i - 28) LSB
 x0 VINP VINN T02 T30 OP0 ON0 NB VDD VSS preamp
@@ -68,43 +68,5 @@ xrcn1 ON15 RCN1 VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
 xrcn2 RCN1 RCN2 VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
 xrcn3 RCN2 RCN3 VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
 xrcn4 RCN3 DP VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
-
-* wire loads, inputs along the row and outputs out to the folders
-cwire_vinp VINP VSS 50f
-cwire_vinn VINN VSS 50f
-cwire_dp DP VSS 10f
-cwire_op0 OP0 VSS 10f
-cwire_op1 OP1 VSS 10f
-cwire_op2 OP2 VSS 10f
-cwire_op3 OP3 VSS 10f
-cwire_op4 OP4 VSS 10f
-cwire_op5 OP5 VSS 10f
-cwire_op6 OP6 VSS 10f
-cwire_op7 OP7 VSS 10f
-cwire_op8 OP8 VSS 10f
-cwire_op9 OP9 VSS 10f
-cwire_op10 OP10 VSS 10f
-cwire_op11 OP11 VSS 10f
-cwire_op12 OP12 VSS 10f
-cwire_op13 OP13 VSS 10f
-cwire_op14 OP14 VSS 10f
-cwire_op15 OP15 VSS 10f
-cwire_dn DN VSS 10f
-cwire_on0 ON0 VSS 10f
-cwire_on1 ON1 VSS 10f
-cwire_on2 ON2 VSS 10f
-cwire_on3 ON3 VSS 10f
-cwire_on4 ON4 VSS 10f
-cwire_on5 ON5 VSS 10f
-cwire_on6 ON6 VSS 10f
-cwire_on7 ON7 VSS 10f
-cwire_on8 ON8 VSS 10f
-cwire_on9 ON9 VSS 10f
-cwire_on10 ON10 VSS 10f
-cwire_on11 ON11 VSS 10f
-cwire_on12 ON12 VSS 10f
-cwire_on13 ON13 VSS 10f
-cwire_on14 ON14 VSS 10f
-cwire_on15 ON15 VSS 10f
 
 .ends preamp_array

@@ -6,7 +6,7 @@
 *   fine signal j    N(j) against N(j+16), latch output Fj, crossings at t_k with (k - 4) mod 16 = j
 *   coarse latch k   VINP/VINN against T08/T24, T16/T16, T24/T08, outputs C0 C1 C2 at t16, t32, t48
 .subckt quefold_analog VINP VINN VREFP VREFN N00 N01 N02 N03 N04 N05 N06 N07 N08 N09 N10 N11 N12 N13 N14 N15
-+ N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 T08 T16 T24 VDD VSS
++ N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 T08 T16 T24 NB VDD VSS
 
 * references and bias
 xladder VREFP VREFN T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23
@@ -19,8 +19,7 @@ cwire_t16 T16 VSS 10f
 cwire_t24 T24 VSS 10f
 
 * averaged preamps with the moebius closure
-xarray VINP VINN VREFN T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23
-+ T24 T25 T26 T27 T28 T29 T30 T31 VREFP
+xarray VINP VINN VREFN T02 T04 T06 T08 T10 T12 T14 T16 T18 T20 T22 T24 T26 T28 T30 VREFP
 + OP0 OP1 OP2 OP3 OP4 OP5 OP6 OP7 OP8 OP9 OP10 OP11 OP12 OP13 OP14 OP15
 + ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 ON9 ON10 ON11 ON12 ON13 ON14 ON15
 + DP DN NB VDD VSS preamp_array
@@ -40,12 +39,12 @@ xring N00 N01 N02 N03 N04 N05 N06 N07 N08 N09 N10 N11 N12 N13 N14 N15
 .subckt quefold VINP VINN VREFP VREFN CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 VDD VSS
 
 xanalog VINP VINN VREFP VREFN N00 N01 N02 N03 N04 N05 N06 N07 N08 N09 N10 N11 N12 N13 N14 N15
-+ N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 T08 T16 T24 VDD VSS quefold_analog
++ N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 T08 T16 T24 NB VDD VSS quefold_analog
 
 * comparators
 xlatches N00 N01 N02 N03 N04 N05 N06 N07 N08 N09 N10 N11 N12 N13 N14 N15
 + N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31
 + VINP VINN T08 T24 T16 T16 T24 T08 CLK
-+ F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 VDD VSS latch_array
++ F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 NB VDD VSS latch_array
 
 .ends

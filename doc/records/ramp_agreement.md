@@ -35,3 +35,28 @@ about a third of an LSB above their .dc places and those of falling crossings ab
 ramp a crossing delay would move both kinds the same way. A split of opposite signs is what a decided latch
 gives when it pulls its own inputs against its decision and the ring carries that pull to a neighbour still
 resolving.
+
+## Converter with the fine amplifier
+
+The runs were made on 2026-12-22 in the work tree at commit 9cd502b with uncommitted
+changes: the fine amplifier (cells/fine_amp.spice) in front of each fine latch, and the preamp array being
+drawn at the same time (its schematic as it stood, with its estimated wire loads removed).
+
+```
+make ramp-agreement CORNER=tt AGREEMENT=build/me/agree_tt
+make ramp-agreement CORNER=fast_hot AGREEMENT=build/me/agree_fast_hot
+```
+
+| figure | tt | fast_hot |
+|---|---|---|
+| ramp, largest code error against the ideal quantizer (LSB) | 1 | 1 |
+| ramp, rms code error against the ideal quantizer (LSB) | 0.351 | 0.287 |
+| largest difference from the .dc prediction (LSB) | 0 | 0 |
+| rms difference from the .dc prediction (LSB) | 0 | 0 |
+| samples that differ, of those in range | 0 of 73 | 0 of 73 |
+| fitted delay (ns) | 26.54 | 26.35 |
+| rising crossings, shift from .dc (LSB) | 0 | 0 |
+| falling crossings, shift from .dc (LSB) | 0 | 0 |
+
+Both corners now give exactly the codes that their .dc transitions predict, so the ramp's remaining error
+against the ideal quantizer is the static error of the transitions.
