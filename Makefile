@@ -2,9 +2,25 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/encoder_cosim.vvp
 
-.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 clean
+.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 ramp-agreement clean
 
-all: $(VVP)
+all: $(VVP) layout
+
+# the drawn preamp array. Magic exits 0 even when its script stops, so the target checks for the GDS.
+LAYOUT := build/layout/preamp_array.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
+
+.PHONY: layout layout-plot
+
+layout:
+	mkdir -p $(dir $(LAYOUT))
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp_array.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
+	@test -s $(LAYOUT) || (tail -20 build/layout/magic.log; echo "magic wrote no $(LAYOUT)"; false)
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/preamp_array.png
 
 build/rtl/%.vvp: rtl/%.sv rtl/encoder.sv
 	mkdir -p $(dir $@)
@@ -32,7 +48,7 @@ sine: setup all
 
 # runs outside CI, recorded under doc/records whether their rows are met or not
 CROSSING_CORNERS := slow_cold,fast_hot_low_supply,slow_cold_low_passives,fast_hot_high_passives,slow_hot_high_passives,fast_cold_low_passives
-CROSSING_BENCHES := static startup
+CROSSING_BENCHES := static startup latch_offset
 RECORD_CORES ?= 3
 
 crossings: all
@@ -42,10 +58,17 @@ crossings: all
 	mv build/crossings.md doc/records/crossings.md
 
 mismatch200: all
-	-signoff sim signoff/quefold.toml static --corner tt --samples 200 -j $(RECORD_CORES) --out build/mismatch200
+	-signoff sim signoff/quefold.toml static latch_offset --corner tt --samples 200 -j $(RECORD_CORES) --out build/mismatch200
 	mkdir -p doc/records
 	$(PYTHON) -m quefold.record build/mismatch200 "Mismatch, 200 draws at tt" "make mismatch200" > build/mismatch200.md
 	mv build/mismatch200.md doc/records/mismatch200.md
+
+# ramp codes against the codes that the same corner's .dc transitions predict
+CORNER ?= tt
+AGREEMENT ?= build/agreement/$(CORNER)
+ramp-agreement: all
+	-signoff sim signoff/quefold.toml static ramp --corner $(CORNER) --samples 0 -j 2 --out $(AGREEMENT)
+	$(PYTHON) -m quefold.agreement $(AGREEMENT)/spec/static/$(CORNER) $(AGREEMENT)/spec/ramp/$(CORNER)
 
 plots:
 	$(PYTHON) -m quefold.plots build/signoff/quefold doc
