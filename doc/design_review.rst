@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Each fault below was shown by a worked case; the fix
 was taken into the plan, and the last column names the test or run that shows it closed. Rows 10 and 11
-come from a second reading of the plan and the specification.
+come from a second reading of the plan and the specification. Rows 12 to 18 come from the review of the fine
+amplifier, a stage added after the first cut between the interpolation ring and the fine latches.
 
 .. list-table::
    :header-rows: 1
@@ -91,4 +92,54 @@ come from a second reading of the plan and the specification.
      - serious
      - ``startup`` holds the final current within a band of the designed current at each corner and adds a
        1 ms ramp from discharged nodes, held to the same band.
+     - ``startup`` at every corner
+   * - 12
+     - A fine amplifier between the ring and each fine latch needs 12 to 22 um2 of input pair for 2 mV of
+       comparator offset, so 55 to 110 fF on each ring node. Lowering the ring unit to hold its 20 ps spread
+       (93 to 185 ohm) cuts the folder's output to a half or a third, and the offset in LSB at slow_cold
+       ends at 0.31 to 0.54, no better than the 0.30 of the bare latch.
+     - serious
+     - The ring unit stays at 510 ohm, the amplifier is sized for the least input capacitance at a gain
+       near 4, and the sine row's dynamic share is judged against the fitted delay, not the peak-to-peak
+       spread.
+     - ``sine`` at every corner; the ring's delay spread with the amplifiers as load (62 ps at tt, 68 ps at
+       slow_cold) in the design notes' SNDR budget
+   * - 13
+     - With a 20 uA tail the amplifier's time constant with the latch as load is about 0.6 ns, and crossing
+       slopes of 0.84 to 1.32 V/V at slow_cold spread the 16 paths' delays by 22 to 37 ps.
+     - minor
+     - The pair is 16/0.5 rather than 8/1, which raises gm for the same gate area and gives a gain of 4.2
+       to 4.8 on a 20 uA tail. Its delay (0.47 to 0.57 ns at 153 MHz with the latch as load) is common to
+       the 16 paths.
+     - ``sine`` at every corner
+   * - 14
+     - If ``static`` read the fine signals after the amplifier, its offset (1.0 to 1.7 mV) would join the
+       mismatch rows and their worst sample sigma would reach 0.51 to 0.62 LSB against 0.5.
+     - minor
+     - ``static`` reads the ring nodes, with the amplifiers as their load. The amplifier and latch offset
+       is measured by the latch offset bench and goes into the model's random term.
+     - ``static`` t01 .. t63 over 20 seeds at tt; ``latch_offset``
+   * - 15
+     - The amplifier's delay and the heavier ring add 0.6 to 0.9 ns to the fine path, so the coarse to
+       fine skew grows to 5.4 to 6.8 LSB of the 8 LSB that synchronisation tolerates, leaving the coarse
+       latches 1 to 2 sigma of their 20 mV budget.
+     - minor
+     - The coarse inputs pass through a 10 kohm and 140 fF delay inside the latch array, so that both
+       paths see the input about equally late. Without it ``sine`` read 32 codes wrong at tt and slow_cold.
+     - ``sine`` at every corner; coarse latch offset 6.6 mV sigma in ``latch_offset`` (20 draws at tt)
+   * - 16
+     - The amplifier lifts the latch's input common mode from about 1.35 V to 1.59 to 1.68 V, which raises
+       the latch's own offset by about 1.35 times.
+     - minor
+     - The latch offset is measured through the amplifier at each corner's own common mode.
+     - ``latch_offset`` at every corner (nominal) and 20 draws at tt
+   * - 17
+     - Sixteen tails of 20 uA add 0.58 mW, so the power reaches about 6.1 mW against the 6 mW stretch.
+     - minor
+     - Taken: the stretch row is printed as unmet if it is.
+     - ``sine`` power at tt
+   * - 18
+     - The amplifier tails add about 13% to the load on NB, which the start-up bench does not carry.
+     - minor
+     - The start-up bench's load includes the 16 amplifier tails.
      - ``startup`` at every corner

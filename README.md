@@ -8,17 +8,19 @@ LSB is 15.625 mV.
 Sixteen quad-input preamps and one dummy are averaged by a resistor ring that closes with a crossed pair of
 resistors (Moebius-band averaging). The dummy sits one preamp spacing below the bottom of the range, so the
 count is odd and every preamp sees a symmetric neighbour without extra dummies outside the range. Four folders
-of folding rate 4 feed a plain resistive interpolation ring of rate 4, whose 16 fine signals go to StrongARM
-latches. Three coarse latches compare the input with ladder taps directly, and a SystemVerilog encoder turns
-the cyclic fine code and the coarse code into binary.
+of folding rate 4 feed a plain resistive interpolation ring of rate 4, whose 16 fine signals go through fine
+amplifiers (gain about 4.5) to StrongARM latches. The amplifiers keep the latches' kickback off the ring and
+divide the latch offset by their gain. Three coarse latches compare the input, delayed by an RC of about
+1.5 ns to match the fine path, with ladder taps, and a SystemVerilog encoder turns the cyclic fine code and
+the coarse code into binary.
 
 ```
  VINP/VINN --+--------------------------------------------------+
              |                                                  |
- VREFP -[ladder, 32 units]- VREFN                               |
-          | 33 taps                                             |
-          v                                                     v
- [16 quad preamps + dummy, Moebius averaging ring]      [3 coarse latches]
+ VREFP -[ladder, 32 units]- VREFN                               v
+          | 33 taps                                     [RC delay, 1.5 ns]
+          v                                                     |
+ [16 quad preamps + dummy, Moebius averaging ring]              |
           | 16 outputs + dummy                                  |
           v                                                     |
  [4 folders, rate 4; the dummy is folder 3's fifth pair]        |
@@ -26,8 +28,10 @@ the cyclic fine code and the coarse code into binary.
           v                                                     |
  [interpolation ring, 32 equal resistors] -> 16 fine signals    |
           v                                                     v
+ [16 fine amplifiers]                                   [3 coarse latches]
+          v                                                     |
  [16 fine StrongARM latches] --- F[15:0] ---> [encoder] <--- C[2:0]
- CLK -> [clock driver] -> latches              DOUT[5:0], 1.5 cycles of latency
+ CLK -> [clock driver] -> latches              DOUT[5:0], one cycle of latency
  [constant-gm bias with start-up] -> NB (every tail)
 ```
 
@@ -73,12 +77,23 @@ make sine
 make test
 ```
 
-`make test` runs the measurement tests (pytest), then `signoff run` whole on every configuration in
-`signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the Python packages and calls
-`make test`.
+`make test` draws the preamp array with Magic (`make layout`, GDS under `build/`), runs the measurement tests
+(pytest), then `signoff run` whole on every configuration in `signoff/` (`quefold.toml` for the converter,
+`preamp_array.toml` for the drawn array), and prints `signoff/pending`. CI runs `.ci/run`, which installs the
+Python packages and calls `make test`.
+
+Longer runs stay outside CI and write their records under `doc/records/`, met or not:
+
+| target | what it runs |
+|---|---|
+| `make mismatch200` | `static` and `latch_offset` over 200 draws at tt |
+| `make crossings` | `static`, `startup` and `latch_offset` at the corners between the extremes (`signoff/crossings/crossings.toml`, read by `signoff sim` only) |
+| `make ramp-agreement CORNER=fast_hot` | `static` and `ramp` at one corner, and the ramp's codes against those that its .dc transitions predict |
+| `make layout-plot` | the PNG of the drawn array in `doc/` |
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with
-its XSPICE code models and Icarus Verilog (d_cosim runs the encoder on Icarus), and Python 3 with NumPy and
+its XSPICE code models, Icarus Verilog (d_cosim runs the encoder on Icarus), Magic with the SKY130 PDK under
+`$PDK_ROOT`, KLayout and netgen (which signoff runs for DRC and LVS), and Python 3 with NumPy, matplotlib and
 pytest. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every
 failure on the pending list, `signoff/pending`, which states the reason for each open row.
 
@@ -87,9 +102,10 @@ failure on the pending list, `signoff/pending`, which states the reason for each
 | folder | contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE on nfet_01v8, pfet_01v8 and res_high_po; `quefold.spice` is the top and holds the index maps |
+| `layout/` | the Magic script that draws the preamp array, and the script of its PNG |
 | `rtl/` | the encoder, its d_cosim wrapper and its two Icarus testbenches |
-| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, and the d_cosim fragment |
-| `quefold/` | the measurements: transitions to DNL, INL and code widths, code error with one fitted delay, power |
-| `tests/` | pytest tests of the measurements |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
-| `doc/` | datasheet, design notes, design review |
+| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, `latch_offset`, `array`, the shared supply and clock lines, and the d_cosim fragment |
+| `quefold/` | the measurements: transitions to DNL, INL, code widths and slopes, the array's crossings, code error with one fitted delay, ramp against .dc agreement, power, and the record writer |
+| `tests/` | pytest tests of the measurements, and the planted faults (`tests/faults/`) |
+| `signoff/` | the two configurations, the copies of the locked limits, the crossing corners, and the pending list |
+| `doc/` | datasheet, design notes, design review, plots, and the records of runs made outside CI (`doc/records/`) |

@@ -32,7 +32,7 @@ every quad preamp and moves the end crossings (the static bench prints the shift
 | VDD, VSS | supply | |
 
 The encoder (`rtl/encoder.sv`) takes F and C on the falling edge of CLK, decodes them, and registers DOUT[5:0]
-on the next rising edge, so DOUT follows the sampling edge by 1.5 cycles. It has an active-low asynchronous
+on the next rising edge, so DOUT changes one clock period after the sampling edge. It has an active-low asynchronous
 reset, rst_n, that clears every register.
 
 | encoder port | direction | function |

@@ -62,16 +62,130 @@ buffer, so no step passes an output by more than it, and the input bridges are b
 digital and the benches write it with eprvcd, because a dac_bridge back into analog nodes added more cut
 steps. With these the ramp and the three sine corners ran without a reversal, and about a third faster.
 
+## Resistor widths the kit cannot draw
+The first cut sized res_high_po at widths of 1, 2 and 4 um, but the kit draws it only at 0.35, 0.69, 1.41,
+2.85 and 5.73 um, and Magic has generators for those alone. Every resistor now sits at a kit width with its
+value kept, by the kit model's own head and body terms (R = 345.8 / (w + 0.155) + 325 (l + 0.247) / w):
+
+| resistor | was | now | value | area for matching |
+|---|---|---|---|---|
+| preamp load | 2/36 | 2.85/51.81 | 6.05 kohm | 72 to 148 um2 |
+| averaging, RA | 1/36 | 1.41/51.22 | 12.1 kohm | 36 to 72 um2 |
+| closure, RC | 1/142 | four 1.41/49.28 in series | 46.6 kohm | 142 to 278 um2 |
+| folder load | 4/54 | 5.73/77.9 | 4.49 kohm | 216 to 446 um2 |
+| ring unit | 2/1.9 | 2.85/3.21 | 510 ohm | 3.8 to 9.1 um2 |
+| bias resistor | 1/27.3 | 1.41/38.95 | 9.26 kohm | 27 to 55 um2 |
+
+Every area grew, so every resistor matches better than before. The closure is four pieces, each as long
+as RA, so that the drawn closure is four resistor units and its head resistances are in the schematic. At
+tt the static figures did not move (DNL 0.149, INL 0.233, end widths 0.137 LSB).
+
+## Resistor mismatch was there all along
+The first cut recorded that res_high_po drew no mismatch per instance, from a check whose ladder taps moved
+about 1 uV over 20 draws, and carried that as an open item. It was wrong. An operating point of the static
+bench's own decks at tt reads the ladder tap T08 at 1.075902, 1.075734 and 1.075480 V in samples 1, 2 and 3,
+and a ladder alone under signoff's header gives T08 a sigma of 0.155 mV over five samples. The kit's body
+model carries a mismatch term scaled by 1/sqrt(w l) in every instance, so the 20-draw rows always carried
+resistor mismatch. The deck of the earlier check was not kept, so what it measured can't be read back. A
+spread of 1 uV means that its readings never came from separate draws, because one ngspice run draws its
+mismatch once and keeps it across `reset` and `alterparam`.
+
+## Start-up band at the corners between the extremes
+The start-up bench held the final current within 20% of the tt current scaled with temperature alone. The
+constant-gm current also follows the resistor's corner, so at ss, 1.71 V, 125 C with high resistors a loop
+that had started ran at 43.8 uA against 64 expected, and at ff, 1.71 V, -40 C with low resistors at 41.7
+against 28.7, and the row read 1000 us. The band now comes from the same circuit at the same corner: a third
+copy of the bias starts at full supply with its core gate set to half the supply, so it settles in the
+loop's on-state whatever its start-up branch does, and both ramped copies must end within 5% of it. A copy
+without the start-up branch still ends within 0.7% of the full block's current when forced, while its
+ramped copies stay at about 60 pA, so the row fails only a loop that did not start.
+
+## Latency
+The datasheet and README gave 1.5 cycles of latency. The encoder takes F and C on the falling edge and
+registers DOUT on the next rising edge, so DOUT changes one clock period after the sampling edge.
+
+## Kickback through the interpolation ring
+At fast_hot a slow ramp read up to 0.66 LSB rms against the ideal quantizer, against 0.31 at tt, and 30 of
+its 73 in-range samples differed from the codes that the same corner's .dc transitions predict (4 at tt).
+The transitions of rising fine crossings sat 0.33 LSB above their .dc places and those of falling
+crossings 0.34 LSB below. A crossing delay would move both kinds the same way, so the split pointed at the
+latches. Each latch that had decided pulled its own inputs against its decision, by up to 44 mV within
+0.2 ns of the clock edge at fast_hot, and the ring carried that pull to a neighbour still resolving near its
+threshold, about 50 ps earlier at fast_hot than at tt.
+
+A fine amplifier (`fine_amp`) now stands between each pair of ring nodes and its latch, so the latch's
+regenerating nodes only reach the amplifier's outputs, whose input pair sees a small drain swing. With it
+the fast_hot ramp agrees with its own .dc transitions in every sample (`make ramp-agreement`, recorded in
+doc/records/ramp_agreement.md), and its rms error against the ideal quantizer fell from 0.66 to 0.29 LSB.
+The amplifier is a new stage, so the plan was reviewed again before it was built (design review rows 12 to
+18).
+
+## Latch offset against the signal at the latch
+The chain's slope at the fine crossings (the static bench's `slope_min_vv` and `slope_max_vv`) is 1.07 to
+1.43 V/V at tt, 0.84 to 1.31 at slow_cold and 1.30 to 1.66 at fast_hot. At the flattest crossing one LSB is
+13 mV at the ring at slow_cold, and the bare latch's 4 mV of offset sigma was 0.30 LSB, which left the
+model's SNDR row near 34 dB. The fine amplifier has a gain of 4.2 to 4.8 over the corners (an AC run of the
+ring with its 16 amplifiers), so the latch's own offset counts about a quarter as much, and the comparator
+offset is set by the amplifier's 16/0.5 pair. The latch offset bench (`latch_offset`) ramps the input by
+0.2 mV a clock through 2 kohm at the ring's common mode, taken from a folder with balanced inputs at the same
+corner. Over 20 draws at tt the comparator reads 1.86 mV sigma, and the coarse latch 6.6 mV.
+
+The amplifier's input pair is the one place where offset and ring load trade. Its 8 um2 of gate loads each
+ring node with about 50 fF, and the ring's delay spread across its nodes at 153 MHz (the fine signals' rate
+at the sine's steepest point) rose from 18 ps to 62 ps at tt and from 20 to 68 ps at slow_cold. A lower
+ring unit would cut the spread but cuts the slope faster, and near 510 ohm the offset referred to the input
+is close to its best for a given spread, so the unit was kept. The spread is a fixed pattern of about 23 ps
+rms about the mean delay, which the sine's fitted delay does not take up, and it is carried below as
+dynamic error.
+
+## Coarse and fine decisions apart at the near-Nyquist input
+With the fine amplifiers in place the near-Nyquist sine read 32 codes wrong in 2 of 100 samples at tt and 4
+at slow_cold, and its fitted delay then jumped to a wrong value, so the row read 16 LSB. The fine path
+(preamps, folders, ring and amplifier) now sees the input about 1.6 ns late, while the coarse latches took
+VINP and VINN directly. At the sine's steepest slope of about 5 LSB/ns the two decisions lay more than the
+8 LSB apart that the encoder's fold correction tolerates, a coarse latch flipped ahead of the fine code, and
+the fold index moved by two. The coarse inputs now pass through 10 kohm of res_high_po into about 140 fF of
+nfet_01v8 gate inside the latch array, a delay of about 1.5 ns that follows the fine path's resistor and
+corner. All three corners then read at most 1 LSB, with rms errors of 0.40, 0.55 and 0.42 LSB at tt,
+slow_cold and fast_hot.
+
+## SNDR budget
+Each term is an rms transition error in LSB, and the SNDR is 37.9 dB less 10 log10(1 + 12 e^2), where e is
+their root sum of squares. Static INL is the rms of the endpoint-fit INL without mismatch, and the offset
+term is the comparator's 1.86 mV sigma at the flattest crossing of that corner. The front-end mismatch is
+the typical sigma of the 20-draw rows at tt, the dynamic term is the ring's delay pattern times the rms
+slope of the 24.93 MHz full-scale sine (3.54 LSB/ns), and noise is a hand estimate of 0.24 mV rms at the
+ring, since ngspice gives no noise in transient. These are estimates for the error model to replace.
+
+| term (LSB rms) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| static INL | 0.106 | 0.137 | 0.176 |
+| comparator offset | 0.112 | 0.141 | 0.091 |
+| front-end mismatch | 0.08 | 0.08 | 0.08 |
+| ring delay pattern | 0.082 | 0.089 | 0.074 |
+| noise (estimate) | 0.02 | 0.02 | 0.02 |
+| all, e | 0.193 | 0.231 | 0.227 |
+| SNDR (dB) | 36.3 | 35.8 | 35.8 |
+
+The worst corner keeps 1.8 dB above the 34 dB row. Without the amplifier the same sum at slow_cold, with
+the latch's 0.30 LSB and the ring's smaller spread, gives 34.1 dB.
+
+## Drawn array and .dc convergence
+The first layout drew each 32/1 input device as one two-finger device. Magic extracted half of those fingers
+with source and drain exchanged, and ngspice then needed gmin stepping at every .dc point (about 390 Newton
+iterations a point), so the array bench timed out at slow_cold. Every device is now drawn as single fingers
+with the drain on the same side, and a tt point takes about 8 iterations.
+
 ## Open items
-- At fast_hot the near-Nyquist sine has an rms code error of 0.63 LSB, against 0.35 at tt and slow_cold,
-  while its static transitions lie within 0.20 LSB. Before the wire loads were added it read 2 LSB at
-  worst (rms 0.80). The fine bits taken straight from the folder nodes (0, 4, 8) and the midpoints between
-  them (2, 6) were then wrong up to 1 LSB of input away from their crossings, about 200 ps at the sine's
-  slope. The cause is not found yet. The latch kickback is largest at fast_hot (about 0.55 V common mode on
-  a 2 kohm source) and is the first suspect.
-- The ring spread across nodes is about 18 ps at tt and 24 ps at slow_cold on the folder bench, against a
-  budget of 20 ps. A unit of about 430 ohm would meet it at about 15% less gain.
-- The fine latch offset sigma was 3.97 mV at 1.41 V input common mode over 20 draws, at the 4 mV budget.
-- Resistor mismatch is not drawn per instance by res_high_po in these ngspice runs: the ladder taps moved
-  by about 1 uV over 20 draws. The mismatch rows therefore carry transistor mismatch only. A hand estimate
-  adds about 0.35 mV of crossing sigma for the preamp loads after averaging.
+- The ring's delay spread across its nodes is 62 ps at tt and 68 ps at slow_cold with the fine amplifiers as
+  its load, against the 20 ps that the plan gave it. It is a fixed pattern, carried as dynamic error in the
+  SNDR budget, and the near-Nyquist sine meets its row at every corner with it.
+- The power at tt is 6.09 mW, over the 6 mW stretch row by the fine amplifiers' 0.58 mW.
+- The end code widths read 0.19 LSB at fast_hot and at the crossing of fast, hot and low supply, against
+  0.2. Most of it is the interpolation ring's quarter-point pattern (about 0.08 LSB of DNL at every fold),
+  and the rest is the end crossings' drift with temperature. The corrected-resistor ring is the remedy.
+- At slow_cold every .dc point of `static` and `array` still needs gmin stepping, about 390 Newton
+  iterations a point, while the same sweep with NB held by a fixed source takes 9. The bias loop is the
+  cause, and `static` at slow_cold takes about 10 minutes with the extracted array.
+- The ring unit (2.85/3.21) is short, so its head resistance dominates and its mismatch is about 1.1% per
+  unit. It is in the 20-draw rows, and a longer unit of the same value on a wider strip would cut it.
