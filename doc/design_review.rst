@@ -34,9 +34,9 @@ amplifier, a stage added after the first cut between the interpolation ring and 
      - The worst of 63 sample sigmas from 20 draws reads about 1.37 times the true sigma, so a true 3 sigma
        of 0.4 LSB passed all 63 rows only 3 to 40% of the time, and the folder pairs were left out.
      - serious
-     - True 3 sigma budget of 0.33 LSB split over array, folder pairs and passives; a 200-draw run is
-       to be recorded as a make target.
-     - ``static`` t01 .. t63 over 20 seeds at tt; the 200-draw target is not built yet (pending)
+     - True 3 sigma budget of 0.33 LSB split over array, folder pairs and passives, and a 200-draw run
+       recorded as a make target.
+     - ``static`` t01 .. t63 over 20 seeds at tt; ``make mismatch200``, recorded in doc/records
    * - 4
      - A fine decode by counting ones reads one code low everywhere, and a testbench reference written from
        the same text agrees with it.

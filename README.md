@@ -37,35 +37,42 @@ the coarse code into binary.
 
 ## Results
 
-The figures below come from `signoff run signoff/quefold.toml` as `.ci/run` ran it on commit ad8579a, in a
-fresh clone, on 2026-12-21. Every figure is from the schematic netlists (transistors with junction areas and
-estimated wire loads). No block has a layout yet. The run ended SIGNOFF OPEN: every row that it judged was met,
-and the rows still open (the error model and the encoder's flow) are on the pending list with the parts not
-built yet.
+The figures below come from `signoff run` on both configurations as `.ci/run` runs them, on commit fb0a392
+in a fresh clone, on 2026-12-22. The static rows simulate the preamp array from its Magic extraction
+(capacitance only) and every other block from its schematic with junction areas and estimated wire loads;
+signoff labels them "met on the schematic", because the other blocks have no layout. The array row comes from
+the extracted array alone. Both runs ended as expected: SIGNOFF PASS for `preamp_array`, and SIGNOFF OPEN for
+`quefold`, whose only failing rows are the error model's and the encoder flow's, on the pending list with the
+parts not built yet.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| DNL, largest (LSB) | 0.5 | 0.15 | 0.21 | 0.19 |
-| INL, largest, endpoint fit (LSB) | 0.75 | 0.23 | 0.27 | 0.32 |
-| code 1 width error (LSB) | 0.2 | 0.137 | 0.123 | 0.186 |
-| code 62 width error (LSB) | 0.2 | 0.137 | 0.123 | 0.186 |
+| DNL, largest (LSB), extracted array | 0.5 | 0.147 | 0.205 | 0.187 |
+| INL, largest, endpoint fit (LSB), extracted array | 0.75 | 0.231 | 0.267 | 0.317 |
+| code 1 and code 62 width error (LSB), extracted array | 0.2 | 0.136 | 0.119 | 0.187 |
 | largest transition error, absolute (LSB) | | 0.35 | 0.43 | 0.20 |
-| transition shift at +20 mV common mode (LSB) | | 0.057 | 0.073 | 0.049 |
-| worst transition sigma, 20 draws (LSB) | 0.167 | 0.098 (t27) | | |
+| transition shift at +20 mV common mode (LSB) | | 0.057 | 0.072 | 0.049 |
+| slope at the fine crossings (V/V at the ring) | | 1.07 to 1.42 | 0.85 to 1.30 | 1.30 to 1.65 |
+| worst transition sigma, 20 draws (LSB) | 0.167 | 0.084 (t27) | | |
+| array alone, INL of its 17 crossings (LSB), extracted | 0.75 | 0.044 | 0.162 | 0.274 |
+| fine comparator offset sigma, 20 draws (mV) | 2.5 | 1.86 | | |
+| fine comparator offset without mismatch (mV) | 0.5 | 0.1 | 0.1 | 0.1 |
 | ramp, largest code error (LSB) | 1 | 1 | | |
 | ramp, over-range samples not clamped | | 0 | | |
-| ramp, codes not seen at 0.88 LSB a clock | | 2 | | |
+| ramp, codes not seen at 0.88 LSB a clock | | 1 | | |
 | near-Nyquist sine, largest code error (LSB) | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | | 0.35 | 0.35 | 0.63 |
-| power, VDD x (supply + ladder current) (mW) | 10 (stretch 6) | 5.49 | 3.95 | 8.29 |
+| near-Nyquist sine, rms code error (LSB) | | 0.40 | 0.55 | 0.42 |
+| power, VDD x (supply + ladder current) (mW) | 10 (stretch 6) | 6.09 | 4.33 | 9.30 |
 | bias start-up, settling (us) | 10 | 0.90 | 1.22 | 0.69 |
-| bias current, final (uA) | | 41.8 | 29.6 | 63.0 |
+| bias current, final (uA) | | 41.7 | 29.5 | 63.3 |
 | encoder testbench mismatches | 0 | 0 | | |
 | encoder outputs unknown after reset | 0 | 0 | | |
 
-Power is judged at tt only. The mismatch figure carries transistor mismatch only, because res_high_po draws no
-per-instance mismatch in these runs. The model rows (SNDR, SFDR, agreement with `static`) and the flow rows
-have no bench yet.
+Power is judged at tt only, and misses the 6 mW stretch row by the fine amplifiers' 0.58 mW. The
+comparator rows are the project's own, from the latch offset bench. The drawn array has no DRC error in
+KLayout or Magic, matches its schematic in LVS, and the planted faults (the bias without its start-up branch,
+and an averaging resistor wired to the wrong neighbour in the layout) are both caught. The model rows (SNDR,
+SFDR, agreement with `static`) and the flow rows have no bench yet.
 
 ## Use
 

@@ -2,8 +2,9 @@
 
 quefold is a 6-bit, 50 MS/s folding-interpolation ADC for SKY130 at 1.8 V. Sixteen quad-input preamps and one
 dummy are averaged by a resistor ring closed with a crossed pair of resistors (Moebius-band averaging), four
-folders of rate 4 feed a resistive interpolation ring of rate 4, and 16 fine and 3 coarse StrongARM latches
-drive a synthesisable encoder. The converter has no sample-and-hold and no trim.
+folders of rate 4 feed a resistive interpolation ring of rate 4, 16 fine amplifiers drive 16 fine StrongARM
+latches, 3 coarse latches read the input through an RC delay that matches the fine path, and the latches drive
+a synthesisable encoder. The converter has no sample-and-hold and no trim.
 
 ## Operating conditions
 
@@ -53,37 +54,45 @@ tolerates a coarse error of up to 7 LSB, and is carried as a signed value until 
 
 ## Characteristics
 
-From `signoff run` on commit ad8579a (CI, fresh clone, 2026-12-21), schematic netlists with junction areas
-and estimated wire loads. The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.71 V, -40 C, high
-resistance) and fast_hot (ff, 1.89 V, 125 C, low resistance).
+From `signoff run` on commit fb0a392 (both configurations as `.ci/run` runs them, fresh clone, 2026-12-22).
+The static rows simulate the preamp array from its Magic extraction (capacitance only) and the other blocks
+from their schematics with junction areas and estimated wire loads; the array row uses the extracted array
+alone. Every other figure comes from schematic netlists. The corners are tt (1.80 V, 27 C), slow_cold (ss,
+1.71 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.89 V, 125 C, low resistance and
+capacitance).
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| DNL, largest (LSB) | 0.5 | 0.15 | 0.21 | 0.19 |
-| INL, largest, endpoint fit (LSB) | 0.75 | 0.23 | 0.27 | 0.32 |
-| code 1 width error (LSB) | 0.2 | 0.137 | 0.123 | 0.186 |
-| code 62 width error (LSB) | 0.2 | 0.137 | 0.123 | 0.186 |
+| DNL, largest (LSB) | 0.5 | 0.147 | 0.205 | 0.187 |
+| INL, largest, endpoint fit (LSB) | 0.75 | 0.231 | 0.267 | 0.317 |
+| code 1 and code 62 width error (LSB) | 0.2 | 0.136 | 0.119 | 0.187 |
 | largest transition error, absolute (LSB) | | 0.35 | 0.43 | 0.20 |
-| transition shift at +20 mV common mode (LSB) | | 0.057 | 0.073 | 0.049 |
-| worst transition sigma, 20 draws (LSB) | 0.167 | 0.098 (t27) | | |
+| transition shift at +20 mV common mode (LSB) | | 0.057 | 0.072 | 0.049 |
+| worst transition sigma, 20 draws (LSB) | 0.167 | 0.084 (t27) | | |
+| array alone, INL of its 17 crossings (LSB) | 0.75 | 0.044 | 0.162 | 0.274 |
+| fine comparator offset sigma, 20 draws (mV) | 2.5 | 1.86 | | |
 | ramp, largest code error (LSB) | 1 | 1 | | |
 | ramp, over-range samples not clamped | | 0 | | |
-| ramp, codes not seen at 0.88 LSB a clock | | 2 | | |
+| ramp, codes not seen at 0.88 LSB a clock | | 1 | | |
 | near-Nyquist sine, largest code error (LSB) | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | | 0.35 | 0.35 | 0.63 |
-| power, VDD x (supply + ladder current) (mW) | 10 (stretch 6) | 5.49 | 3.95 | 8.29 |
+| near-Nyquist sine, rms code error (LSB) | | 0.40 | 0.55 | 0.42 |
+| power, VDD x (supply + ladder current) (mW) | 10 (stretch 6) | 6.09 | 4.33 | 9.30 |
 | bias start-up, settling (us) | 10 | 0.90 | 1.22 | 0.69 |
-| bias current, final (uA) | | 41.8 | 29.6 | 63.0 |
+| bias current, final (uA) | | 41.7 | 29.5 | 63.3 |
 | encoder testbench mismatches | 0 | 0 | | |
 | encoder outputs unknown after reset | 0 | 0 | | |
 
-The static figures come from .dc zero-crossings of the 16 interpolated fine signals, so they exclude latch
-offset, and are measured against the endpoint line. The mismatch figure is transistor mismatch only, over
-20 fixed-seed draws at tt. The ramp runs over 110% of full scale at 0.88 LSB a clock, so a narrow code can
-be stepped over without being missing. The sine is 49 cycles in 100 clocks (24.5 MHz), full scale through
-50 ohm, judged against an ideal quantizer of the input delayed by one fitted time. The code is read 5 ns
-after each clock edge and was sampled at the edge before, so the fitted time of about 25.7 ns holds 0.7 ns
-of front-end delay.
+The static figures come from .dc zero-crossings of the 16 interpolated fine signals at the ring, so they
+exclude the comparator offset, and are measured against the endpoint line. The mismatch figures carry
+transistor and resistor mismatch, over 20 fixed-seed draws at tt. The comparator offset is that of a fine
+amplifier and its latch, driven through 2 kohm at the ring's common mode. The ramp runs over 110% of full
+scale at 0.88 LSB a clock, so a narrow code can be stepped over without being missing. The sine is 49 cycles
+in 100 clocks (24.5 MHz), full scale through 50 ohm, judged against an ideal quantizer of the input delayed
+by one fitted time. The code is read 5 ns after each clock edge and was sampled at the edge before, so the
+fitted time of about 26.8 ns holds about 1.8 ns of front-end delay. Power misses the 6 mW stretch row, which
+gates nothing, by the fine amplifiers' 0.58 mW.
+
+Not yet measured: the error model's SNDR, SFDR and agreement with `static`, and the encoder's routed timing.
 
 ## Curves
 
@@ -97,4 +106,10 @@ crossings lean toward the nearer folder node.
 
 The 100 output codes of the near-Nyquist sine at tt against the delayed input, and the code error.
 
-Both plots are made by `make plots` (`quefold/plots.py`) from the tables of that run.
+![the drawn preamp array](preamp_array.png)
+
+The drawn preamp array, 996 by 76 um: the dummy and preamps 0 to 15 in ring order, with the loads and
+averaging resistors above the input pairs and the crossed closure folded back under the row.
+
+The first two plots are made by `make plots` (`quefold/plots.py`) from the tables of that run, the third by
+`make layout-plot` (`layout/plot.py`).

@@ -1,6 +1,6 @@
 # Design notes
 
-Each failure met while the first cut was built, with its cause and the fix taken.
+Each design failure met so far, with its cause and the fix taken, then the items still open.
 
 ## Closing resistor at 2.2 RA
 With RC at about 2.2 RA, as first planned, the end crossings (preamp 15 and the dummy) sat about +0.8 LSB
@@ -151,21 +151,24 @@ slow_cold and fast_hot.
 
 ## SNDR budget
 Each term is an rms transition error in LSB, and the SNDR is 37.9 dB less 10 log10(1 + 12 e^2), where e is
-their root sum of squares. Static INL is the rms of the endpoint-fit INL without mismatch, and the offset
-term is the comparator's 1.86 mV sigma at the flattest crossing of that corner. The front-end mismatch is
-the typical sigma of the 20-draw rows at tt, the dynamic term is the ring's delay pattern times the rms
-slope of the 24.93 MHz full-scale sine (3.54 LSB/ns), and noise is a hand estimate of 0.24 mV rms at the
-ring, since ngspice gives no noise in transient. These are estimates for the error model to replace.
+their root sum of squares. Static INL is the rms of the endpoint-fit INL without mismatch (`inl_rms_lsb`),
+and the offset term is the comparator's 1.86 mV sigma at the flattest crossing of that corner
+(`slope_min_vv`). The front-end mismatch is the mean of the 63 sigmas of the 20-draw rows at tt. These come
+from `signoff run` of commit fb0a392 in a fresh clone on 2026-12-22. The dynamic term is the ring's delay
+pattern (from an AC run of the ring with its 16 amplifiers and latches at 153 MHz, made while designing and
+not kept as a bench) times the rms slope of the 24.93 MHz full-scale sine (3.54 LSB/ns). Noise is a hand
+estimate of 0.24 mV rms at the ring, since ngspice gives no noise in transient. These are estimates for the
+error model to replace.
 
 | term (LSB rms) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| static INL | 0.106 | 0.137 | 0.176 |
-| comparator offset | 0.112 | 0.141 | 0.091 |
-| front-end mismatch | 0.08 | 0.08 | 0.08 |
+| static INL | 0.105 | 0.135 | 0.176 |
+| comparator offset | 0.111 | 0.141 | 0.091 |
+| front-end mismatch | 0.067 | 0.067 | 0.067 |
 | ring delay pattern | 0.082 | 0.089 | 0.074 |
 | noise (estimate) | 0.02 | 0.02 | 0.02 |
-| all, e | 0.193 | 0.231 | 0.227 |
-| SNDR (dB) | 36.3 | 35.8 | 35.8 |
+| all, e | 0.187 | 0.226 | 0.223 |
+| SNDR (dB) | 36.4 | 35.8 | 35.9 |
 
 The worst corner keeps 1.8 dB above the 34 dB row. Without the amplifier the same sum at slow_cold, with
 the latch's 0.30 LSB and the ring's smaller spread, gives 34.1 dB.
