@@ -3,7 +3,7 @@
 * input pair
 * 16/0.5: 8 um2 holds the pair near 2 mV of offset, and a short channel keeps gm/id high in
 * moderate inversion for a gain near 4.5 at 10 uA a side. The area loads each ring node with
-* about 50 fF, which is as far as the ring's delay spread allows
+* about 50 fF and triples the ring's delay spread, so the pair is no larger
 xm1 OUTN INP S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 OUTP INN S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
