@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/encoder_cosim.vvp
 
-.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 ramp-agreement clean
+.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 mismatch200-comparator ramp-agreement clean
 
 all: $(VVP) layout
 
@@ -64,6 +64,12 @@ mismatch200: all
 	mkdir -p doc/records
 	$(PYTHON) -m quefold.record build/mismatch200 "Mismatch, 200 draws at tt" "make mismatch200" > build/mismatch200.md
 	mv build/mismatch200.md doc/records/mismatch200.md
+
+mismatch200-comparator: all
+	-signoff sim signoff/quefold.toml latch_offset --corner tt --schematic --samples 200 -j $(RECORD_CORES) --out build/mismatch200_comparator
+	mkdir -p doc/records
+	$(PYTHON) -m quefold.record build/mismatch200_comparator "Comparator mismatch, 200 draws at tt" "make mismatch200-comparator" > build/mismatch200_comparator.md
+	mv build/mismatch200_comparator.md doc/records/mismatch200_comparator.md
 
 # ramp codes against the codes that the same corner's .dc transitions predict
 CORNER ?= tt
