@@ -126,7 +126,8 @@ amplifier, a stage added after the first cut between the interpolation ring and 
      - minor
      - The coarse inputs pass through a 10 kohm and 140 fF delay inside the latch array, so that both
        paths see the input about equally late. Without it ``sine`` read 32 codes wrong at tt and slow_cold.
-     - ``sine`` at every corner; coarse latch offset 6.6 mV sigma in ``latch_offset`` (20 draws at tt)
+     - ``sine`` at every corner; coarse latch offset 10.0 mV sigma over 200 draws at tt against its 20 mV
+       budget (``make mismatch200-comparator``)
    * - 16
      - The amplifier lifts the latch's input common mode from about 1.35 V to 1.59 to 1.68 V, which raises
        the latch's own offset by about 1.35 times.

@@ -94,6 +94,7 @@ Longer runs stay outside CI and write their records under `doc/records/`, met or
 | target | what it runs |
 |---|---|
 | `make mismatch200` | `static` and `latch_offset` over 200 draws at tt |
+| `make mismatch200-comparator` | `latch_offset` alone over 200 draws at tt |
 | `make crossings` | `static`, `startup` and `latch_offset` at the corners between the extremes (`signoff/crossings/crossings.toml`, read by `signoff sim` only) |
 | `make ramp-agreement CORNER=fast_hot` | `static` and `ramp` at one corner, and the ramp's codes against those that its .dc transitions predict |
 | `make layout-plot` | the PNG of the drawn array in `doc/` |

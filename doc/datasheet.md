@@ -71,6 +71,8 @@ capacitance).
 | worst transition sigma, 20 draws (LSB) | 0.167 | 0.084 (t27) | | |
 | array alone, INL of its 17 crossings (LSB) | 0.75 | 0.044 | 0.162 | 0.274 |
 | fine comparator offset sigma, 20 draws (mV) | 2.5 | 1.86 | | |
+| fine comparator offset sigma, 200 draws (mV) | | 2.02 | | |
+| worst transition sigma, 200 draws (LSB) | | 0.085 (t63) | | |
 | ramp, largest code error (LSB) | 1 | 1 | | |
 | ramp, over-range samples not clamped | | 0 | | |
 | ramp, codes not seen at 0.88 LSB a clock | | 1 | | |
@@ -91,6 +93,10 @@ in 100 clocks (24.5 MHz), full scale through 50 ohm, judged against an ideal qua
 by one fitted time. The code is read 5 ns after each clock edge and was sampled at the edge before, so the
 fitted time of about 26.8 ns holds about 1.8 ns of front-end delay. Power misses the 6 mW stretch row, which
 gates nothing, by the fine amplifiers' 0.58 mW.
+
+The two 200-draw figures come from `make mismatch200` (commit 9617704) and `make mismatch200-comparator`
+(commit e0c771f), recorded in doc/records, with the array simulated from its schematic, since the
+extraction adds capacitance only and no .dc figure sees it.
 
 Not yet measured: the error model's SNDR, SFDR and agreement with `static`, and the encoder's routed timing.
 

@@ -128,7 +128,8 @@ model's SNDR row near 34 dB. The fine amplifier has a gain of 4.2 to 4.8 over th
 ring with its 16 amplifiers), so the latch's own offset counts about a quarter as much, and the comparator
 offset is set by the amplifier's 16/0.5 pair. The latch offset bench (`latch_offset`) ramps the input by
 0.2 mV a clock through 2 kohm at the ring's common mode, taken from a folder with balanced inputs at the same
-corner. Over 20 draws at tt the comparator reads 1.86 mV sigma, and the coarse latch 6.6 mV.
+corner. Over 20 draws at tt the comparator reads 1.86 mV sigma and the coarse latch 6.6 mV, and over 200 draws
+(`make mismatch200-comparator`) 2.02 and 10.0 mV.
 
 The amplifier's input pair is the one place where offset and ring load trade. Its 8 um2 of gate loads each
 ring node with about 50 fF, and the ring's delay spread across its nodes at 153 MHz (the fine signals' rate
@@ -151,27 +152,35 @@ slow_cold and fast_hot.
 
 ## SNDR budget
 Each term is an rms transition error in LSB, and the SNDR is 37.9 dB less 10 log10(1 + 12 e^2), where e is
-their root sum of squares. Static INL is the rms of the endpoint-fit INL without mismatch (`inl_rms_lsb`),
-and the offset term is the comparator's 1.86 mV sigma at the flattest crossing of that corner
-(`slope_min_vv`). The front-end mismatch is the mean of the 63 sigmas of the 20-draw rows at tt. These come
-from `signoff run` of commit fb0a392 in a fresh clone on 2026-12-22. The dynamic term is the ring's delay
-pattern (from an AC run of the ring with its 16 amplifiers and latches at 153 MHz, made while designing and
-not kept as a bench) times the rms slope of the 24.93 MHz full-scale sine (3.54 LSB/ns). Noise is a hand
-estimate of 0.24 mV rms at the ring, since ngspice gives no noise in transient. These are estimates for the
-error model to replace.
+their root sum of squares. Static INL is the rms of the endpoint-fit INL without mismatch (`inl_rms_lsb`,
+from `signoff run` of commit fb0a392 in a fresh clone on 2026-12-22), and the offset term is the
+comparator's 2.02 mV sigma over 200 draws at the flattest crossing of that corner (`slope_min_vv`). The
+front-end mismatch is the mean of the 63 transition sigmas over 200 draws at tt (doc/records). The dynamic
+term is the ring's delay pattern (from an AC run of the ring with its 16 amplifiers and latches at 153 MHz,
+made while designing and not kept as a bench) times the rms slope of the 24.93 MHz full-scale sine
+(3.54 LSB/ns). Noise is a hand estimate of 0.24 mV rms at the ring, since ngspice gives no noise in
+transient. These are estimates for the error model to replace.
 
 | term (LSB rms) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | static INL | 0.105 | 0.135 | 0.176 |
-| comparator offset | 0.111 | 0.141 | 0.091 |
-| front-end mismatch | 0.067 | 0.067 | 0.067 |
+| comparator offset | 0.121 | 0.153 | 0.099 |
+| front-end mismatch | 0.070 | 0.070 | 0.070 |
 | ring delay pattern | 0.082 | 0.089 | 0.074 |
 | noise (estimate) | 0.02 | 0.02 | 0.02 |
-| all, e | 0.187 | 0.226 | 0.223 |
-| SNDR (dB) | 36.4 | 35.8 | 35.9 |
+| all, e | 0.194 | 0.234 | 0.227 |
+| SNDR (dB) | 36.3 | 35.7 | 35.8 |
 
-The worst corner keeps 1.8 dB above the 34 dB row. Without the amplifier the same sum at slow_cold, with
+The worst corner keeps 1.7 dB above the 34 dB row. Without the amplifier the same sum at slow_cold, with
 the latch's 0.30 LSB and the ring's smaller spread, gives 34.1 dB.
+
+## Mismatch over 200 draws
+Over 200 draws at tt the 63 transition sigmas lie between 0.065 and 0.085 LSB (t63), so the worst true
+3 sigma is 0.26 LSB against the plan's budget of 0.33 and the specification's 0.5. The first 200-draw run of
+the comparator bench read two draws at -10.5 mV, because those latches powered up with their output high
+and the bench took the power-up edge as the first decision. The bench now searches for the rise after the
+first clock, and gives the coarse latch a range of 80 mV, since its 200-draw sigma is 10 mV. The record of
+that first run is kept beside the corrected comparator run.
 
 ## Drawn array and .dc convergence
 The first layout drew each 32/1 input device as one two-finger device. Magic extracted half of those fingers
