@@ -71,8 +71,7 @@ def compare(at, output, time, vd, levels, delays):
 
 
 def measured_levels(folder):
-    data = waveforms.read_table(Path(folder) / "static.txt", ["vd", *post.FINE])
-    return transitions.transitions(data["vd"], np.array([data[name] for name in post.FINE]))
+    return transitions.transitions(*post.fine_table(Path(folder) / "static.txt"))
 
 
 def ramp_codes(folder):

@@ -20,8 +20,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 def static_levels(run, corner):
-    data = waveforms.read_table(run / "spec" / "static" / corner / "static.txt", ["vd", *post.FINE])
-    return transitions.transitions(data["vd"], np.array([data[name] for name in post.FINE]))
+    return transitions.transitions(*post.fine_table(run / "spec" / "static" / corner / "static.txt"))
 
 
 def linearity_plot(run, output):

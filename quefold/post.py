@@ -23,18 +23,22 @@ def show(figures):
         print(f"{name} = {value:.6g}")
 
 
+def fine_table(path):
+    """The sweep and the 16 fine signals of a table that the static bench writes."""
+    data = waveforms.read_table(path, ["vd", *FINE])
+    return data["vd"], np.array([data[name] for name in FINE])
+
+
 def static(folder):
-    levels, slopes = {}, {}
-    for table in ("static", "static_cm"):
-        data = waveforms.read_table(folder / f"{table}.txt", ["vd", *FINE])
-        fine = np.array([data[name] for name in FINE])
-        levels[table] = transitions.transitions(data["vd"], fine)
-        slopes[table] = transitions.slopes(data["vd"], fine, levels[table])
-    figures = transitions.linearity(levels["static"])
-    figures["slope_min_vv"] = float(np.min(slopes["static"]))
-    figures["slope_max_vv"] = float(np.max(slopes["static"]))
-    figures["cm_shift_lsb"] = transitions.shift_max_lsb(levels["static"], levels["static_cm"])
-    figures |= transitions.errors_lsb(levels["static"])
+    vd, fine = fine_table(folder / "static.txt")
+    levels = transitions.transitions(vd, fine)
+    slopes = transitions.slopes(vd, fine, levels)
+    moved = transitions.transitions(*fine_table(folder / "static_cm.txt"))
+    figures = transitions.linearity(levels)
+    figures["slope_min_vv"] = float(np.min(slopes))
+    figures["slope_max_vv"] = float(np.max(slopes))
+    figures["cm_shift_lsb"] = transitions.shift_max_lsb(levels, moved)
+    figures |= transitions.errors_lsb(levels)
     return figures
 
 

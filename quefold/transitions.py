@@ -60,11 +60,9 @@ def slopes(vd, fine, levels):
         raise MeasurementError(f"expected {FINE_SIGNALS} fine signals over the sweep, got shape {fine.shape}")
     if levels.shape != (CODES - 1,):
         raise MeasurementError(f"expected {CODES - 1} transitions, got {levels.shape}")
-    found = []
-    for k, level in zip(range(1, CODES), levels):
-        gradient = np.gradient(fine[crossing_of(k)[0]], vd)
-        found.append(abs(float(np.interp(level, vd, gradient))))
-    return np.array(found)
+    gradients = np.gradient(fine, vd, axis=1)
+    return np.array([abs(float(np.interp(level, vd, gradients[crossing_of(k)[0]])))
+                     for k, level in zip(range(1, CODES), levels)])
 
 
 def endpoint_fit(levels):
