@@ -52,24 +52,26 @@ sine: setup all
 CROSSING_CORNERS := slow_cold,fast_hot_low_supply,slow_cold_low_passives,fast_hot_high_passives,slow_hot_high_passives,fast_cold_low_passives
 CROSSING_BENCHES := static startup latch_offset
 RECORD_CORES ?= 3
+comma := ,
+
+# record FOLDER,TITLE,COMMAND: doc/records/FOLDER.md from build/FOLDER, written whole or not at all
+define record
+	mkdir -p doc/records
+	$(PYTHON) -m quefold.record build/$(1) "$(2)" "$(3)" > build/$(1).md
+	mv build/$(1).md doc/records/$(1).md
+endef
 
 crossings: all
 	-signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --schematic --samples 0 -j $(RECORD_CORES) --out build/crossings
-	mkdir -p doc/records
-	$(PYTHON) -m quefold.record build/crossings "Corner crossings" "make crossings" > build/crossings.md
-	mv build/crossings.md doc/records/crossings.md
+	$(call record,crossings,Corner crossings,make crossings)
 
 mismatch200: all
 	-signoff sim signoff/quefold.toml static latch_offset --corner tt --schematic --samples 200 -j $(RECORD_CORES) --out build/mismatch200
-	mkdir -p doc/records
-	$(PYTHON) -m quefold.record build/mismatch200 "Mismatch, 200 draws at tt" "make mismatch200" > build/mismatch200.md
-	mv build/mismatch200.md doc/records/mismatch200.md
+	$(call record,mismatch200,Mismatch$(comma) 200 draws at tt,make mismatch200)
 
 mismatch200-comparator: all
 	-signoff sim signoff/quefold.toml latch_offset --corner tt --schematic --samples 200 -j $(RECORD_CORES) --out build/mismatch200_comparator
-	mkdir -p doc/records
-	$(PYTHON) -m quefold.record build/mismatch200_comparator "Comparator mismatch, 200 draws at tt" "make mismatch200-comparator" > build/mismatch200_comparator.md
-	mv build/mismatch200_comparator.md doc/records/mismatch200_comparator.md
+	$(call record,mismatch200_comparator,Comparator mismatch$(comma) 200 draws at tt,make mismatch200-comparator)
 
 # ramp codes against the codes that the same corner's .dc transitions predict
 CORNER ?= tt
