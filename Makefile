@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/encoder_cosim.vvp
 
-.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 mismatch200-comparator ramp-agreement clean
+.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 mismatch200-comparator ramp-agreement model-sine clean
 
 all: $(VVP) layout
 
@@ -80,8 +80,18 @@ ramp-agreement: all
 	-signoff sim signoff/quefold.toml static ramp --corner $(CORNER) --samples 0 -j 2 --out $(AGREEMENT)
 	$(PYTHON) -m quefold.agreement $(AGREEMENT)/spec/static/$(CORNER) $(AGREEMENT)/spec/ramp/$(CORNER)
 
+# the model's codes for the sine bench's own samples against the transistors', at one corner
+model-sine: all
+	-signoff sim signoff/quefold.toml model sine --corner $(CORNER) --samples 0 -j 2 --out build/model_sine/$(CORNER)
+	mkdir -p doc/records
+	$(PYTHON) -m quefold.model_sine build/model_sine/$(CORNER)/spec/model/$(CORNER) build/model_sine/$(CORNER)/spec/sine/$(CORNER) \
+		"make model-sine CORNER=$(CORNER)" > build/model_sine/$(CORNER).md
+	mv build/model_sine/$(CORNER).md doc/records/model_sine_$(CORNER).md
+
 plots:
 	$(PYTHON) -m quefold.plots build/signoff/quefold doc
+
+include flow/flow.mk
 
 clean:
 	rm -rf build

@@ -29,7 +29,8 @@ amplifier, a stage added after the first cut between the interpolation ring and 
      - serious
      - The closing resistor RC is a designed value, RA is at least twice the load, and RC's drift over
        temperature is carried in the INL budget.
-     - ``static`` at slow_cold and fast_hot; the model's per-corner linear range (model not built yet)
+     - ``static`` at slow_cold and fast_hot; ``model`` fits G_C and each preamp's linear range at every
+       corner; the ``closing_resistor`` fault (RC = RA) fails ``model_sndr``
    * - 3
      - The worst of 63 sample sigmas from 20 draws reads about 1.37 times the true sigma, so a true 3 sigma
        of 0.4 LSB passed all 63 rows only 3 to 40% of the time, and the folder pairs were left out.
@@ -83,8 +84,10 @@ amplifier, a stage added after the first cut between the interpolation ring and 
        about 32.2 dB in all, while the model would still report about 35.5 dB.
      - serious
      - The model takes each crossing's delay from transient block benches near 24.93 MHz at every corner
-       and adds delay times input slope to that crossing; its result is checked against ``sine``.
-     - model (not built yet, listed as pending)
+       and delays the input by it at that crossing, which is delay times input slope to first order; its
+       result is checked against ``sine``.
+     - ``model`` (delay deck at every corner); ``make model-sine`` against the sine bench's codes,
+       recorded in doc/records
    * - 11
      - The start-up row times settling to within 2% of the final current, so a reference that never
        starts settles at once to its leakage level and passes. A fast supply ramp also couples charge into

@@ -2,7 +2,7 @@
 
     python3 -m quefold.plots RUN_FOLDER OUTPUT_FOLDER
 
-RUN_FOLDER holds spec/static/CORNER/ and spec/sine/tt/ as signoff leaves them.
+RUN_FOLDER holds spec/static/CORNER/, spec/sine/tt/ and spec/model/CORNER/ as signoff leaves them.
 """
 
 import sys
@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import CODES, LSB, codes, post, transitions, waveforms
+from . import CODES, LSB, MeasurementError, codes, model, post, transitions
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
@@ -58,13 +58,43 @@ def sine_plot(run, output):
     figure.savefig(output / "sine_tt.png", dpi=80)
 
 
+def spectrum_plot(run, output):
+    """The model's record at the corner with the lowest SNDR."""
+    records = {}
+    for corner in CORNERS:
+        path = run / "spec" / "model" / corner / "codes.txt"
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no model record")
+        records[corner] = np.loadtxt(path)
+    figures = {corner: model.spectrum_figures(record) for corner, record in records.items()}
+    worst = min(figures, key=lambda corner: figures[corner]["sndr_db"])
+    power = figures[worst]["power"]
+    relative = 10 * np.log10(np.maximum(power, 1e-30) / power[model.CYCLES])
+    frequency = np.arange(len(power)) / model.SAMPLES * model.RATE / 1e6
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    axis.plot(frequency[1:], relative[1:], linewidth=0.8)
+    axis.set_ylim(-90, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dB below the signal")
+    axis.set_title(f"model at {worst}: SNDR {figures[worst]['sndr_db']:.1f} dB, SFDR {figures[worst]['sfdr_db']:.1f} dB",
+                   fontsize="medium")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "model_spectrum.png", dpi=80)
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
     run, output = Path(argv[1]), Path(argv[2])
-    linearity_plot(run, output)
-    sine_plot(run, output)
+    try:
+        linearity_plot(run, output)
+        sine_plot(run, output)
+        spectrum_plot(run, output)
+    except MeasurementError as error:
+        print(f"error: plots: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -7,17 +7,18 @@ import numpy as np
 from . import MeasurementError
 
 
-def read_table(path, columns):
+def read_table(path, columns, least=2):
     """The named columns of a wrdata table written with wr_vecnames and wr_singlescale.
 
-    Returns a dict of name to array. Every row must hold one number a column, and every asked column must be there.
+    Returns a dict of name to array. Every row must hold one number a column, every asked column must be there,
+    and there must be `least` rows or more (1 for an operating point or a one-frequency ac run).
     """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such table")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: fewer than two rows of data")
+    if len(lines) < least + 1:
+        raise MeasurementError(f"{path}: fewer than {least} rows of data")
     names = [name.lower() for name in lines[0].split()]
     rows = []
     for number, line in enumerate(lines[1:], start=2):

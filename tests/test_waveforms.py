@@ -19,7 +19,7 @@ def test_reads_named_columns(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("time vd\n0 1\n1 x\n2 3\n", "not a number"),
     ("time vd\n0 1\n1\n2 3\n", "1 values"),
-    ("time vd\n0 1\n", "fewer than two"),
+    ("time vd\n0 1\n", "fewer than 2"),
     ("time vd\n0 1\n1 nan\n2 3\n", "not finite"),
     ("time vx\n0 1\n1 2\n2 3\n", "no column vd"),
 ])

@@ -1,0 +1,24 @@
+QUEFOLD_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+SKY130_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = encoder
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(QUEFOLD_ROOT)/rtl/encoder.sv
+export SDC_FILE = $(QUEFOLD_ROOT)/flow/encoder.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# the ss library at 1.60 V is slower than the converter's slow_cold corner, and the ff one at 1.95 V
+# and -40 C faster than its fast_hot corner
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+
+# reports
+export POST_FINAL_REPORT_TCL = $(QUEFOLD_ROOT)/flow/corner_report.tcl

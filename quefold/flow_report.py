@@ -1,0 +1,145 @@
+"""Figures of the encoder's OpenROAD run, from the reports and metrics that the flow writes.
+
+    python3 -m quefold.flow_report WORK_HOME
+"""
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+from . import MeasurementError
+
+RUN = Path("sky130hd", "encoder", "base")
+CORNERS = ("slow", "fast")
+PATH_TYPES = ("max", "min")
+
+# report_checks prints slack to 0.1 ps and the metrics keep six digits
+AGREEMENT_NS = 1e-3
+
+SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", re.M)
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+
+
+def read_metrics(path):
+    """A metrics file as a dictionary in which a repeated key keeps its last value.
+
+    The routing step runs check_antennas twice and records both results under one key, so the last one is
+    that of the routed design.
+    """
+    try:
+        pairs = json.loads(read_text(path), object_pairs_hook=lambda pairs: pairs)
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: not a metrics file ({error})") from None
+    if not isinstance(pairs, list):
+        raise MeasurementError(f"{path}: not a metrics file")
+    return dict(pairs)
+
+
+def metric(metrics, key, path):
+    if key not in metrics:
+        raise MeasurementError(f"{path}: no {key}")
+    value = metrics[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasurementError(f"{path}: {key} is {value!r}, not a number")
+    return value
+
+
+def count(metrics, key, path):
+    value = metric(metrics, key, path)
+    if value != int(value) or value < 0:
+        raise MeasurementError(f"{path}: {key} is {value!r}, not a count")
+    return int(value)
+
+
+def drc_markers(path):
+    """Violations listed in detailed routing's DRC report, which is empty after a clean route."""
+    markers = 0
+    for line in read_text(path).splitlines():
+        if line.startswith("  violation type:"):
+            markers += 1
+        elif line.strip() and not line.startswith("    "):
+            raise MeasurementError(f"{path}: unexpected line {line!r}")
+    return markers
+
+
+def worst_slacks(path):
+    """Worst slack in ns for each corner and path type (max: setup and recovery, min: hold and removal)."""
+    text = read_text(path)
+    worst = {}
+    for block in re.split(r"^(?=Startpoint:)", text, flags=re.M)[1:]:
+        fields = dict(re.findall(r"^(Path Type|Corner): (\S+)\s*$", block, re.M))
+        slacks = SLACK.findall(block)
+        if set(fields) != {"Path Type", "Corner"} or len(slacks) != 1:
+            raise MeasurementError(f"{path}: a path without one corner, path type and slack: {block.splitlines()[0]}")
+        corner, path_type = fields["Corner"], fields["Path Type"]
+        if corner not in CORNERS or path_type not in PATH_TYPES:
+            raise MeasurementError(f"{path}: unexpected corner {corner!r} or path type {path_type!r}")
+        try:
+            slack = float(slacks[0][0])
+        except ValueError:
+            raise MeasurementError(f"{path}: slack {slacks[0][0]!r} is not a number") from None
+        if not math.isfinite(slack) or (slack < 0) != (slacks[0][1] == "VIOLATED"):
+            raise MeasurementError(f"{path}: slack {slacks[0][0]} marked {slacks[0][1]}")
+        key = (corner, path_type)
+        worst[key] = min(worst.get(key, slack), slack)
+
+    for corner in CORNERS:
+        for path_type in PATH_TYPES:
+            if (corner, path_type) not in worst:
+                raise MeasurementError(f"{path}: no {path_type} path at the {corner} corner")
+    return worst
+
+
+def figures(work):
+    work = Path(work)
+    reports, logs = work / "reports" / RUN, work / "logs" / RUN
+
+    # routing
+    route_path = logs / "5_2_route.json"
+    route = read_metrics(route_path)
+    drc = count(route, "detailedroute__route__drc_errors", route_path)
+    antenna = count(route, "detailedroute__antenna__violating__nets", route_path)
+    markers = drc_markers(reports / "5_route_drc.rpt")
+    if markers != drc:
+        raise MeasurementError(f"the DRC report lists {markers} violations and {route_path} counts {drc}")
+
+    # timing
+    slacks = worst_slacks(reports / "6_finish_corners.rpt")
+    finish_path = logs / "6_report.json"
+    finish = read_metrics(finish_path)
+    for path_type, key in (("max", "finish__timing__setup__ws"), ("min", "finish__timing__hold__ws")):
+        reported = min(slacks[corner, path_type] for corner in CORNERS)
+        recorded = metric(finish, key, finish_path)
+        if abs(reported - recorded) > AGREEMENT_NS:
+            raise MeasurementError(f"the corner report's worst {path_type} slack {reported} ns is not {key} = {recorded}")
+
+    return {
+        "violations": drc + antenna,
+        **{f"worst_slack_{corner}_ns": min(slacks[corner, path_type] for path_type in PATH_TYPES) for corner in CORNERS},
+    }
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        results = figures(argv[1])
+    except MeasurementError as error:
+        print(f"error: flow_report: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -97,12 +97,14 @@ Longer runs stay outside CI and write their records under `doc/records/`, met or
 | `make mismatch200-comparator` | `latch_offset` alone over 200 draws at tt |
 | `make crossings` | `static`, `startup` and `latch_offset` at the corners between the extremes (`signoff/crossings/crossings.toml`, read by `signoff sim` only) |
 | `make ramp-agreement CORNER=fast_hot` | `static` and `ramp` at one corner, and the ramp's codes against those that its .dc transitions predict |
+| `make model-sine CORNER=tt` | `model` and `sine` at one corner, and the model's codes for the sine bench's own 100 samples against the transistors' |
 | `make layout-plot` | the PNG of the drawn array in `doc/` |
+| `make plots` | the datasheet's other PNGs in `doc/`, from the tables of the last `signoff run` of `quefold.toml` |
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with
 its XSPICE code models, Icarus Verilog (d_cosim runs the encoder on Icarus), Magic with the SKY130 PDK under
-`$PDK_ROOT`, KLayout and netgen (which signoff runs for DRC and LVS), and Python 3 with NumPy, matplotlib and
-pytest. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every
+`$PDK_ROOT`, KLayout and netgen (which signoff runs for DRC and LVS), Yosys and OpenROAD with the stock
+OpenROAD flow under `$FLOW_HOME` (the encoder's flow), and Python 3 with NumPy, matplotlib and pytest. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every
 failure on the pending list, `signoff/pending`, which states the reason for each open row.
 
 ## Files
@@ -112,8 +114,9 @@ failure on the pending list, `signoff/pending`, which states the reason for each
 | `cells/` | one block a file, hand-written SPICE on nfet_01v8, pfet_01v8 and res_high_po; `quefold.spice` is the top and holds the index maps |
 | `layout/` | the Magic script that draws the preamp array, and the script of its PNG |
 | `rtl/` | the encoder, its d_cosim wrapper and its two Icarus testbenches |
-| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, `latch_offset`, `array`, the shared supply and clock lines, and the d_cosim fragment |
-| `quefold/` | the measurements: transitions to DNL, INL, code widths and slopes, the array's crossings, code error with one fitted delay, ramp against .dc agreement, power, and the record writer |
-| `tests/` | pytest tests of the measurements, and the planted faults (`tests/faults/`) |
+| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, `latch_offset`, `array`, the shared supply and clock lines, and the d_cosim fragment; `benches/model/` holds the error model's block decks |
+| `quefold/` | the measurements: transitions to DNL, INL, code widths and slopes, the array's crossings, code error with one fitted delay, ramp against .dc agreement, power, and the record writer; the error model (`model.py`), its fits (`fit.py`), its bench (`model_bench.py`) and deck runner (`spice.py`); the reader of the flow's reports |
+| `flow/` | the encoder's OpenROAD flow: its configuration, constraints, a per-corner report hook and the make fragment with `flow` and `flow-check` |
+| `tests/` | pytest tests of the measurements and the model, the inputs that they read (`tests/cases/`), and the planted faults (`tests/faults/`) |
 | `signoff/` | the two configurations, the copies of the locked limits, the crossing corners, and the pending list |
 | `doc/` | datasheet, design notes, design review, plots, and the records of runs made outside CI (`doc/records/`) |

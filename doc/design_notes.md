@@ -188,6 +188,57 @@ with source and drain exchanged, and ngspice then needed gmin stepping at every 
 iterations a point), so the array bench timed out at slow_cold. Every device is now drawn as single fingers
 with the drain on the same side, and a tt point takes about 8 iterations.
 
+## Error model
+`quefold/model.py` carries the converter as a chain of fitted blocks, in differential quantities. The ladder
+gives the taps T_0 .. T_32 (T_0 = VREFN, T_32 = VREFP), and node i of the array (0 the dummy, i + 1 preamp i)
+compares the input v_d with r_i = T_(2i+2) - T_(30-2i) (the dummy with T_0 - T_32). Each preamp steers
+
+    I_i = A_i tanh((v_d - r_i - x_i) / L_i)
+
+into the array, whose outputs are V = G^-1 I. G holds G_L at every node, G_A between neighbours and G_C across
+the crossed closure, which joins preamp 15's positive output to the dummy's negative one and so adds
+G_C (v_16 + v_0). Folder m sums its five pairs, J_m = sum over p of s_p B_p tanh((u_mp - phi_p) / Lambda_p),
+with u_mp the outputs of preamps m, m+4, m+8 and m+12 and, for the fifth pair, VREFN against VREFP (folders
+0 to 2) or the dummy swapped (folder 3). The ring gives the 16 fine signals f_j = sum over m of W_jm J_m, and
+their zero crossings are the model's transitions t_k, with slopes s_k = df_j/dv_d.
+
+Every parameter comes from a block deck in `benches/model/`, simulated by the `model` bench at signoff's corner
+from the same netlist as the other benches (the array from its extraction):
+
+| deck | gives |
+|---|---|
+| ladder | T_0 .. T_32, and a second set with the kit's mismatch drawn (seed 11) |
+| array | V(v_d) of the 17 nodes, and three columns of the output impedance, from which G_L, G_A and G_C are fitted (G z_k = e_k, least squares); then I = G V and one tanh a node |
+| folder | each pair swept with the others held at the array's saturated output, J_p = v_out / Z_f, one tanh a pair |
+| ring | W_jm from a test current into each folder's outputs, with the four folders and 16 fine amplifiers in place |
+| chain | the transistors' own .dc transitions, against which the model is judged |
+| comparators | the 16 fine comparators' offsets o_j, drawn with the kit's mismatch (seed 7) |
+| noise | sigma_n at the input and sigma_c at a comparator input, estimated from `.noise` |
+| delay | each transition's delay d_k at the ring, with the input rising and falling, near 24.93 MHz, and the power |
+
+The record of 2048 samples (1021 cycles, -0.03 dBFS, at which an ideal quantizer reads 37.92 dB) passes
+transition k at sample time t_n where
+
+    x(t_n - d_k) > t_k + o_j / s_k + sigma_k z_nk,   sigma_k^2 = sigma_n^2 + (sigma_c / s_k)^2
+
+with d_k the rising-input or falling-input delay as x rises or falls at t_n, z drawn per sample and
+transition (seed 3), and the drawn ladder. The code is the count of transitions passed. The input is
+delayed rather than each threshold moved by delay times slope, because at about 1.5 ns the second-order
+term would reach 0.9 LSB at the peaks. The coarse decisions are taken as right, because the encoder corrects a coarse
+error of up to 7 LSB.
+
+## Crossing delays read after the fine amplifiers
+The delay deck first read the fine signals at the amplifier outputs, where the latches see them. The delays
+came out bowed, 2.0 ns at mid-range and 2.8 ns at the ends, and the model's SNDR at tt was 28.6 dB (a
+`signoff sim` of the model bench made while designing). Against the 100 codes of the sine bench at tt (the
+CI run of commit a9d2b95, through `quefold.model_sine`) the model then differed in 42 samples, and in 20 with
+one common delay in place of the measured ones. Each latch's regeneration kicks its amplifier's outputs after the edge, and where the input passes a
+transition slowly, near the ends of the range, the first zero crossing after the passage lands on such a
+glitch. The latch has decided by then, so the glitch is not a delay that it sees. The deck now reads the
+ring nodes, where a run at tt made while designing gave delays flat at about 1.5 ns with a 57 ps spread,
+rising only at t1 to t3 and t61 to t63. The amplifiers add a delay common to all 16 paths (0.47 to 0.57 ns), which does not change
+the SNDR. With the ring delays the model differed from the same sine run in 4 of 100 samples.
+
 ## Open items
 - The ring's delay spread across its nodes is 62 ps at tt and 68 ps at slow_cold with the fine amplifiers as
   its load, against the 20 ps that the plan gave it. It is a fixed pattern, carried as dynamic error in the

@@ -1,0 +1,31 @@
+# Model against the near-Nyquist sine
+
+Written by `python3 -m quefold.model_sine on a signoff sim of the model bench at tt (work tree before commit) and the sine run at tt of CI on a9d2b95` (quefold/model_sine.py) on 2026-12-22, work tree at 1a7f301-dirty, from the model bench in build/model_tt/spec/model/tt and the sine bench in /tmp/ci/main/build/signoff/quefold/spec/sine/tt. The model takes the same 100 sampling instants, less the delay fitted to the transistors' codes and plus its own front-end delay fitted to the same codes (model_reference_ns), with its nominal parameters and its crossing delays (no mismatch and no noise, as in the sine bench).
+
+| figure | value |
+|---|---|
+| samples | 100 |
+| delay_ns | 26.77 |
+| model_reference_ns | 1.55 |
+| transistor_max_code_err_lsb | 1 |
+| differing | 12 |
+| largest_difference | 1 |
+| rms_difference_lsb | 0.3464 |
+| model_max_err_lsb | 1 |
+
+## Samples that differ
+
+| sample | transistors | model |
+|---|---|---|
+| 11 | 19 | 20 |
+| 19 | 6 | 7 |
+| 24 | 61 | 62 |
+| 26 | 62 | 63 |
+| 33 | 1 | 0 |
+| 35 | 2 | 1 |
+| 61 | 44 | 43 |
+| 69 | 57 | 56 |
+| 74 | 2 | 1 |
+| 76 | 1 | 0 |
+| 83 | 62 | 63 |
+| 85 | 61 | 62 |
