@@ -43,6 +43,17 @@ reset, rst_n, that clears every register.
 | f[15:0], c[2:0] | in | latch outputs |
 | dout[5:0] | out | binary code, 0 below and 63 above full scale |
 
+## Timing
+
+| parameter | value |
+|---|---|
+| sampling instant | rising edge of CLK at the fine and coarse latches; the converter has no sample-and-hold |
+| front-end delay, input to latch input | about 1.5 ns to the ring (model delay deck, 1.4 to 2.1 ns over the transitions at tt) and 0.5 ns in the fine amplifiers; the coarse inputs pass an RC of about 1.5 ns |
+| F, C valid | from about 1 ns after CLK rises until the next rising edge |
+| encoder capture | F and C on the falling edge of CLK |
+| latency | DOUT changes one clock period after the sampling edge |
+| reset | rst_n low clears every encoder register, so DOUT reads 0; the first code after release is registered on the first rising edge that follows a falling edge with rst_n high |
+
 ## Transfer function
 
 Code n spans t_n to t_(n+1), where t_k lies at vd = (k - 32) LSB and one LSB is 15.625 mV. Preamp i crosses at
