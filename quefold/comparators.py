@@ -1,4 +1,7 @@
-"""Fine comparator offsets and noise estimates printed by the model's block decks."""
+"""Fine comparator offsets and noise estimates printed by the model's block decks.
+
+The decks' logs are checked where they run (spice.run); these read the figures that they printed.
+"""
 
 import numpy as np
 
@@ -8,7 +11,6 @@ COMPARATORS = 16
 RAMP = ("ramp_start_mv", "ramp_step_mv", "ramp_steps")
 NOISE = ("gain_t32_vv", "noise_front_t32_mv", "gain_t34_vv", "noise_front_t34_mv",
          "latch_window_ps", "latch_current_ua", "latch_noise_mv")
-FALLBACK = "Transient op started"
 
 
 def _require(figures, names, deck):
@@ -21,20 +23,12 @@ def _require(figures, names, deck):
     return values
 
 
-def _check_log(log, deck):
-    if not log.strip():
-        raise MeasurementError(f"{deck}: empty log")
-    if FALLBACK in log:
-        raise MeasurementError(f"{deck}: an operating point failed and ngspice fell back to a transient one")
-
-
-def offsets(figures, log):
+def offsets(figures):
     """The 16 offsets in mV, referred to the comparator input, from benches/model/comparators.sp.
 
     Every offset must sit half a ramp step below one of the ramp's samples after its first, as the deck
     computes it, so an edited or misread figure fails.
     """
-    _check_log(log, "comparators.sp")
     start, step, steps = _require(figures, RAMP, "comparators.sp")
     if not step > 0 or steps < 2 or steps != round(steps):
         raise MeasurementError(f"comparators.sp: ramp of {steps} steps of {step} mV is not a ramp")
@@ -48,13 +42,12 @@ def offsets(figures, log):
     return values
 
 
-def noise(figures, log):
+def noise(figures):
     """The noise estimates of benches/model/noise.sp, by name.
 
     The front-end figures are referred to the converter input, the latch's to the latch input. Every one
     must be positive.
     """
-    _check_log(log, "noise.sp")
     values = _require(figures, NOISE, "noise.sp")
     for name, value in zip(NOISE, values):
         if not value > 0:

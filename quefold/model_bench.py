@@ -72,10 +72,10 @@ def run(environment=os.environ):
     agree = model.agreement_lsb(levels, measured)
 
     # comparators, noise and crossing delays
-    where, figures = simulate("comparators", mismatch_seed=COMPARATOR_SEED)
-    offsets = comparators.offsets(figures, (where / "comparators.log").read_text()) * 1e-3
-    where, figures = simulate("noise")
-    estimates = comparators.noise(figures, (where / "noise.log").read_text())
+    _, figures = simulate("comparators", mismatch_seed=COMPARATOR_SEED)
+    offsets = comparators.offsets(figures) * 1e-3
+    _, figures = simulate("noise")
+    estimates = comparators.noise(figures)
     noise_input, noise_comparator, amplifier = noise_figures(estimates, slopes)
     where, _ = simulate("delay")
     timing = delay.measure(where / "delay.txt", measured, vdd)

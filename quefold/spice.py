@@ -94,11 +94,19 @@ def run(deck, folder, header, netlist, mismatch_seed=None, name=None, parameters
                             env={**os.environ, "HOME": str(where.resolve())})
     log = result.stdout + result.stderr
     (where / f"{deck.stem}.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or bad or not log.strip():
-        reason = bad[0] if bad else f"exit status {result.returncode}"
-        raise MeasurementError(f"{deck.name}: {reason} (log in {where / (deck.stem + '.log')})")
+    check_log(log, result.returncode, f"{deck.name}", where / f"{deck.stem}.log")
     return where, figures_of(log)
+
+
+def check_log(log, status, deck, path):
+    """Fails on a non-zero exit status, an empty log or a line that FAILURE matches, among them an operating
+    point that ngspice could only find by its transient fall-back."""
+    bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    if not log.strip():
+        bad.insert(0, "empty log")
+    if status != 0 or bad:
+        reason = bad[0] if bad else f"exit status {status}"
+        raise MeasurementError(f"{deck}: {reason} (log in {path})")
 
 
 def main(argv):

@@ -22,7 +22,7 @@ def on_ramp(samples, start=-9.0, step=0.25):
 def test_offsets_in_comparator_order():
     samples = [40, 12, 70, 33, 41, 39, 2, 72, 45, 50, 20, 60, 41, 41, 8, 65]
     log = comparator_log(on_ramp(samples))
-    offsets = comparators.offsets(figures_of(log), log)
+    offsets = comparators.offsets(figures_of(log))
     assert offsets.shape == (16,)
     assert offsets[0] == pytest.approx(0.875)
     assert offsets[1] == pytest.approx(-6.125)
@@ -34,7 +34,7 @@ def test_offsets_in_comparator_order():
 def test_first_and_last_samples_are_inside():
     values = on_ramp([1] + [40] * 14 + [72])
     log = comparator_log(values)
-    offsets = comparators.offsets(figures_of(log), log)
+    offsets = comparators.offsets(figures_of(log))
     assert offsets[0] == pytest.approx(-8.875)
     assert offsets[15] == pytest.approx(8.875)
 
@@ -43,13 +43,13 @@ def test_missing_comparator_fails():
     values = on_ramp([40] * 16)
     log = comparator_log(values).replace("offset_mv7 = ", "offset_mv7 ")
     with pytest.raises(MeasurementError, match="offset_mv7"):
-        comparators.offsets(figures_of(log), log)
+        comparators.offsets(figures_of(log))
 
 
 def test_missing_ramp_fails():
     log = comparator_log(on_ramp([40] * 16)).replace("ramp_step_mv", "ramp_stride_mv")
     with pytest.raises(MeasurementError, match="ramp_step_mv"):
-        comparators.offsets(figures_of(log), log)
+        comparators.offsets(figures_of(log))
 
 
 @pytest.mark.parametrize("value, message", [
@@ -62,18 +62,9 @@ def test_garbled_offset_fails(value, message):
     figures = figures_of(comparator_log(on_ramp([40] * 16)))
     figures["offset_mv3"] = value
     with pytest.raises(MeasurementError, match=message):
-        comparators.offsets(figures, LOG)
+        comparators.offsets(figures)
 
 
-def test_offsets_fail_on_transient_operating_point():
-    log = comparator_log(on_ramp([40] * 16)) + "Note: Transient op started\n"
-    with pytest.raises(MeasurementError, match="transient"):
-        comparators.offsets(figures_of(log), log)
-
-
-def test_offsets_fail_on_empty_log():
-    with pytest.raises(MeasurementError, match="empty log"):
-        comparators.offsets(figures_of(comparator_log(on_ramp([40] * 16))), "")
 
 
 NOISE_LOG = """edge                =  5.050470e-09
@@ -91,7 +82,7 @@ noise_front_t34_mv = 4.0990400000e-01
 
 
 def test_noise_known_answer():
-    figures = comparators.noise(figures_of(NOISE_LOG), NOISE_LOG)
+    figures = comparators.noise(figures_of(NOISE_LOG))
     assert figures["noise_front_t32_mv"] == pytest.approx(0.332213)
     assert figures["noise_front_t34_mv"] == pytest.approx(0.409904)
     assert figures["gain_t34_vv"] == pytest.approx(4.50573)
@@ -102,16 +93,10 @@ def test_noise_known_answer():
 def test_noise_missing_figure_fails():
     log = NOISE_LOG.replace("noise_front_t34_mv = ", "noise_front_t34_mv: ")
     with pytest.raises(MeasurementError, match="noise_front_t34_mv"):
-        comparators.noise(figures_of(log), log)
+        comparators.noise(figures_of(log))
 
 
 def test_noise_not_positive_fails():
     log = NOISE_LOG.replace("latch_noise_mv = 3.2495200000e-01", "latch_noise_mv = -3.2495200000e-01")
     with pytest.raises(MeasurementError, match="latch_noise_mv"):
-        comparators.noise(figures_of(log), log)
-
-
-def test_noise_fails_on_transient_operating_point():
-    log = NOISE_LOG + "Note: Transient op started\nNote: Transient op finished successfully\n"
-    with pytest.raises(MeasurementError, match="transient"):
-        comparators.noise(figures_of(log), log)
+        comparators.noise(figures_of(log))

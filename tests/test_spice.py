@@ -55,6 +55,22 @@ def test_run_returns_figures_and_fails_on_an_error(tmp_path):
         spice.run(bad, tmp_path / "runs", tmp_path / "header.spice", tmp_path / "cells.spice")
 
 
+@pytest.mark.parametrize("log, status, reason", [
+    ("Note: Transient op started\nNote: Transient op finished successfully\nx = 1\n", 0, "Transient op started"),
+    ("", 0, "empty log"),
+    ("   \n", 0, "empty log"),
+    ("x = 1\n", 1, "exit status 1"),
+    ("Error: no such vector nothere\nx = 1\n", 0, "no such vector"),
+])
+def test_log_check_fails(log, status, reason):
+    with pytest.raises(MeasurementError, match=reason):
+        spice.check_log(log, status, "block.sp", "block.log")
+
+
+def test_log_check_passes_a_clean_log():
+    spice.check_log("Note: Simulation executed from .control section\nx = 1\n", 0, "block.sp", "block.log")
+
+
 def test_missing_signoff_paths_fail(tmp_path):
     with pytest.raises(MeasurementError, match="SIGNOFF_HEADER"):
         spice.signoff_paths({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": "x"})
