@@ -65,7 +65,8 @@ amplifier, a stage added after the first cut between the interpolation ring and 
        so a positive overload read 0.
      - serious
      - Signed fold index of at least 3 bits until the clamp; the ramp runs to 110% of full scale.
-     - ``ramp`` over_range_errors; ``encoder`` bench over- and under-range vectors with the edge bit both ways
+     - ``ramp`` over_range_errors; ``encoder`` bench over- and under-range vectors with the edge bit both ways;
+       the ``fold_wrap`` fault (a 2-bit fold index) fails ``encoder_bench``
    * - 8
      - An input common mode 50 mV off the ladder midpoint cut the preamp gain and moved preamp 15's crossing
        by about 0.6 LSB.

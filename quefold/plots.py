@@ -75,7 +75,7 @@ def spectrum_plot(run, output):
     axis.plot(frequency[1:], relative[1:], linewidth=0.8)
     axis.set_ylim(-90, 5)
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("dB below the signal")
+    axis.set_ylabel("power relative to the signal (dBc)")
     axis.set_title(f"model at {worst}: SNDR {figures[worst]['sndr_db']:.1f} dB, SFDR {figures[worst]['sfdr_db']:.1f} dB",
                    fontsize="medium")
     axis.grid(alpha=0.3)

@@ -37,42 +37,49 @@ the coarse code into binary.
 
 ## Results
 
-The figures below come from `signoff run` on both configurations as `.ci/run` runs them, on commit fb0a392
-in a fresh clone, on 2026-12-22. The static rows simulate the preamp array from its Magic extraction
-(capacitance only) and every other block from its schematic with junction areas and estimated wire loads;
-signoff labels them "met on the schematic", because the other blocks have no layout. The array row comes from
-the extracted array alone. Both runs ended as expected: SIGNOFF PASS for `preamp_array`, and SIGNOFF OPEN for
-`quefold`, whose only failing rows are the error model's and the encoder flow's, on the pending list with the
-parts not built yet.
+The figures below come from `signoff run` on both configurations as `.ci/run` runs them (`make signoff`), on
+commit 88ff492 in a fresh clone with an empty HOME, on 2026-12-22. Both runs ended SIGNOFF PASS: every row of
+the specification was met at its corners, and the four planted faults were caught (the bias without its
+start-up branch, an averaging resistor wired to the wrong neighbour in the layout, a fold index that wraps in
+the encoder, and a closing resistor equal to the averaging one, which the model's SNDR row catches). The
+column "from" says what was simulated: the extracted preamp array with every other block from its schematic
+(signoff labels these rows "met on the schematic"; `signoff/pending` holds that as a tool row), schematics
+alone, the error model fitted from block decks of the same run, or the encoder's RTL and routed netlist. The
+datasheet (`doc/datasheet.md`) has every figure with its conditions.
 
-| figure | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| DNL, largest (LSB), extracted array | 0.5 | 0.147 | 0.205 | 0.187 |
-| INL, largest, endpoint fit (LSB), extracted array | 0.75 | 0.231 | 0.267 | 0.317 |
-| code 1 and code 62 width error (LSB), extracted array | 0.2 | 0.136 | 0.119 | 0.187 |
-| largest transition error, absolute (LSB) | | 0.35 | 0.43 | 0.20 |
-| transition shift at +20 mV common mode (LSB) | | 0.057 | 0.072 | 0.049 |
-| slope at the fine crossings (V/V at the ring) | | 1.07 to 1.42 | 0.85 to 1.30 | 1.30 to 1.65 |
-| worst transition sigma, 20 draws (LSB) | 0.167 | 0.084 (t27) | | |
-| array alone, INL of its 17 crossings (LSB), extracted | 0.75 | 0.044 | 0.162 | 0.274 |
-| fine comparator offset sigma, 20 draws (mV) | 2.5 | 1.86 | | |
-| fine comparator offset without mismatch (mV) | 0.5 | 0.1 | 0.1 | 0.1 |
-| ramp, largest code error (LSB) | 1 | 1 | | |
-| ramp, over-range samples not clamped | | 0 | | |
-| ramp, codes not seen at 0.88 LSB a clock | | 1 | | |
-| near-Nyquist sine, largest code error (LSB) | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | | 0.40 | 0.55 | 0.42 |
-| power, VDD x (supply + ladder current) (mW) | 10 (stretch 6) | 6.09 | 4.33 | 9.30 |
-| bias start-up, settling (us) | 10 | 0.90 | 1.22 | 0.69 |
-| bias current, final (uA) | | 41.7 | 29.5 | 63.3 |
-| encoder testbench mismatches | 0 | 0 | | |
-| encoder outputs unknown after reset | 0 | 0 | | |
+| figure | from | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| DNL, largest (LSB) | extracted array | 0.5 | 0.147 | 0.205 | 0.187 |
+| INL, largest, endpoint fit (LSB) | extracted array | 0.75 | 0.231 | 0.267 | 0.317 |
+| code 1 and code 62 width error (LSB) | extracted array | 0.2 | 0.136 | 0.119 | 0.187 |
+| largest transition error, absolute (LSB) | extracted array | | 0.35 | 0.43 | 0.20 |
+| transition shift at +20 mV common mode (LSB) | extracted array | | 0.057 | 0.072 | 0.049 |
+| slope at the fine crossings (V/V at the ring) | extracted array | | 1.07 to 1.42 | 0.85 to 1.30 | 1.30 to 1.65 |
+| worst transition sigma, 20 draws (LSB) | extracted array | 0.167 | 0.084 (t27) | | |
+| array alone, INL of its 17 crossings (LSB) | extracted array alone | 0.75 | 0.044 | 0.162 | 0.274 |
+| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.86 | | |
+| fine comparator offset without mismatch (mV) | schematic | 0.5 | 0.1 | 0.1 | 0.1 |
+| ramp, largest code error (LSB) | schematic | 1 | 1 | | |
+| near-Nyquist sine, largest code error (LSB) | schematic | 1 | 1 | 1 | 1 |
+| near-Nyquist sine, rms code error (LSB) | schematic | | 0.40 | 0.55 | 0.42 |
+| power, VDD x (supply + ladder current) (mW) | schematic | 10 (stretch 6) | 6.09 | 4.33 | 9.30 |
+| bias start-up, settling (us) | schematic | 10 | 0.90 | 1.22 | 0.69 |
+| SNDR, 24.93 MHz, 2048 samples (dB) | model | 34 | 36.0 | 35.4 | 36.4 |
+| SFDR, same record (dB) | model | stretch 44 | 47.9 | 45.6 | 47.1 |
+| ENOB (bits) | model | | 5.69 | 5.59 | 5.76 |
+| Walden figure of merit (fJ/step) | model | | 2355 | 1793 | 3433 |
+| agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.045 | 0.045 | 0.043 |
+| encoder testbench mismatches | RTL | 0 | 0 | | |
+| encoder outputs unknown after reset | RTL | 0 | 0 | | |
+| encoder flow violations | routed | 0 | 0 | | |
+| encoder worst slack at the slow and fast corners, 20 ns, 5% derate (ns) | routed | 0 | 0.35, 0.31 | | |
 
-Power is judged at tt only, and misses the 6 mW stretch row by the fine amplifiers' 0.58 mW. The
-comparator rows are the project's own, from the latch offset bench. The drawn array has no DRC error in
-KLayout or Magic, matches its schematic in LVS, and the planted faults (the bias without its start-up branch,
-and an averaging resistor wired to the wrong neighbour in the layout) are both caught. The model rows (SNDR,
-SFDR, agreement with `static`) and the flow rows have no bench yet.
+Power is judged at tt only, and misses the 6 mW stretch row, which gates nothing, by the fine amplifiers'
+0.58 mW; it stays on the pending list. The comparator rows are the project's own, from the latch offset
+bench. The model's SNDR carries noise estimated from .noise, since ngspice has no periodic noise analysis,
+and the model's codes for the sine bench's own samples are compared with the transistors' in
+doc/records (`make model-sine`). The drawn array has no DRC error in KLayout or Magic and matches its
+schematic in LVS.
 
 ## Use
 

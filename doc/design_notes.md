@@ -237,11 +237,13 @@ transition slowly, near the ends of the range, the first zero crossing after the
 glitch. The latch has decided by then, so the glitch is not a delay that it sees. The deck now reads the
 ring nodes, where a run at tt made while designing gave delays flat at about 1.5 ns with a 57 ps spread,
 rising only at t1 to t3 and t61 to t63. The amplifiers add a delay common to all 16 paths (0.47 to 0.57 ns), which does not change
-the SNDR. With the ring delays the model differed from the same sine run in 4 of 100 samples.
+the SNDR. With the ring delays the model differs from the sine bench's codes at tt in 12 of 100 samples, by
+1 LSB each (the record "Model against the near-Nyquist sine", `make model-sine CORNER=tt` on 88ff492).
 
 ## Open items
-- The ring's delay spread across its nodes is 62 ps at tt and 68 ps at slow_cold with the fine amplifiers as
-  its load, against the 20 ps that the plan gave it. It is a fixed pattern, carried as dynamic error in the
+- The ring's delay spread over the 63 transitions is 54 ps rms at tt and 65 ps at slow_cold with the fine
+  amplifiers and latches as its load (the model bench's delay deck, `signoff run` on 88ff492), against the
+  20 ps that the plan gave it. It is a fixed pattern, carried as dynamic error in the
   SNDR budget, and the near-Nyquist sine meets its row at every corner with it.
 - The power at tt is 6.09 mW, over the 6 mW stretch row by the fine amplifiers' 0.58 mW.
 - The end code widths read 0.19 LSB at fast_hot and at the crossing of fast, hot and low supply, against

@@ -1,6 +1,6 @@
 # Model against the near-Nyquist sine
 
-Written by `python3 -m quefold.model_sine on a signoff sim of the model bench at tt (work tree before commit) and the sine run at tt of CI on a9d2b95` (quefold/model_sine.py) on 2026-12-22, work tree at 1a7f301-dirty, from the model bench in build/model_tt/spec/model/tt and the sine bench in /tmp/ci/main/build/signoff/quefold/spec/sine/tt. The model takes the same 100 sampling instants, less the delay fitted to the transistors' codes and plus its own front-end delay fitted to the same codes (model_reference_ns), with its nominal parameters and its crossing delays (no mismatch and no noise, as in the sine bench).
+Written by `make model-sine CORNER=tt` (quefold/model_sine.py) on 2026-12-22, work tree at 88ff492, from the model bench in build/model_sine/tt/spec/model/tt and the sine bench in build/model_sine/tt/spec/sine/tt. The model takes the same 100 sampling instants, less the delay fitted to the transistors' codes and plus its own front-end delay fitted to the same codes (model_reference_ns), with its nominal parameters and its crossing delays (no mismatch and no noise, as in the sine bench).
 
 | figure | value |
 |---|---|
