@@ -28,7 +28,7 @@ every quad preamp and moves the end crossings (the static bench prints the shift
 | VINP, VINN | analog in | differential input |
 | VREFP, VREFN | analog in | ladder ends, 32 equal units |
 | CLK | in | latches evaluate on the rising edge and reset while CLK is low |
-| F0 .. F15 | out | fine latch outputs, valid from about 1 ns after CLK rises until the next rising edge |
+| F0 .. F15 | out | fine latch outputs, valid from under 1 ns after CLK rises until the next rising edge (Timing) |
 | C0 .. C2 | out | coarse latch outputs at t16, t32, t48 |
 | VDD, VSS | supply | |
 
@@ -48,11 +48,20 @@ reset, rst_n, that clears every register.
 | parameter | value |
 |---|---|
 | sampling instant | rising edge of CLK at the fine and coarse latches; the converter has no sample-and-hold |
-| front-end delay, input to latch input | about 1.5 ns to the ring (model delay deck, 1.4 to 2.1 ns over the transitions at tt) and 0.5 ns in the fine amplifiers; the coarse inputs pass an RC of about 1.5 ns |
-| F, C valid | from about 1 ns after CLK rises until the next rising edge |
+| front-end delay, input to the ring | 1.53 ns mean at tt, 1.41 to 1.64 ns over the transitions (1.67 ns at slow_cold, 1.40 ns at fast_hot) |
+| fine amplifier delay | 0.47 to 0.57 ns more, common to the 16 paths |
+| coarse input delay | an RC of 10 kohm into about 140 fF of gate, 1.4 ns by design, to follow the fine path |
+| F valid after CLK rises | 0.65 ns at tt, 0.88 ns at slow_cold, 0.52 ns at fast_hot, with the input less than 0.2 mV above the comparator's threshold; a smaller input takes longer |
+| F, C held | by each latch's SR stage until its next decision, after the next rising edge of CLK |
 | encoder capture | F and C on the falling edge of CLK |
 | latency | DOUT changes one clock period after the sampling edge |
 | reset | rst_n low clears every encoder register, so DOUT reads 0; the first code after release is registered on the first rising edge that follows a falling edge with rst_n high |
+
+The front-end delays are the model bench's delay deck (the mean of the rising and the falling input's delay
+at each transition) and the decision times are the latch offset bench's `decision_ns`, from the start of a 100 ps clock edge
+driven through 50 ohm to the fine latch's output at half the supply, both from the `signoff run` on 88ff492
+named under Characteristics. The fine amplifier's delay comes from a transient at tt made
+while designing, which was not recorded.
 
 ## Transfer function
 
@@ -100,6 +109,7 @@ The column "from" says what was simulated:
 | near-Nyquist sine, largest code error (LSB) | schematic | 1 | 1 | 1 | 1 |
 | near-Nyquist sine, rms code error (LSB) | schematic | | 0.40 | 0.55 | 0.42 |
 | power, VDD x (supply + ladder current) (mW) | schematic | 10 (stretch 6) | 6.09 | 4.33 | 9.30 |
+| reference current into VREFP, mean over the sine record (uA) | schematic | | 133 | 120 | 148 |
 | bias start-up, settling (us) | schematic | 10 | 0.90 | 1.22 | 0.69 |
 | bias current, final (uA) | schematic | | 41.7 | 29.5 | 63.3 |
 | SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 36.0 | 35.4 | 36.4 |
