@@ -39,12 +39,13 @@ the coarse code into binary.
 
 The figures below come from `signoff run` on both configurations as `.ci/run` runs them (`make signoff`), on
 commit 88ff492 in a fresh clone with an empty HOME, on 2026-12-22. Both runs ended SIGNOFF PASS: every row of
-the specification was met at its corners, and the four planted faults were caught (the bias without its
+the specification was met at its corners but the 6 mW stretch row of power, which gates nothing, and the four planted faults were caught (the bias without its
 start-up branch, an averaging resistor wired to the wrong neighbour in the layout, a fold index that wraps in
 the encoder, and a closing resistor equal to the averaging one, which the model's SNDR row catches). The
 column "from" says what was simulated: the extracted preamp array with every other block from its schematic
-(signoff labels these rows "met on the schematic"; `signoff/pending` holds that as a tool row), schematics
-alone, the error model fitted from block decks of the same run, or the encoder's RTL and routed netlist. The
+(the benches static, ramp and sine; signoff labels these rows "met on the schematic", and `signoff/pending`
+holds that as a tool row), schematics alone, the error model fitted from block decks of the same run, or the
+encoder's RTL and routed netlist. The
 datasheet (`doc/datasheet.md`) has every figure with its conditions.
 
 | figure | from | limit | tt | slow_cold | fast_hot |
@@ -59,10 +60,10 @@ datasheet (`doc/datasheet.md`) has every figure with its conditions.
 | array alone, INL of its 17 crossings (LSB) | extracted array alone | 0.75 | 0.044 | 0.162 | 0.274 |
 | fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.86 | | |
 | fine comparator offset without mismatch (mV) | schematic | 0.5 | 0.1 | 0.1 | 0.1 |
-| ramp, largest code error (LSB) | schematic | 1 | 1 | | |
-| near-Nyquist sine, largest code error (LSB) | schematic | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | schematic | | 0.40 | 0.55 | 0.42 |
-| power, VDD x (supply + ladder current) (mW) | schematic | 10 (stretch 6) | 6.09 | 4.33 | 9.30 |
+| ramp, largest code error (LSB) | extracted array | 1 | 1 | | |
+| near-Nyquist sine, largest code error (LSB) | extracted array | 1 | 1 | 1 | 1 |
+| near-Nyquist sine, rms code error (LSB) | extracted array | | 0.40 | 0.55 | 0.42 |
+| power, VDD x (supply + ladder current) (mW) | extracted array | 10 (stretch 6) | 6.09 | 4.33 | 9.30 |
 | bias start-up, settling (us) | schematic | 10 | 0.90 | 1.22 | 0.69 |
 | SNDR, 24.93 MHz, 2048 samples (dB) | model | 34 | 36.0 | 35.4 | 36.4 |
 | SFDR, same record (dB) | model | stretch 44 | 47.9 | 45.6 | 47.1 |

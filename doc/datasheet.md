@@ -82,11 +82,13 @@ and capacitance).
 
 The column "from" says what was simulated:
 - extracted array: the preamp array from its Magic extraction (capacitance only), the other blocks from their
-  schematics with junction areas and estimated wire loads. signoff's own table labels these rows "met on the
-  schematic"; the open items below say why they are named here from the run's netlist;
-- schematic: every block from its schematic;
-- model: the error model, with parameters fitted from block decks that the same run simulated from schematics
-  at that corner;
+  schematics with junction areas and estimated wire loads (the benches static, ramp and sine). signoff's own
+  table labels these rows "met on the schematic"; the open items below say why they are named here from the
+  run's netlist;
+- schematic: every block from its schematic (the latch offset and start-up benches, and the 200-draw
+  records);
+- model: the error model, with parameters fitted from block decks that the same run simulated at that corner,
+  with the extracted preamp array where a deck holds it;
 - RTL and routed: the encoder in Icarus, and after the stock OpenROAD flow.
 
 | figure | from | limit | tt | slow_cold | fast_hot |
@@ -103,13 +105,13 @@ The column "from" says what was simulated:
 | fine comparator offset without mismatch (mV) | schematic | 0.5 | 0.1 | 0.1 | 0.1 |
 | fine comparator offset sigma, 200 draws (mV), record | schematic | | 2.02 | | |
 | worst transition sigma, 200 draws (LSB), record | schematic | | 0.085 (t63) | | |
-| ramp, largest code error (LSB) | schematic | 1 | 1 | | |
-| ramp, over-range samples not clamped | schematic | | 0 | | |
-| ramp, codes not seen at 0.88 LSB a clock | schematic | | 1 | | |
-| near-Nyquist sine, largest code error (LSB) | schematic | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | schematic | | 0.40 | 0.55 | 0.42 |
-| power, VDD x (supply + ladder current) (mW) | schematic | 10 (stretch 6) | 6.09 | 4.33 | 9.30 |
-| reference current into VREFP, mean over the sine record (uA) | schematic | | 133 | 120 | 148 |
+| ramp, largest code error (LSB) | extracted array | 1 | 1 | | |
+| ramp, over-range samples not clamped | extracted array | | 0 | | |
+| ramp, codes not seen at 0.88 LSB a clock | extracted array | | 1 | | |
+| near-Nyquist sine, largest code error (LSB) | extracted array | 1 | 1 | 1 | 1 |
+| near-Nyquist sine, rms code error (LSB) | extracted array | | 0.40 | 0.55 | 0.42 |
+| power, VDD x (supply + ladder current) (mW) | extracted array | 10 (stretch 6) | 6.09 | 4.33 | 9.30 |
+| reference current into VREFP, mean over the sine record (uA) | extracted array | | 133 | 120 | 148 |
 | bias start-up, settling (us) | schematic | 10 | 0.90 | 1.22 | 0.69 |
 | bias current, final (uA) | schematic | | 41.7 | 29.5 | 63.3 |
 | SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 36.0 | 35.4 | 36.4 |
@@ -158,7 +160,7 @@ From `signoff/pending`, which CI prints:
 | item | figure | reason |
 |---|---|---|
 | power, stretch row | 6.09 mW at tt against 6 mW | the 16 fine amplifiers' 0.58 mW took the converter over it; the row gates nothing, and the 10 mW row is met |
-| label of the static rows | | tool: signoff labels the static rows "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array from its Magic extraction, as each run's netlist states in its first line; this datasheet names them extracted-array figures on that evidence |
+| label of the rows that hold the extracted array | | tool: signoff labels the rows of static, ramp, sine and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array from its Magic extraction, as each run's netlist states in its first lines; this datasheet names them extracted-array figures on that evidence |
 
 Every other row of the specification was met at every corner that it names. Only the preamp array is drawn;
 the other blocks have no layout, so every figure outside the array carries estimated wire loads, not
@@ -175,7 +177,7 @@ crossings lean toward the nearer folder node.
 ![near-Nyquist sine at tt](sine_tt.png)
 
 The 100 output codes of the near-Nyquist sine at tt against the delayed input, and the code error
-(schematic).
+(extracted array).
 
 ![the model's spectrum at slow_cold](model_spectrum.png)
 
