@@ -94,7 +94,7 @@ def run(deck, folder, header, netlist, mismatch_seed=None, name=None, parameters
                             env={**os.environ, "HOME": str(where.resolve())})
     log = result.stdout + result.stderr
     (where / f"{deck.stem}.log").write_text(log)
-    check_log(log, result.returncode, f"{deck.name}", where / f"{deck.stem}.log")
+    check_log(log, result.returncode, deck.name, where / f"{deck.stem}.log")
     return where, figures_of(log)
 
 

@@ -65,8 +65,6 @@ def test_garbled_offset_fails(value, message):
         comparators.offsets(figures)
 
 
-
-
 NOISE_LOG = """edge                =  5.050470e-09
 t32_lsb = 1.0223900000e-11
 gain_t32_vv = 6.0269100000e+00
