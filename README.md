@@ -38,15 +38,15 @@ the coarse code into binary.
 ## Results
 
 The figures below come from `signoff run` on both configurations as `.ci/run` runs them (`make signoff`), on
-commit 88ff492 in a fresh clone with an empty HOME, on 2026-12-22. Both runs ended SIGNOFF PASS: every row of
-the specification was met at its corners but the 6 mW stretch row of power, which gates nothing, and the four planted faults were caught (the bias without its
-start-up branch, an averaging resistor wired to the wrong neighbour in the layout, a fold index that wraps in
-the encoder, and a closing resistor equal to the averaging one, which the model's SNDR row catches). The
-column "from" says what was simulated: the extracted preamp array with every other block from its schematic
-(the benches static, ramp and sine; signoff labels these rows "met on the schematic", and `signoff/pending`
-holds that as a tool row), schematics alone, the error model fitted from block decks of the same run, or the
-encoder's RTL and routed netlist. The
-datasheet (`doc/datasheet.md`) has every figure with its conditions.
+commit 88ff492 in a fresh clone with an empty HOME, on 2026-12-22. Both runs ended SIGNOFF PASS. Every row of
+the specification was met at its corners except the 6 mW stretch row of power, which gates nothing. The four
+planted faults were caught: the bias without its start-up branch, an averaging resistor wired to the wrong
+neighbour in the layout, a fold index that wraps in the encoder, and a closing resistor equal to the
+averaging one, which the model's SNDR row catches. The column "from" says what was simulated: the extracted
+preamp array with every other block from its schematic (the benches static, ramp and sine; signoff labels
+these rows "met on the schematic", and `signoff/pending` holds that as a tool row), schematics alone, the
+error model fitted from block decks of the same run, or the encoder's RTL and routed netlist. The datasheet
+(`doc/datasheet.md`) has every figure with its conditions.
 
 | figure | from | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|

@@ -58,10 +58,10 @@ reset, rst_n, that clears every register.
 | reset | rst_n low clears every encoder register, so DOUT reads 0; the first code after release is registered on the first rising edge that follows a falling edge with rst_n high |
 
 The front-end delays are the model bench's delay deck (the mean of the rising and the falling input's delay
-at each transition) and the decision times are the latch offset bench's `decision_ns`, from the start of a 100 ps clock edge
-driven through 50 ohm to the fine latch's output at half the supply, both from the `signoff run` on 88ff492
-named under Characteristics. The fine amplifier's delay comes from a transient at tt made
-while designing, which was not recorded.
+at each transition), and the decision times are the latch offset bench's `decision_ns`, from the start of a
+100 ps clock edge driven through 50 ohm to the fine latch's output at half the supply; both come from the
+`signoff run` on 88ff492 named under Characteristics. The fine amplifier's delay comes from a transient at tt
+made while designing, which was not recorded.
 
 ## Transfer function
 
