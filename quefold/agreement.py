@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CODES, LSB, MeasurementError, codes, post, transitions, waveforms
+from . import CODES, LSB, MeasurementError, codes, post, transitions
 
 
 def quantize(vd, levels):
@@ -74,25 +74,13 @@ def measured_levels(folder):
     return transitions.transitions(*post.fine_table(Path(folder) / "static.txt"))
 
 
-def ramp_codes(folder):
-    folder = Path(folder)
-    data = waveforms.read_table(folder / "ramp.txt", ["time", "vd", "clk"])
-    bits = waveforms.read_vcd(folder / "ramp.vcd", post.BITS)
-
-    # the clock swings rail to rail, so its midpoint is half the corner's supply
-    threshold = (np.max(data["clk"]) + np.min(data["clk"])) / 2
-    at = post.rising_edges(data["time"], data["clk"], threshold)[post.FILL_CLOCKS:] + post.SAMPLE_AFTER_EDGE
-    at = at[at <= data["time"][-1]]
-    return at, codes.read_codes([bits[bit] for bit in post.BITS], at), data
-
-
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
     try:
         levels = measured_levels(argv[1])
-        at, output, data = ramp_codes(argv[2])
+        data, at, output = post.converted(Path(argv[2]), "ramp", [], post.supply(argv[2]))
         figures = compare(at, output, data["time"], data["vd"], levels, post.DELAYS)
     except MeasurementError as error:
         print(f"error: agreement: {error}", file=sys.stderr)

@@ -8,7 +8,6 @@ bench draws no mismatch and its devices make no noise in transient.
 """
 
 import datetime
-import re
 import sys
 from pathlib import Path
 
@@ -18,15 +17,6 @@ from . import MeasurementError, codes, model, post
 from .record import commit
 
 REFERENCES = np.arange(0.0, 5e-9, 10e-12)
-
-
-def supply(folder):
-    """VDD of a deck bench's run, from the .param line of the deck that signoff wrote into its folder."""
-    deck = Path(folder) / "run.sp"
-    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", deck.read_text()) if deck.is_file() else []
-    if len({float(value) for value in found}) != 1:
-        raise MeasurementError(f"{deck}: no single vdd parameter")
-    return float(found[0])
 
 
 def compare(model_folder, sine_folder, vdd, delay_ns=None):
@@ -69,7 +59,7 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        figures, output, predicted = compare(argv[1], argv[2], supply(argv[2]))
+        figures, output, predicted = compare(argv[1], argv[2], post.supply(argv[2]))
     except MeasurementError as error:
         print(f"error: model_sine: {error}", file=sys.stderr)
         return 1

@@ -1,21 +1,35 @@
-"""Figures of the static, ramp and sine benches from the tables that their decks write in $SIGNOFF_DIR.
+"""Figures of the static, ramp, sine and sndr benches from the tables that their decks write in $SIGNOFF_DIR.
 
-    python3 -m quefold.post static|ramp|sine [FOLDER]
+    python3 -m quefold.post static|ramp|sine|sndr [FOLDER]
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, codes, transitions, waveforms
+from . import FULL_SCALE, MeasurementError, codes, spectrum, transitions, waveforms
 
 FINE = [f"f{j}" for j in range(transitions.FINE_SIGNALS)]
 BITS = [f"encoder_d{bit}" for bit in range(6)]
 SAMPLE_AFTER_EDGE = 5e-9
 DELAYS = np.arange(15e-9, 35e-9, 10e-12)
 FILL_CLOCKS = 4
+SINE_RECORD = (100, 49)
+SNDR_RECORD = (256, 127)
+BANDS = 8
+SLOPE_STEP = 1e-9
+
+
+def supply(folder):
+    """VDD of a deck bench's run, from the .param line of the deck that signoff wrote into its folder."""
+    deck = Path(folder) / "run.sp"
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", deck.read_text()) if deck.is_file() else []
+    if len({float(value) for value in found}) != 1:
+        raise MeasurementError(f"{deck}: no single vdd parameter")
+    return float(found[0])
 
 
 def show(figures):
@@ -70,9 +84,61 @@ def ramp(folder, vdd):
     return figures
 
 
+def record(data, at, output, delay, samples, cycles):
+    """The first `samples` codes and their instants, once the input is found coherent with them."""
+    if len(output) < samples:
+        raise MeasurementError(f"{len(output)} codes after the fill clocks, where the record needs {samples}")
+    at, output = at[:samples], output[:samples]
+    edges = at - SAMPLE_AFTER_EDGE
+    measured = spectrum.record_cycles(data["time"], data["vd"], edges, at[0] - delay, samples)
+    spectrum.check_coherent(measured, cycles)
+    return at, output
+
+
+def spectrum_figures(output, cycles, prefix=""):
+    found = spectrum.spectrum(output, cycles)
+    return {f"{prefix}{name}": found[name] for name in ("sndr_db", "sfdr_db", "hd3_dbc")}
+
+
+def error_map(output, level, rising):
+    """Mean code error against the ideal quantizer by level band (band 0 the lowest eighth of full scale)
+    and by the input's direction. An empty band fails, because the record's input then does not cover full
+    scale."""
+    error = np.asarray(output) - codes.quantize(level)
+    band = np.clip(np.floor((level + FULL_SCALE / 2) / (FULL_SCALE / BANDS)), 0, BANDS - 1).astype(int)
+    figures = {}
+    for direction, chosen in (("rise", rising), ("fall", ~rising)):
+        for number in range(BANDS):
+            inside = chosen & (band == number)
+            if not np.any(inside):
+                raise MeasurementError(f"no sample in band {number} while the input is {direction}ing")
+            figures[f"err_{direction}_b{number}_lsb"] = float(np.mean(error[inside]))
+    return figures
+
+
+def sndr(folder, vdd):
+    samples, cycles = SNDR_RECORD
+    data, at, output = converted(folder, "sndr", [], vdd)
+    delay = codes.fitted_error(at[:samples], output[:samples], data["time"], data["vd"], DELAYS)["delay_ns"] * 1e-9
+    at, output = record(data, at, output, delay, samples, cycles)
+    instants = at - delay
+    level = codes.sample(data["time"], data["vd"], instants)
+    after = codes.sample(data["time"], data["vd"], instants + SLOPE_STEP)
+    before = codes.sample(data["time"], data["vd"], instants - SLOPE_STEP)
+    figures = spectrum_figures(output, cycles)
+    figures["samples"] = len(output)
+    figures["delay_ns"] = delay * 1e9
+    return figures | error_map(output, level, after > before)
+
+
 def sine(folder, vdd):
     data, at, output = converted(folder, "sine", ["ivdd", "iref"], vdd)
     figures = codes.fitted_error(at, output, data["time"], data["vd"], DELAYS)
+    samples, cycles = SINE_RECORD
+    delay = figures["delay_ns"] * 1e-9
+    kept, record_codes = record(data, at, output, delay, samples, cycles)
+    ideal = codes.quantize(codes.sample(data["time"], data["vd"], kept - delay))
+    figures |= spectrum_figures(record_codes, cycles) | spectrum_figures(ideal, cycles, "ideal_")
     start, stop = at[0] - SAMPLE_AFTER_EDGE, at[-1] - SAMPLE_AFTER_EDGE
     current = waveforms.average(data["time"], -data["ivdd"], start, stop)
     ladder = waveforms.average(data["time"], -data["iref"], start, stop)
@@ -83,7 +149,7 @@ def sine(folder, vdd):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("static", "ramp", "sine"):
+    if len(argv) not in (2, 3) or argv[1] not in ("static", "ramp", "sine", "sndr"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
@@ -93,7 +159,8 @@ def main(argv):
         else:
             if "SIGNOFF_VDD" not in os.environ:
                 raise MeasurementError("SIGNOFF_VDD is not set, so the logic levels are unknown")
-            figures = (sine if argv[1] == "sine" else ramp)(folder, float(os.environ["SIGNOFF_VDD"]))
+            bench = {"ramp": ramp, "sine": sine, "sndr": sndr}[argv[1]]
+            figures = bench(folder, float(os.environ["SIGNOFF_VDD"]))
     except MeasurementError as error:
         print(f"error: {argv[1]}: {error}", file=sys.stderr)
         return 1

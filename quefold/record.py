@@ -34,6 +34,25 @@ def pivot(values):
     return lines
 
 
+def printed(folder):
+    """The 'name = value' lines of every post script's log under spec/BENCH/CORNER, a table for each bench."""
+    lines = []
+    for bench in sorted(path for path in (folder / "spec").iterdir() if path.is_dir()):
+        logs = {corner.name: corner / "post.log" for corner in sorted(bench.iterdir()) if (corner / "post.log").is_file()}
+        if not logs:
+            continue
+        values, corners = {}, list(logs)
+        for corner, log in logs.items():
+            for line in log.read_text().splitlines():
+                name, equals, value = line.partition(" = ")
+                if equals and name.isidentifier():
+                    values.setdefault(name, {})[corner] = value.strip()
+        lines += [f"\n### {bench.name}\n", "| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+        lines += [f"| {name} | " + " | ".join(found.get(corner, "") for corner in corners) + " |"
+                  for name, found in values.items()]
+    return lines
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
@@ -52,6 +71,10 @@ def main(argv):
     print(summary.read_text().strip() + "\n")
     print("## Each corner\n")
     print("\n".join(pivot(values)))
+    figures = printed(folder)
+    if figures:
+        print("\n## Figures that the post scripts printed")
+        print("\n".join(figures))
     return 0
 
 

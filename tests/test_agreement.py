@@ -26,6 +26,7 @@ def write_ramp(folder, rising_lsb, falling_lsb, static_shifts=None):
         return agreement.quantize(ramp_input(edges - DELAY + post.SAMPLE_AFTER_EDGE), places)
 
     converter_table(folder / "ramp.txt", ramp_input, DELAY, spoil=spoil)
+    (folder / "run.sp").write_text("ramp\n.param vdd=1.8\n")
 
 
 def figures_of(folder, capsys):
@@ -99,6 +100,14 @@ def test_missing_tables_fail(tmp_path, capsys):
     (tmp_path / "static.txt").unlink()
     assert agreement.main(["agreement", str(tmp_path), str(tmp_path)]) == 1
     assert "static.txt: no such table" in capsys.readouterr().err
+
+
+def test_ramp_without_its_supply_fails(tmp_path, capsys):
+    write_static(tmp_path, {})
+    write_ramp(tmp_path, 0.0, 0.0)
+    (tmp_path / "run.sp").write_text("ramp\n")
+    assert agreement.main(["agreement", str(tmp_path), str(tmp_path)]) == 1
+    assert "no single vdd parameter" in capsys.readouterr().err
 
 
 def test_missing_transition_fails(tmp_path, capsys):

@@ -48,7 +48,7 @@ def test_a_run_without_its_supply_or_parameters_fails(tmp_path):
     model_folder, sine_folder = write_runs(tmp_path)
     (sine_folder / "run.sp").write_text("sine\n")
     with pytest.raises(MeasurementError, match="vdd"):
-        model_sine.supply(sine_folder)
+        post.supply(sine_folder)
     (model_folder / "parameters_drawn.json").unlink()
     with pytest.raises(MeasurementError, match="parameters_drawn"):
         model_sine.compare(model_folder, sine_folder, 1.8)

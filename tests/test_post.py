@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from quefold import LSB, codes, post
+from quefold import LSB, codes, post, spectrum
 from synthetic import fine_signals, sweep
 
 
@@ -105,3 +105,155 @@ def test_converter_bench_without_its_supply_fails(tmp_path, capsys, monkeypatch)
     converter_table(tmp_path / "ramp.txt", ramp_input, 25e-9)
     assert post.main(["post", "ramp", str(tmp_path)]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+SNDR_FREQUENCY = 127 / 256 * 50e6
+SNDR_AMPLITUDE = 0.5 * 10 ** (-0.03 / 20)
+SNDR_DELAY = 25e-9
+
+
+def sndr_input(frequency=SNDR_FREQUENCY, amplitude=SNDR_AMPLITUDE):
+    return lambda time: amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+def sndr_instants(clocks=256):
+    return np.arange(post.FILL_CLOCKS, post.FILL_CLOCKS + clocks) * 20e-9 + post.SAMPLE_AFTER_EDGE - SNDR_DELAY
+
+
+def run_post(tmp_path, capsys, bench):
+    result = post.main(["post", bench, str(tmp_path)])
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    return result, {name: float(value) for name, value in printed.items()}, captured.err
+
+
+def test_sndr_of_an_ideal_converter(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262)
+    result, printed, _ = run_post(tmp_path, capsys, "sndr")
+    assert result == 0
+    expected = spectrum.spectrum(codes.quantize(sndr_input()(sndr_instants())), 127)
+    assert printed["sndr_db"] == pytest.approx(expected["sndr_db"], abs=1e-4)
+    assert printed["sfdr_db"] == pytest.approx(expected["sfdr_db"], abs=1e-4)
+    assert printed["hd3_dbc"] == pytest.approx(expected["hd3_dbc"], abs=1e-4)
+    assert 37.5 < printed["sndr_db"] < 38.2
+    assert printed["samples"] == 256
+    assert printed["delay_ns"] == pytest.approx(25.0, abs=0.2)
+    errors = [name for name in printed if name.startswith("err_")]
+    assert len(errors) == 16 and "err_rise_b0_lsb" in errors and "err_fall_b7_lsb" in errors
+    assert all(printed[name] == 0 for name in errors)
+
+
+def test_sndr_error_map_by_band_and_direction(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    def plant(edges, code):
+        instants = edges + post.SAMPLE_AFTER_EDGE - SNDR_DELAY
+        level = sndr_input()(instants)
+        rising = np.cos(2 * np.pi * SNDR_FREQUENCY * instants) > 0
+        upper = (level >= 0.125) & (level < 0.25)
+        lower = (level >= -0.375) & (level < -0.25)
+        return code + (rising & upper) - (~rising & lower)
+
+    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262, spoil=plant)
+    result, printed, _ = run_post(tmp_path, capsys, "sndr")
+    assert result == 0
+    assert printed["err_rise_b5_lsb"] == 1
+    assert printed["err_fall_b1_lsb"] == -1
+    assert printed["err_fall_b5_lsb"] == 0 and printed["err_rise_b1_lsb"] == 0
+    assert printed["err_rise_b4_lsb"] == 0 and printed["err_fall_b2_lsb"] == 0
+    assert printed["sndr_db"] < 36
+
+
+def test_sndr_reads_a_third_harmonic(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    def distort(edges, code):
+        phase = 2 * np.pi * SNDR_FREQUENCY * (edges + post.SAMPLE_AFTER_EDGE - SNDR_DELAY)
+        return codes.quantize(SNDR_AMPLITUDE * (np.sin(phase) + 10 ** (-30 / 20) * np.sin(3 * phase)))
+
+    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262, spoil=distort)
+    result, printed, _ = run_post(tmp_path, capsys, "sndr")
+    assert result == 0
+    expected = spectrum.spectrum(distort(np.arange(post.FILL_CLOCKS, post.FILL_CLOCKS + 256) * 20e-9, None), 127)
+    assert printed["hd3_dbc"] == pytest.approx(expected["hd3_dbc"], abs=1e-4)
+    assert printed["hd3_dbc"] == pytest.approx(-30, abs=1)
+    assert printed["sfdr_db"] == pytest.approx(-printed["hd3_dbc"], abs=1e-4)
+
+
+@pytest.mark.parametrize("frequency", [SNDR_FREQUENCY * (1 + 1e-4), SNDR_FREQUENCY * (1 - 1e-4), 126 / 256 * 50e6])
+def test_sndr_input_off_the_record_frequency_fails(tmp_path, capsys, monkeypatch, frequency):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    converter_table(tmp_path / "sndr.txt", sndr_input(frequency), SNDR_DELAY, clocks=262)
+    result, printed, error = run_post(tmp_path, capsys, "sndr")
+    assert result == 1 and not printed
+    assert "not coherent" in error
+
+
+def test_sndr_record_too_short_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=259)
+    result, _, error = run_post(tmp_path, capsys, "sndr")
+    assert result == 1
+    assert "needs 256" in error
+
+
+def test_sndr_input_short_of_full_scale_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    converter_table(tmp_path / "sndr.txt", sndr_input(amplitude=0.3), SNDR_DELAY, clocks=262)
+    result, _, error = run_post(tmp_path, capsys, "sndr")
+    assert result == 1
+    assert "no sample in band 0" in error
+
+
+def test_sndr_missing_or_garbled_input_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262)
+    table = tmp_path / "sndr.txt"
+    lines = table.read_text().splitlines()
+    lines[5000] = lines[5000].replace("e", "x", 1)
+    table.write_text("\n".join(lines) + "\n")
+    result, _, error = run_post(tmp_path, capsys, "sndr")
+    assert result == 1 and "not a number" in error
+
+    lines[5000] = " ".join(lines[5000].split()[:2])
+    table.write_text("\n".join(lines) + "\n")
+    result, _, error = run_post(tmp_path, capsys, "sndr")
+    assert result == 1 and "values where the header names 3" in error
+
+    table.unlink()
+    result, _, error = run_post(tmp_path, capsys, "sndr")
+    assert result == 1 and "no such table" in error
+
+
+def sine_input(frequency=24.5e6):
+    return lambda time: 0.5 * np.sin(2 * np.pi * frequency * time)
+
+
+def sine_currents(time):
+    return {"ivdd": np.full(len(time), -2e-3), "iref": np.full(len(time), -150e-6)}
+
+
+def test_sine_spectrum_against_its_ideal_quantizer(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    instants = np.arange(post.FILL_CLOCKS, post.FILL_CLOCKS + 100) * 20e-9 + post.SAMPLE_AFTER_EDGE - 27e-9
+    ideal = codes.quantize(sine_input()(instants))
+    def plant(edges, code):
+        level = sine_input()(edges + post.SAMPLE_AFTER_EDGE - 27e-9)
+        return code + ((level > 0.25) & (level < 0.4))
+
+    converter_table(tmp_path / "sine.txt", sine_input(), 27e-9, extra=sine_currents, clocks=110, spoil=plant)
+    result, printed, _ = run_post(tmp_path, capsys, "sine")
+    assert result == 0
+    planted = ideal + ((sine_input()(instants) > 0.25) & (sine_input()(instants) < 0.4))
+    for name in ("sndr_db", "sfdr_db", "hd3_dbc"):
+        assert printed[name] == pytest.approx(spectrum.spectrum(planted, 49)[name], abs=1e-4)
+        assert printed[f"ideal_{name}"] == pytest.approx(spectrum.spectrum(ideal, 49)[name], abs=1e-4)
+    assert printed["ideal_sndr_db"] > printed["sndr_db"] + 3
+    assert printed["samples"] == 106
+
+
+def test_sine_input_off_its_frequency_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    converter_table(tmp_path / "sine.txt", sine_input(24.5e6 * (1 + 1e-4)), 27e-9, extra=sine_currents, clocks=110)
+    result, _, error = run_post(tmp_path, capsys, "sine")
+    assert result == 1
+    assert "not coherent" in error
