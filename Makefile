@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/encoder_cosim.vvp
 
-.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 mismatch200-comparator ramp-agreement model-sine clean
+.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 mismatch200-comparator ramp-agreement model-sine model-sndr sndr-record clean
 
 all: $(VVP) layout
 
@@ -36,8 +36,15 @@ setup:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, which is printed whole when all have ended
 signoff: all
-	@set -e; for config in $(CONFIGS); do signoff run -j $$(nproc) $$config; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run -j $$(nproc) $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: setup all pytest signoff
 	@echo "signoff/pending:"
@@ -87,6 +94,21 @@ model-sine: all
 	$(PYTHON) -m quefold.model_sine build/model_sine/$(CORNER)/spec/model/$(CORNER) build/model_sine/$(CORNER)/spec/sine/$(CORNER) \
 		"make model-sine CORNER=$(CORNER)" > build/model_sine/$(CORNER).md
 	mv build/model_sine/$(CORNER).md doc/records/model_sine_$(CORNER).md
+
+# the model's SNDR, SFDR and HD3 on the sndr bench's own record, beside the transistors', at one corner
+model-sndr: all
+	-signoff sim signoff/quefold.toml model sndr --corner $(CORNER) --samples 0 -j 2 --out build/model_sndr/$(CORNER)
+	mkdir -p doc/records
+	$(PYTHON) -m quefold.model_sndr build/model_sndr/$(CORNER)/spec/model/$(CORNER) build/model_sndr/$(CORNER)/spec/sndr/$(CORNER) \
+		"make model-sndr CORNER=$(CORNER)" > build/model_sndr/$(CORNER).md
+	mv build/model_sndr/$(CORNER).md doc/records/model_sndr_$(CORNER).md
+
+# the transistor SNDR bench at the three corners, recorded under a name, as each attempt at the near-Nyquist
+# figures is
+ATTEMPT ?= attempt
+sndr-record: all
+	-signoff sim signoff/quefold.toml sndr --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/sndr_$(ATTEMPT)
+	$(call record,sndr_$(ATTEMPT),Transistor SNDR$(comma) $(ATTEMPT),make sndr-record ATTEMPT=$(ATTEMPT))
 
 plots:
 	$(PYTHON) -m quefold.plots build/signoff/quefold doc

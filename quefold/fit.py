@@ -101,17 +101,21 @@ def array(folder, taps, g):
 
 
 def folder(where):
-    """B_p, Λ_p and φ_p of the folder pairs: J_p = v_out / Z_f, one tanh (with the held pairs' constant) a pair."""
+    """B_mp, Λ_mp and φ_mp of the pairs of the deck's four folders (rows m): J_mp = v_out / Z_f, one tanh (with
+    the held pairs' constant) a pair."""
     z = read_table(where / "network", ["z"], least=1)["z"][0]
     if not z > 0:
         raise MeasurementError(f"{where}: the folder's output impedance is not positive")
-    amplitude, width, phase = np.empty(model.PAIRS), np.empty(model.PAIRS), np.empty(model.PAIRS)
+    shape = (model.FOLDERS, model.PAIRS)
+    amplitude, width, phase = np.empty(shape), np.empty(shape), np.empty(shape)
+    outputs = [f"out{index}" for index in range(model.FOLDERS)]
     for pair in range(model.PAIRS):
-        data = read_table(where / f"pair{pair}", ["u", "out"])
-        a, c, w, _ = fit_tanh(data["u"], data["out"] / z, with_constant=True)
-        if np.sign(a) != model.PAIR_SIGN[pair]:
-            raise MeasurementError(f"folder pair {pair} turns the wrong way for its place in the fold")
-        amplitude[pair], width[pair], phase[pair] = abs(a), w, c
+        data = read_table(where / f"pair{pair}", ["u", *outputs])
+        for index, name in enumerate(outputs):
+            a, c, w, _ = fit_tanh(data["u"], data[name] / z, with_constant=True)
+            if np.sign(a) != model.PAIR_SIGN[pair]:
+                raise MeasurementError(f"folder {index} pair {pair} turns the wrong way for its place in the fold")
+            amplitude[index, pair], width[index, pair], phase[index, pair] = abs(a), w, c
     return amplitude, width, phase
 
 
@@ -123,3 +127,32 @@ def ring(where):
         data = read_table(where / f"weights{folder_index}", names, least=1)
         weights[:, folder_index] = [data[name][0] for name in names]
     return weights
+
+
+def pooled_sigma(deviations, fitted=0):
+    """σ of identical devices from their deviations off nominal, pooled: sqrt(sum d^2 / ν) with ν the count less
+    the `fitted` means taken out of them beforehand. Returns σ and ν."""
+    deviations = np.asarray(deviations, float).ravel()
+    freedom = len(deviations) - fitted
+    if freedom < 2:
+        raise MeasurementError(f"{len(deviations)} deviations with {fitted} fitted leave too few to pool a sigma")
+    if not np.all(np.isfinite(deviations)):
+        raise MeasurementError("a deviation is not finite")
+    return float(np.sqrt(np.sum(deviations ** 2) / freedom)), freedom
+
+
+def sigma_uncertainty(freedom):
+    """Relative standard error of a sigma pooled over ν degrees of freedom of a normal draw, 1 / sqrt(2 ν)."""
+    return 1 / np.sqrt(2 * freedom)
+
+
+def ladder_units(taps, drawn_taps):
+    """Each unit's relative deviation in a drawn ladder, from the tap differences against the nominal ones. The
+    ladder is driven between fixed ends, so each ratio is taken against their mean, which leaves ν = 31."""
+    taps, drawn_taps = np.asarray(taps, float), np.asarray(drawn_taps, float)
+    if taps.shape != (model.TAPS,) or drawn_taps.shape != (model.TAPS,):
+        raise MeasurementError(f"ladder units need {model.TAPS} taps of each ladder")
+    ratio = np.diff(drawn_taps) / np.diff(taps)
+    if not np.all(ratio > 0):
+        raise MeasurementError("a drawn ladder unit is not positive")
+    return ratio / np.mean(ratio) - 1

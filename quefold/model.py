@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import CODES, LSB, MeasurementError
+from .spectrum import spectrum
 from .transitions import FINE_SIGNALS, crossing_of, crossings
 
 PREAMPS = 16
@@ -35,7 +36,8 @@ class Parameters:
     taps      T_0 .. T_32, the ladder taps (V), T_0 = VREFN and T_32 = VREFP
     amplitude A_i, range L_i, offset x_i of node i (0 the dummy, i + 1 preamp i): I_i = A_i tanh((v_d - r_i - x_i) / L_i)
     g_load, g_average, g_closure   G_L of each node, G_A between neighbours, G_C of the crossed closure (S)
-    pair_amplitude B_p, pair_range Λ_p, pair_phase φ_p of folder pair p: J_p = s_p B_p tanh((u_p - φ_p) / Λ_p)
+    pair_amplitude B_p, pair_range Λ_p, pair_phase φ_p of folder pair p: J_p = s_p B_p tanh((u_p - φ_p) / Λ_p),
+              the phase either one a pair position or φ_mp of every folder m (rows) and pair p
     weights   W_jm, fine signal j per unit current of folder m (ohm)
     comparator_offset  o_j of fine comparator j at its input (V), 0 for none
     delay_rising, delay_falling  d_k of transition k (s) while the input rises or falls through it, 0 for none
@@ -61,7 +63,8 @@ class Parameters:
 
     def __post_init__(self):
         shapes = {"taps": (TAPS,), "amplitude": (NODES,), "range": (NODES,), "offset": (NODES,),
-                  "pair_amplitude": (PAIRS,), "pair_range": (PAIRS,), "pair_phase": (PAIRS,),
+                  "pair_amplitude": (PAIRS,), "pair_range": (PAIRS,),
+                  "pair_phase": (FOLDERS, PAIRS) if np.ndim(self.pair_phase) == 2 else (PAIRS,),
                   "weights": (FINE_SIGNALS, FOLDERS), "comparator_offset": (FINE_SIGNALS,),
                   "delay_rising": (CODES - 1,), "delay_falling": (CODES - 1,)}
         for name, shape in shapes.items():
@@ -135,10 +138,11 @@ def folder_inputs(p, outputs):
 
 
 def folder_currents(p, outputs):
-    """J_m = sum over p of s_p B_p tanh((u_mp - φ_p) / Λ_p)."""
+    """J_m = sum over p of s_p B_p tanh((u_mp - φ_mp) / Λ_p), φ_mp = φ_p where every folder shares its phases."""
     inputs = folder_inputs(p, outputs)
     shape = (PAIR_SIGN * p.pair_amplitude)[None, :, None]
-    return np.sum(shape * np.tanh((inputs - p.pair_phase[None, :, None]) / p.pair_range[None, :, None]), axis=1)
+    phase = np.broadcast_to(p.pair_phase, (FOLDERS, PAIRS))[:, :, None]
+    return np.sum(shape * np.tanh((inputs - phase) / p.pair_range[None, :, None]), axis=1)
 
 
 def fine_signals(p, vd):
@@ -191,35 +195,24 @@ def noise_lsb(slopes, p):
 
 
 def codes(levels, slopes, p, signal, instants, seed=1):
-    """Output codes at the sampling instants t_n: the count of transitions passed, transition k passed where
+    """Output codes at the sampling instants t_n: the count of transitions passed.
 
-        x(t_n - d_k) > t_k + o_j / s_k + σ_k z_nk
-
-    with d_k its rising-input or falling-input delay as x rises or falls at t_n, and z drawn per sample and
-    transition. The input is delayed rather than the threshold moved by delay times slope, because the
-    delays (about 2 ns) are long enough for the second-order term to reach 1 LSB at 24.93 MHz.
+    The input rising through threshold θ_nk = t_k + o_j / s_k + σ_k z_nk sets transition k d_k,rising later, and
+    falling through it clears the transition d_k,falling later, with z drawn per sample and transition. Where
+    the rising delay is the longer one, k is therefore passed at t_n only if both x(t_n - d_k,rising) and
+    x(t_n - d_k,falling) lie above θ_nk, and otherwise if either does. An excursion beyond θ_nk that is shorter
+    than the two delays differ never flips the transition, as the front end swallows the input's last LSB at
+    its peaks. The input is delayed rather than the threshold moved by delay times slope, because the delays
+    (about 2 ns) are long enough for the second-order term to reach 1 LSB at 24.93 MHz.
     """
     instants = np.asarray(instants, float)
     generator = np.random.default_rng(seed)
-    rising = (signal(instants) > signal(instants - 1e-10))[:, None]
-    delayed = instants[:, None] - np.where(rising, p.delay_rising[None, :], p.delay_falling[None, :])
+    after_rise = signal(instants[:, None] - p.delay_rising[None, :])
+    after_fall = signal(instants[:, None] - p.delay_falling[None, :])
+    both = np.where((p.delay_rising >= p.delay_falling)[None, :], np.minimum(after_rise, after_fall),
+                    np.maximum(after_rise, after_fall))
     noise = generator.standard_normal((len(instants), CODES - 1)) * (noise_lsb(slopes, p) * LSB)[None, :]
-    return np.sum(signal(delayed) > thresholds(levels, slopes, p)[None, :] + noise, axis=1)
-
-
-def spectrum_figures(output, cycles=CYCLES):
-    """SNDR and SFDR (dB) of a coherent record: the signal bin against every other bin but DC, and against
-    the largest of them."""
-    output = np.asarray(output, float)
-    if output.ndim != 1 or len(output) < 16 or not 0 < cycles < len(output) // 2:
-        raise MeasurementError("the record is too short for its signal bin")
-    power = np.abs(np.fft.rfft(output - np.mean(output))) ** 2
-    signal = power[cycles]
-    rest = np.delete(power[1:], cycles - 1)
-    if signal <= 0 or np.sum(rest) <= 0:
-        raise MeasurementError("the record has no signal or no error, so its SNDR is undefined")
-    return {"sndr_db": float(10 * np.log10(signal / np.sum(rest))), "sfdr_db": float(10 * np.log10(signal / np.max(rest))),
-            "power": power}
+    return np.sum(both > thresholds(levels, slopes, p)[None, :] + noise, axis=1)
 
 
 def enob(sndr_db):
@@ -278,3 +271,54 @@ def load(path):
 def with_changes(p, **changes):
     """A copy of the parameters with some replaced, checked again."""
     return replace(p, **changes)
+
+
+@dataclass
+class Sigmas:
+    """Mismatch sigmas of the drawn blocks: preamp offset x_i, folder pair phase φ_mp and comparator offset o_j
+    (V), and ladder unit (relative)."""
+
+    preamp: float
+    pair: float
+    ladder: float
+    comparator: float
+
+    def __post_init__(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if not isinstance(value, (int, float)) or not np.isfinite(value) or value < 0:
+                raise MeasurementError(f"mismatch sigma {item.name} = {value} is not a finite number of zero or more")
+
+
+def ladder_taps(taps, deviations):
+    """Taps of a ladder whose units are the nominal ones times 1 + deviation, between the same two ends."""
+    taps, deviations = np.asarray(taps, float), np.asarray(deviations, float)
+    units = np.diff(taps) * (1 + deviations)
+    return taps[0] + (taps[-1] - taps[0]) * np.concatenate([[0.0], np.cumsum(units)]) / np.sum(units)
+
+
+def draw(p, sigmas, generator):
+    """One draw of the converter: fresh ladder units, preamp offsets, folder pair phases and comparator offsets
+    from their sigmas, on top of `p`."""
+    units = generator.standard_normal(TAPS - 1) * sigmas.ladder
+    offsets = generator.standard_normal(NODES) * sigmas.preamp
+    phases = generator.standard_normal((FOLDERS, PAIRS)) * sigmas.pair
+    comparators = generator.standard_normal(FINE_SIGNALS) * sigmas.comparator
+    return with_changes(p, taps=ladder_taps(p.taps, units), offset=p.offset + offsets,
+                        pair_phase=np.broadcast_to(p.pair_phase, (FOLDERS, PAIRS)) + phases,
+                        comparator_offset=p.comparator_offset + comparators)
+
+
+def draws_sndr(p, sigmas, count, seed, record=None):
+    """SNDR (dB) of `count` draws of the converter on the record (signal and instants, by default `sine()`),
+    each with its own noise, all from one generator seeded with `seed`."""
+    if count < 1:
+        raise MeasurementError("no draws asked for")
+    signal, instants = record or sine()
+    generator = np.random.default_rng(seed)
+    results = np.empty(count)
+    for index in range(count):
+        drawn = draw(p, sigmas, generator)
+        levels, slopes = transitions(drawn)
+        results[index] = spectrum(codes(levels, slopes, drawn, signal, instants, seed=generator), CYCLES)["sndr_db"]
+    return results

@@ -10,14 +10,21 @@ from pathlib import Path
 import numpy as np
 
 from . import LSB, MeasurementError
-from . import comparators, delay, fit, model, spice
+from . import comparators, delay, fit, model, spectrum, spice
 from .post import fine_table
 from .transitions import transitions
 
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
 LADDER_SEED = 11
 COMPARATOR_SEED = 7
+ARRAY_SEED = 13
+FOLDER_SEED = 17
 NOISE_SEED = 3
+DRAW_SEED = 5
+DRAWS = 200
+TOP_EIGHTH = np.arange(56, 64)
+BOTTOM_EIGHTH = np.arange(1, 9)
+MIDDLE_HALF = np.arange(17, 48)
 
 
 def deck(name):
@@ -31,6 +38,15 @@ def noise_figures(estimates, slopes):
     amplifier = np.mean([estimates["gain_t32_vv"] / abs(slopes[31]), estimates["gain_t34_vv"] / abs(slopes[33])])
     front = max(estimates["noise_front_t32_mv"], estimates["noise_front_t34_mv"]) * 1e-3
     return front, estimates["latch_noise_mv"] * 1e-3 / amplifier, amplifier
+
+
+def ends_excess_ps(timing):
+    """The delay of the input entering the top and bottom eighths (rising through t56 .. t63, falling through
+    t1 .. t8), and of it leaving them, each less the mean delay over the middle half (t17 .. t47), in ps."""
+    middle = np.mean(timing["delay"][MIDDLE_HALF - 1])
+    entering = np.concatenate([timing["rising"][TOP_EIGHTH - 1], timing["falling"][BOTTOM_EIGHTH - 1]])
+    leaving = np.concatenate([timing["falling"][TOP_EIGHTH - 1], timing["rising"][BOTTOM_EIGHTH - 1]])
+    return float((np.mean(entering) - middle) * 1e12), float((np.mean(leaving) - middle) * 1e12)
 
 
 def run(environment=os.environ):
@@ -48,14 +64,18 @@ def run(environment=os.environ):
     where, _ = simulate("ladder", mismatch_seed=LADDER_SEED, name="ladder_drawn")
     drawn_taps = fit.ladder(where / "ladder.txt")
 
-    # averaged array and its output network
+    # averaged array and its output network, nominal and drawn against the drawn run's own taps
     where, _ = simulate("array")
     g = fit.network(where)
     amplitude, width, offset, common = fit.array(where, taps, g)
+    where, _ = simulate("array", mismatch_seed=ARRAY_SEED, name="array_drawn")
+    _, _, drawn_offset, _ = fit.array(where, fit.ladder(where / "taps.txt"), fit.network(where))
 
-    # folder pairs and ring weights, at the array's output common mode
+    # four folders' pairs, nominal and drawn, and ring weights, at the array's output common mode
     where, _ = simulate("folder", parameters={"common": common})
-    pair_amplitude, pair_range, pair_phase = fit.folder(where)
+    pair_amplitude, pair_range, pair_phase = (np.mean(values, axis=0) for values in fit.folder(where))
+    where, _ = simulate("folder", mismatch_seed=FOLDER_SEED, name="folder_drawn", parameters={"common": common})
+    drawn_phase = fit.folder(where)[2]
     where, _ = simulate("ring", parameters={"common": common})
     weights = fit.ring(where)
 
@@ -81,6 +101,13 @@ def run(environment=os.environ):
     timing = delay.measure(where / "delay.txt", measured, vdd)
     power_mw = timing["power_mw"]
 
+    # sigmas pooled over each deck's identical devices
+    pooled = {"preamp": fit.pooled_sigma(drawn_offset - offset),
+              "pair": fit.pooled_sigma(drawn_phase - pair_phase[None, :]),
+              "ladder": fit.pooled_sigma(fit.ladder_units(taps, drawn_taps), fitted=1),
+              "comparator": fit.pooled_sigma(offsets - np.mean(offsets), fitted=1)}
+    sigmas = model.Sigmas(**{name: value for name, (value, _) in pooled.items()})
+
     # the record with every draw and estimate
     drawn = model.with_changes(nominal, taps=drawn_taps, comparator_offset=offsets,
                                delay_rising=timing["rising"], delay_falling=timing["falling"], noise_input=noise_input,
@@ -88,46 +115,81 @@ def run(environment=os.environ):
     drawn_levels, drawn_slopes = model.transitions(drawn)
     signal, instants = model.sine()
     output = model.codes(drawn_levels, drawn_slopes, drawn, signal, instants, seed=NOISE_SEED)
-    spectrum = model.spectrum_figures(output)
+    record = spectrum.spectrum(output, model.CYCLES)
+
+    # fresh draws on the nominal parameters with the delays and the noise
+    dynamic = model.with_changes(nominal, delay_rising=timing["rising"], delay_falling=timing["falling"],
+                                 noise_input=noise_input, noise_comparator=noise_comparator)
+    draws = model.draws_sndr(dynamic, sigmas, DRAWS, DRAW_SEED)
+    entering, leaving = ends_excess_ps(timing)
 
     corner = environment.get("SIGNOFF_CORNER", "")
     model.save(nominal, folder / "parameters.json", generator="python3 -m quefold.model_bench", corner=corner)
     model.save(drawn, folder / "parameters_drawn.json", generator="python3 -m quefold.model_bench", corner=corner)
     np.savetxt(folder / "codes.txt", output, fmt="%d", header="model codes of the 2048-sample record")
-    np.savetxt(folder / "spectrum.txt", spectrum["power"], header="power of each bin of the model's record")
+    np.savetxt(folder / "spectrum.txt", record["power"], header="power of each bin of the model's record")
     np.savetxt(folder / "transitions.txt", np.column_stack([measured, levels, drawn_levels]),
                header="transistor .dc, model, model with draws (V)")
+    np.savetxt(folder / "delays.txt", np.column_stack([timing["rising"], timing["falling"]]) * 1e12, fmt="%.2f",
+               header="delay of t1 .. t63 with the input rising, falling (ps)")
+    np.savetxt(folder / "draws.txt", draws, fmt="%.4f", header=f"SNDR (dB) of {DRAWS} draws, seed {DRAW_SEED}")
+    (folder / "sigmas.txt").write_text("# sigma (V, relative for the ladder), degrees of freedom, standard error\n" + "".join(
+        f"{name} {value:.6g} {freedom} {fit.sigma_uncertainty(freedom):.3f}\n" for name, (value, freedom) in pooled.items()))
 
-    sndr = spectrum["sndr_db"]
-    return {
+    notes = []
+    named = lambda found: ", ".join(f"t{k:02d} {'rising' if rising else 'falling'}" for k, rising in found)
+    if timing["unpassed"]:
+        notes.append(f"the delay deck's input never passes {named(timing['unpassed'])}, so each takes the delay of "
+                     "the nearest transition timed in its direction")
+    if timing["unflipped"]:
+        notes.append(f"the fine signals never follow the input through {named(timing['unflipped'])} in the delay "
+                     "deck, so the transistors do not flip them at this amplitude; the model takes the delay of the "
+                     "nearest transition timed in each direction and flips them")
+    sndr = record["sndr_db"]
+    return notes, {
         "sndr_db": sndr,
-        "sfdr_db": spectrum["sfdr_db"],
+        "sfdr_db": record["sfdr_db"],
         "enob_bits": model.enob(sndr),
         "walden_fj": model.walden_fj(power_mw * 1e-3, sndr),
         "power_mw": power_mw,
         "agree_rms_lsb": agree,
         "agree_max_lsb": float(np.max(np.abs(levels - measured)) / LSB),
         "closure_ratio": g[1] / g[2],
-        "comparator_sigma_mv": float(np.std(offsets, ddof=1) * 1e3),
+        "sndr_draws_min_db": float(np.min(draws)),
+        "sndr_draws_median_db": float(np.median(draws)),
+        "preamp_sigma_mv": sigmas.preamp * 1e3,
+        "pair_sigma_mv": sigmas.pair * 1e3,
+        "ladder_sigma_pct": sigmas.ladder * 100,
+        "comparator_sigma_mv": sigmas.comparator * 1e3,
         "noise_input_mv": noise_input * 1e3,
         "noise_comparator_mv": noise_comparator * 1e3,
         "amplifier_gain_vv": amplifier,
         "noise_rms_lsb": float(np.sqrt(np.mean(model.noise_lsb(drawn_slopes, drawn) ** 2))),
         "delay_mean_ns": float(np.mean(timing["delay"]) * 1e9),
         "delay_spread_ps": float(np.std(timing["delay"]) * 1e12),
+        "delay_ends_entering_ps": entering,
+        "delay_ends_leaving_ps": leaving,
+        "delay_passage_spread_ps": timing["spread"] * 1e12,
+        "delay_halves_ps": timing["halves"] * 1e12,
+        "delay_passages_min": timing["fewest"],
+        "delay_unpassed": len(timing["unpassed"]),
+        "delay_unflipped": len(timing["unflipped"]),
+        "delay_swallowed_passages": timing["swallowed"],
     }
 
 
 def main():
     try:
-        figures = run()
+        notes, figures = run()
     except MeasurementError as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print("note: sndr_db, sfdr_db, enob_bits and walden_fj use noise estimated from .noise, because ngspice "
-          "has no periodic noise analysis")
+    print("note: sndr_db, sfdr_db, enob_bits, walden_fj and the draws use noise estimated from .noise, because "
+          "ngspice has no periodic noise analysis")
+    for note in notes:
+        print(f"note: {note}")
     return 0
 
 

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import CODES, LSB, MeasurementError, codes, model, post, transitions
+from . import CODES, LSB, MeasurementError, codes, model, post, spectrum, transitions
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
@@ -66,7 +66,7 @@ def spectrum_plot(run, output):
         if not path.is_file():
             raise MeasurementError(f"{path}: no model record")
         records[corner] = np.loadtxt(path)
-    figures = {corner: model.spectrum_figures(record) for corner, record in records.items()}
+    figures = {corner: spectrum.spectrum(record, model.CYCLES) for corner, record in records.items()}
     worst = min(figures, key=lambda corner: figures[corner]["sndr_db"])
     power = figures[worst]["power"]
     relative = 10 * np.log10(np.maximum(power, 1e-30) / power[model.CYCLES])

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from quefold import LSB, MeasurementError, codes, fit, model
+from quefold import LSB, MeasurementError, codes, fit, model, model_sndr, post, spectrum
 from quefold.transitions import crossing_of
 
 CASES = Path(__file__).parent / "cases"
@@ -30,9 +30,9 @@ def test_ideal_parameters_give_ideal_transitions(ideal):
 def test_ideal_parameters_give_the_quantizer_sndr(ideal):
     p, levels, slopes = ideal
     signal, instants = model.sine()
-    figures = model.spectrum_figures(model.codes(levels, slopes, p, signal, instants))
+    figures = spectrum.spectrum(model.codes(levels, slopes, p, signal, instants), model.CYCLES)
     assert abs(figures["sndr_db"] - 37.9) < 0.1
-    assert figures["sndr_db"] == pytest.approx(model.spectrum_figures(codes.quantize(signal(instants)))["sndr_db"], abs=0.01)
+    assert figures["sndr_db"] == pytest.approx(spectrum.spectrum(codes.quantize(signal(instants)), model.CYCLES)["sndr_db"], abs=0.01)
 
 
 def test_comparator_offset_moves_its_transitions_by_offset_over_slope(ideal):
@@ -79,14 +79,14 @@ def test_swapped_preamp_offset_moves_its_crossing_the_other_way(ideal):
 def test_delay_spread_costs_sndr_and_a_common_delay_does_not(ideal):
     p, levels, slopes = ideal
     signal, instants = model.sine()
-    base = model.spectrum_figures(model.codes(levels, slopes, p, signal, instants))["sndr_db"]
+    base = spectrum.spectrum(model.codes(levels, slopes, p, signal, instants), model.CYCLES)["sndr_db"]
     common = model.with_changes(p, delay_rising=np.full(63, 2e-9), delay_falling=np.full(63, 2e-9))
     shifted = model.codes(levels, slopes, common, signal, instants)
     assert np.array_equal(shifted, codes.quantize(signal(instants - 2e-9)))
-    assert model.spectrum_figures(shifted)["sndr_db"] == pytest.approx(base, abs=0.05)
+    assert spectrum.spectrum(shifted, model.CYCLES)["sndr_db"] == pytest.approx(base, abs=0.05)
     alternating = np.where(np.arange(63) % 2, 100e-12, -100e-12)
     spread = model.with_changes(p, delay_rising=alternating, delay_falling=alternating)
-    worse = model.spectrum_figures(model.codes(levels, slopes, spread, signal, instants))["sndr_db"]
+    worse = spectrum.spectrum(model.codes(levels, slopes, spread, signal, instants), model.CYCLES)["sndr_db"]
     # 100 ps times the sine's rms slope of about 3.5 LSB/ns is 0.35 LSB rms of added error
     expected = 37.9 - 10 * np.log10(1 + 12 * 0.35 ** 2)
     assert worse == pytest.approx(expected, abs=0.6)
@@ -97,9 +97,30 @@ def test_rising_and_falling_delays_are_not_swapped(ideal):
     signal, instants = model.sine()
     late = model.with_changes(p, delay_rising=np.full(63, 1e-9))
     output = model.codes(levels, slopes, late, signal, instants)
-    rising = signal(instants) > signal(instants - 1e-10)
-    assert np.array_equal(output[rising], codes.quantize(signal(instants - 1e-9))[rising])
-    assert np.array_equal(output[~rising], codes.quantize(signal(instants))[~rising])
+    # away from the turns, where the input is monotonic over the last nanosecond
+    rising = signal(instants) > signal(instants - 1e-9)
+    falling = signal(instants) < signal(instants - 1e-9)
+    steady = np.abs(signal(instants)) < 0.45
+    assert np.array_equal(output[rising & steady], codes.quantize(signal(instants - 1e-9))[rising & steady])
+    assert np.array_equal(output[falling & steady], codes.quantize(signal(instants))[falling & steady])
+
+
+def test_a_peak_shorter_than_the_delay_difference_is_swallowed(ideal):
+    p, levels, slopes = ideal
+    amplitude, omega = 0.49, 2 * np.pi * 24.8e6
+    signal = lambda time: amplitude * np.sin(omega * np.asarray(time))
+    instants = np.arange(0, 200e-9, 10e-12)
+    # the input stays above t63 (and below t1) for 1.95 ns at each of its five peaks (and troughs)
+    window = (np.pi - 2 * np.arcsin(levels[-1] / amplitude)) / omega
+    ends = [k - 1 for k in (1, 63)]
+    for difference in (0.5e-9, 2.5e-9):
+        rising, falling = np.full(63, 1e-9), np.full(63, 1e-9)
+        rising[ends[1]], falling[ends[0]] = 1e-9 + difference, 1e-9 + difference
+        output = model.codes(levels, slopes, model.with_changes(p, delay_rising=rising, delay_falling=falling),
+                             signal, instants)
+        kept = max(window - difference, 0.0)
+        assert np.count_nonzero(output == 63) * 10e-12 == pytest.approx(5 * kept, abs=0.1e-9)
+        assert np.count_nonzero(output == 0) * 10e-12 == pytest.approx(5 * kept, abs=0.1e-9)
 
 
 def test_noise_is_referred_through_the_slope():
@@ -122,16 +143,6 @@ def test_agreement_is_the_rms_difference():
     assert model.agreement_lsb(IDEAL, model_levels) == pytest.approx(np.sqrt(21 * 0.09 / 63))
     with pytest.raises(MeasurementError):
         model.agreement_lsb(IDEAL[:62], IDEAL)
-
-
-def test_spectrum_of_a_known_tone_and_spur():
-    n = np.arange(2048)
-    record = np.sin(2 * np.pi * 1021 * n / 2048) + 0.01 * np.sin(2 * np.pi * 3 * 1021 * n / 2048)
-    figures = model.spectrum_figures(record)
-    assert figures["sfdr_db"] == pytest.approx(40.0, abs=0.01)
-    assert figures["sndr_db"] == pytest.approx(40.0, abs=0.01)
-    with pytest.raises(MeasurementError):
-        model.spectrum_figures(np.ones(2048))
 
 
 def test_enob_and_walden_figure():
@@ -190,3 +201,171 @@ def test_network_fit_recovers_the_closure(tmp_path):
     (tmp_path / "network_iinj7").write_text(" frequency zd\n 1000 1.0\n")
     with pytest.raises(MeasurementError):
         fit.network(tmp_path)
+
+
+def test_pooled_sigma_of_known_deviations():
+    assert fit.pooled_sigma([1.0, -1.0, 2.0, -2.0]) == pytest.approx((np.sqrt(10 / 4), 4))
+    assert fit.pooled_sigma([1.0, -1.0, 2.0, -2.0], fitted=1) == pytest.approx((np.sqrt(10 / 3), 3))
+    assert fit.pooled_sigma(np.full((4, 5), 3e-3))[0] == pytest.approx(3e-3)
+    draws = np.random.default_rng(1).standard_normal(20000) * 2e-3
+    assert fit.pooled_sigma(draws)[0] == pytest.approx(2e-3, rel=0.02)
+    assert fit.sigma_uncertainty(16) == pytest.approx(0.1768, abs=1e-4)
+    assert fit.sigma_uncertainty(31) == pytest.approx(0.1270, abs=1e-4)
+    with pytest.raises(MeasurementError):
+        fit.pooled_sigma([1.0, 2.0], fitted=1)
+    with pytest.raises(MeasurementError):
+        fit.pooled_sigma([1.0, np.nan, 2.0])
+
+
+def test_ladder_units_from_tap_differences():
+    taps = model.ideal_parameters().taps
+    deviations = np.where(np.arange(32) % 2, 0.01, -0.01)
+    deviations[[3, 20]] = 0.03, -0.03
+    drawn = model.ladder_taps(taps, deviations)
+    assert drawn[0] == pytest.approx(taps[0]) and drawn[-1] == pytest.approx(taps[-1])
+    assert fit.ladder_units(taps, drawn) == pytest.approx(deviations, abs=1e-12)
+    assert fit.ladder_units(taps, model.ladder_taps(taps, -deviations)) == pytest.approx(-deviations, abs=1e-12)
+    # a common scale is the ends' business, not a unit's
+    scaled = taps[0] + (taps - taps[0]) * 1.02
+    assert fit.ladder_units(taps, scaled) == pytest.approx(np.zeros(32), abs=1e-12)
+    with pytest.raises(MeasurementError):
+        fit.ladder_units(taps, drawn[:32])
+
+
+def write_folder_tables(where, phases, z=4.5e3):
+    u = np.arange(-0.7, 0.7 + 5e-3, 10e-3)
+    where.mkdir(exist_ok=True)
+    (where / "network").write_text(f" frequency z\n 1000 {z}\n")
+    for pair in range(model.PAIRS):
+        columns = [u] + [z * (model.PAIR_SIGN[pair] * 2e-5 * np.tanh((u - phases[m, pair]) / 0.12) + 1e-6 * pair)
+                         for m in range(model.FOLDERS)]
+        names = "u " + " ".join(f"out{m}" for m in range(model.FOLDERS))
+        np.savetxt(where / f"pair{pair}", np.column_stack(columns), header=names, comments="")
+
+
+def test_folder_fit_recovers_each_folders_pair_phase(tmp_path):
+    phases = np.arange(20).reshape(4, 5) * 0.3e-3 - 3e-3
+    write_folder_tables(tmp_path / "folder", phases)
+    amplitude, width, phase = fit.folder(tmp_path / "folder")
+    assert phase == pytest.approx(phases, abs=1e-7)
+    assert amplitude == pytest.approx(np.full((4, 5), 2e-5), rel=1e-5)
+    assert width == pytest.approx(np.full((4, 5), 0.12), rel=1e-5)
+    table = (tmp_path / "folder" / "pair2").read_text().replace("out3", "outx")
+    (tmp_path / "folder" / "pair2").write_text(table)
+    with pytest.raises(MeasurementError, match="no column out3"):
+        fit.folder(tmp_path / "folder")
+
+
+def test_each_folder_takes_its_own_pair_phase(fitted):
+    levels = model.transitions(fitted)[0]
+    phase = np.broadcast_to(fitted.pair_phase, (4, 5)).copy()
+    assert model.transitions(model.with_changes(fitted, pair_phase=phase))[0] == pytest.approx(levels, abs=1e-9)
+    phase[1, 2] += 3e-3
+    moved = (model.transitions(model.with_changes(fitted, pair_phase=phase))[0] - levels) / LSB
+    # folder 1's pair 2 takes preamp 9, which crosses at t40
+    assert np.argmax(np.abs(moved)) == 39 and moved[39] > 0.04
+    assert np.max(np.abs(moved[np.abs(np.arange(63) - 39) > 8])) < 0.2 * moved[39]
+    with pytest.raises(MeasurementError, match="pair_phase"):
+        model.with_changes(fitted, pair_phase=np.zeros((3, 5)))
+
+
+def test_zero_sigmas_give_every_draw_the_nominal_sndr(ideal):
+    p, levels, slopes = ideal
+    signal, instants = model.sine()
+    nominal = spectrum.spectrum(model.codes(levels, slopes, p, signal, instants), model.CYCLES)["sndr_db"]
+    draws = model.draws_sndr(p, model.Sigmas(0.0, 0.0, 0.0, 0.0), 5, seed=5)
+    assert draws == pytest.approx(np.full(5, nominal), abs=1e-9)
+
+
+def test_wider_sigmas_lower_the_draws(fitted):
+    levels, slopes = model.transitions(fitted)
+    signal, instants = model.sine()
+    nominal = spectrum.spectrum(model.codes(levels, slopes, fitted, signal, instants), model.CYCLES)["sndr_db"]
+    narrow = model.Sigmas(preamp=1.5e-3, pair=2e-3, ladder=0.005, comparator=1.8e-3)
+    wide = model.Sigmas(preamp=3e-3, pair=4e-3, ladder=0.01, comparator=3.6e-3)
+    once = model.draws_sndr(fitted, narrow, 30, seed=5)
+    twice = model.draws_sndr(fitted, wide, 30, seed=5)
+    assert np.array_equal(once, model.draws_sndr(fitted, narrow, 30, seed=5))
+    assert np.median(twice) < np.median(once) - 0.5 < nominal
+    assert np.min(once) < np.median(once) and np.min(twice) < np.median(twice)
+    # doubled sigmas roughly quadruple the error power that the draws add
+    added = lambda sndr: 10 ** (-np.median(sndr) / 10) - 10 ** (-nominal / 10)
+    assert 2.5 < added(twice) / added(once) < 6
+
+
+def test_each_sigma_draws_its_own_block(ideal):
+    p = ideal[0]
+    generator = np.random.default_rng(2)
+    drawn = model.draw(p, model.Sigmas(preamp=1e-3, pair=0.0, ladder=0.0, comparator=0.0), generator)
+    assert np.std(drawn.offset - p.offset) == pytest.approx(1e-3, rel=0.5) and np.array_equal(drawn.taps, p.taps)
+    assert not np.any(drawn.comparator_offset) and not np.any(drawn.pair_phase)
+    drawn = model.draw(p, model.Sigmas(preamp=0.0, pair=0.0, ladder=0.01, comparator=0.0), generator)
+    assert np.std(fit.ladder_units(p.taps, drawn.taps)) == pytest.approx(0.01, rel=0.4)
+    assert not np.any(drawn.offset)
+    drawn = model.draw(p, model.Sigmas(preamp=0.0, pair=2e-3, ladder=0.0, comparator=3e-3), generator)
+    assert drawn.pair_phase.shape == (4, 5) and np.std(drawn.pair_phase) == pytest.approx(2e-3, rel=0.4)
+    assert np.std(drawn.comparator_offset) == pytest.approx(3e-3, rel=0.4)
+    with pytest.raises(MeasurementError):
+        model.Sigmas(preamp=-1e-3, pair=0.0, ladder=0.0, comparator=0.0)
+
+
+def write_model_runs(folder, p, transistors):
+    model_folder, sndr_folder = folder / "model", folder / "sndr"
+    model_folder.mkdir()
+    sndr_folder.mkdir()
+    model.save(model.with_changes(p, delay_rising=np.zeros(63), delay_falling=np.zeros(63)),
+               model_folder / "parameters.json")
+    model.save(p, model_folder / "parameters_drawn.json")
+    (sndr_folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in transistors.items()))
+    return model_folder, sndr_folder
+
+
+TRANSISTORS = {"sndr_db": 34.9, "sfdr_db": 41.5, "hd3_dbc": -41.5, "samples": 256,
+               **{name: 0.0 for name in model_sndr.ERRORS}}
+
+
+def test_ideal_model_on_the_sndr_record(tmp_path, ideal):
+    model_folder, sndr_folder = write_model_runs(tmp_path, ideal[0], TRANSISTORS)
+    rows = model_sndr.compare(model_folder, sndr_folder)
+    signal, instants = model.sine(samples=256, cycles=127)
+    quantizer = spectrum.spectrum(codes.quantize(signal(instants)), 127)
+    assert rows["sndr_db"][0] == pytest.approx(quantizer["sndr_db"], abs=0.05)
+    assert rows["hd3_dbc"][0] == pytest.approx(quantizer["hd3_dbc"], abs=0.5)
+    assert rows["sndr_db"][1] == 34.9 and rows["hd3_dbc"][1] == -41.5
+    assert all(abs(rows[name][0]) < 0.05 for name in model_sndr.ERRORS)
+
+
+def test_a_lag_entering_the_top_shows_in_its_band_and_direction(tmp_path, ideal):
+    p = ideal[0]
+    late = np.zeros(63)
+    late[55:] = 400e-12
+    model_folder, sndr_folder = write_model_runs(tmp_path, model.with_changes(p, delay_rising=late), TRANSISTORS)
+    rows = model_sndr.compare(model_folder, sndr_folder)
+    assert rows["err_rise_b7_lsb"][0] < -0.2
+    assert abs(rows["err_fall_b7_lsb"][0]) < 0.05 and abs(rows["err_rise_b0_lsb"][0]) < 0.05
+    assert rows["sndr_db"][0] < 37.5
+
+
+def test_the_record_lists_model_less_transistors(tmp_path, ideal, capsys):
+    model_folder, sndr_folder = write_model_runs(tmp_path, ideal[0], TRANSISTORS)
+    assert model_sndr.main(["model_sndr", str(model_folder), str(sndr_folder), "make model-sndr CORNER=tt"]) == 0
+    text = capsys.readouterr().out
+    sndr = model_sndr.compare(model_folder, sndr_folder)["sndr_db"][0]
+    assert f"| sndr_db | {sndr:.2f} | 34.90 | {sndr - 34.9:+.2f} |" in text
+    assert "| 7 | " in text
+
+
+def test_a_missing_or_foreign_transistor_record_fails(tmp_path, ideal):
+    model_folder, sndr_folder = write_model_runs(tmp_path, ideal[0], TRANSISTORS | {"samples": 100})
+    with pytest.raises(MeasurementError, match="100 samples"):
+        model_sndr.compare(model_folder, sndr_folder)
+    (sndr_folder / "post.log").write_text("sndr_db = 34.9\nsfdr_db = forty\n")
+    with pytest.raises(MeasurementError, match="sfdr_db"):
+        model_sndr.compare(model_folder, sndr_folder)
+    (sndr_folder / "post.log").unlink()
+    with pytest.raises(MeasurementError, match="post did not run"):
+        model_sndr.compare(model_folder, sndr_folder)
+    (sndr_folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in TRANSISTORS.items()))
+    (model_folder / "parameters_drawn.json").unlink()
+    with pytest.raises(MeasurementError, match="parameters_drawn"):
+        model_sndr.compare(model_folder, sndr_folder)

@@ -28,6 +28,7 @@ iinj15 on15 op15 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 save v(vx) v(dp) v(dn) v(op0) v(op1) v(op2) v(op3) v(op4) v(op5) v(op6) v(op7) v(op8) v(op9) v(op10) v(op11) v(op12) v(op13) v(op14) v(op15) v(on0) v(on1) v(on2) v(on3) v(on4) v(on5) v(on6) v(on7) v(on8) v(on9) v(on10) v(on11) v(on12) v(on13) v(on14) v(on15)
+save v(VREFN) v(T01) v(T02) v(T03) v(T04) v(T05) v(T06) v(T07) v(T08) v(T09) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15) v(T16) v(T17) v(T18) v(T19) v(T20) v(T21) v(T22) v(T23) v(T24) v(T25) v(T26) v(T27) v(T28) v(T29) v(T30) v(T31) v(VREFP)
 
 dc vsweep -0.6 0.6 10m
 let vd = v(vx)
@@ -49,6 +50,8 @@ let out13 = v(op13) - v(on13)
 let out14 = v(op14) - v(on14)
 let out15 = v(op15) - v(on15)
 let common = (v(op7) + v(on7)) / 2
+* the taps that the preamps compare, which move in a run with mismatch drawn
+wrdata taps.txt v(VREFN) v(T01) v(T02) v(T03) v(T04) v(T05) v(T06) v(T07) v(T08) v(T09) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15) v(T16) v(T17) v(T18) v(T19) v(T20) v(T21) v(T22) v(T23) v(T24) v(T25) v(T26) v(T27) v(T28) v(T29) v(T30) v(T31) v(VREFP)
 wrdata array.txt vd outd out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 common
 
 * the output network at mid-scale from three injected pairs: the dummy, the middle and the closed end

@@ -5,10 +5,11 @@ quefold model block: fine-signal crossing delay at the near-Nyquist sine
 .include ../supplies.sp
 .include ../clock.sp
 
-* 110% of full scale at 1021/2048 of the clock, so that an end transition pushed past full scale is still
-* passed and timed
-vinp inp 0 sin(1.2 0.275 24.92675781meg)
-vinn inn 0 sin(1.2 -0.275 24.92675781meg)
+* the record's -0.03 dBFS at 39/80 of the clock in place of its 1021/2048. The passages then slide by 1.03 ns
+* of the clock period each input period and cover it in 20 periods, where the record's own frequency would
+* take 170, and the input's slope is 2.2% lower.
+vinp inp 0 sin(1.2 0.249138 24.375meg)
+vinn inn 0 sin(1.2 -0.249138 24.375meg)
 rinp inp VINP 50
 rinn inn VINN 50
 
@@ -17,44 +18,45 @@ xdut VINP VINN VREFP VREFN CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14
 
 .options klu
 
-* the fine signals are read at the ring. Each latch's regeneration kicks its amplifier's outputs after the
-* edge, and a slow passage near the ends of the range then takes its first zero crossing on such a glitch,
-* which read up to 0.8 ns of false delay there. The amplifiers add a delay common to all 16 paths.
+* the fine signals are read at the amplifier outputs, where the latches see them. Each latch's
+* regeneration and reset kick these nodes after either clock edge, and the latches load them while they
+* evaluate, so only the crossings in the last 5 ns before a rising edge are timed (quefold/delay.py).
 .control
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) i(vdd) i(vrefp)
-+ v(xdut.n00) v(xdut.n16) v(xdut.n01) v(xdut.n17)
-+ v(xdut.n02) v(xdut.n18) v(xdut.n03) v(xdut.n19)
-+ v(xdut.n04) v(xdut.n20) v(xdut.n05) v(xdut.n21)
-+ v(xdut.n06) v(xdut.n22) v(xdut.n07) v(xdut.n23)
-+ v(xdut.n08) v(xdut.n24) v(xdut.n09) v(xdut.n25)
-+ v(xdut.n10) v(xdut.n26) v(xdut.n11) v(xdut.n27)
-+ v(xdut.n12) v(xdut.n28) v(xdut.n13) v(xdut.n29)
-+ v(xdut.n14) v(xdut.n30) v(xdut.n15) v(xdut.n31)
+save v(inp) v(inn) v(CLK) i(vdd) i(vrefp)
++ v(xdut.xlatches.ap0) v(xdut.xlatches.an0) v(xdut.xlatches.ap1) v(xdut.xlatches.an1)
++ v(xdut.xlatches.ap2) v(xdut.xlatches.an2) v(xdut.xlatches.ap3) v(xdut.xlatches.an3)
++ v(xdut.xlatches.ap4) v(xdut.xlatches.an4) v(xdut.xlatches.ap5) v(xdut.xlatches.an5)
++ v(xdut.xlatches.ap6) v(xdut.xlatches.an6) v(xdut.xlatches.ap7) v(xdut.xlatches.an7)
++ v(xdut.xlatches.ap8) v(xdut.xlatches.an8) v(xdut.xlatches.ap9) v(xdut.xlatches.an9)
++ v(xdut.xlatches.ap10) v(xdut.xlatches.an10) v(xdut.xlatches.ap11) v(xdut.xlatches.an11)
++ v(xdut.xlatches.ap12) v(xdut.xlatches.an12) v(xdut.xlatches.ap13) v(xdut.xlatches.an13)
++ v(xdut.xlatches.ap14) v(xdut.xlatches.an14) v(xdut.xlatches.ap15) v(xdut.xlatches.an15)
 
-* 25 ns to settle, then five clocks and about 2.5 input periods
-tran 200p 125n
+* 25 ns to settle, then 20.6 input periods
+tran 200p 870n
 let vin = v(inp) - v(inn)
+let clk = v(CLK)
 let ivdd = i(vdd)
 let iref = i(vrefp)
-let f0 = v(xdut.n00) - v(xdut.n16)
-let f1 = v(xdut.n01) - v(xdut.n17)
-let f2 = v(xdut.n02) - v(xdut.n18)
-let f3 = v(xdut.n03) - v(xdut.n19)
-let f4 = v(xdut.n04) - v(xdut.n20)
-let f5 = v(xdut.n05) - v(xdut.n21)
-let f6 = v(xdut.n06) - v(xdut.n22)
-let f7 = v(xdut.n07) - v(xdut.n23)
-let f8 = v(xdut.n08) - v(xdut.n24)
-let f9 = v(xdut.n09) - v(xdut.n25)
-let f10 = v(xdut.n10) - v(xdut.n26)
-let f11 = v(xdut.n11) - v(xdut.n27)
-let f12 = v(xdut.n12) - v(xdut.n28)
-let f13 = v(xdut.n13) - v(xdut.n29)
-let f14 = v(xdut.n14) - v(xdut.n30)
-let f15 = v(xdut.n15) - v(xdut.n31)
-wrdata delay.txt vin ivdd iref f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
+let f0 = v(xdut.xlatches.ap0) - v(xdut.xlatches.an0)
+let f1 = v(xdut.xlatches.ap1) - v(xdut.xlatches.an1)
+let f2 = v(xdut.xlatches.ap2) - v(xdut.xlatches.an2)
+let f3 = v(xdut.xlatches.ap3) - v(xdut.xlatches.an3)
+let f4 = v(xdut.xlatches.ap4) - v(xdut.xlatches.an4)
+let f5 = v(xdut.xlatches.ap5) - v(xdut.xlatches.an5)
+let f6 = v(xdut.xlatches.ap6) - v(xdut.xlatches.an6)
+let f7 = v(xdut.xlatches.ap7) - v(xdut.xlatches.an7)
+let f8 = v(xdut.xlatches.ap8) - v(xdut.xlatches.an8)
+let f9 = v(xdut.xlatches.ap9) - v(xdut.xlatches.an9)
+let f10 = v(xdut.xlatches.ap10) - v(xdut.xlatches.an10)
+let f11 = v(xdut.xlatches.ap11) - v(xdut.xlatches.an11)
+let f12 = v(xdut.xlatches.ap12) - v(xdut.xlatches.an12)
+let f13 = v(xdut.xlatches.ap13) - v(xdut.xlatches.an13)
+let f14 = v(xdut.xlatches.ap14) - v(xdut.xlatches.an14)
+let f15 = v(xdut.xlatches.ap15) - v(xdut.xlatches.an15)
+wrdata delay.txt vin clk ivdd iref f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 .endc
 
 .end
