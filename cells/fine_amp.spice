@@ -17,8 +17,4 @@ xt2 S NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr1 VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=41.9
 xr2 VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=41.9
 
-* wire to the latch
-cwire_outp OUTP VSS 2f
-cwire_outn OUTN VSS 2f
-
 .ends fine_amp

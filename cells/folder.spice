@@ -58,8 +58,4 @@ xt4b2 T4b NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 xrp VDD FP VSS sky130_fd_pr__res_high_po w=5.73 l=77.9
 xrn VDD FN VSS sky130_fd_pr__res_high_po w=5.73 l=77.9
 
-* output wires to the ring
-cwire_fp FP VSS 10f
-cwire_fn FN VSS 10f
-
 .ends folder

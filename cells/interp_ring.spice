@@ -35,38 +35,4 @@ xr29 N29 N30 VSS sky130_fd_pr__res_high_po w=2.85 l=3.21
 xr30 N30 N31 VSS sky130_fd_pr__res_high_po w=2.85 l=3.21
 xr31 N31 N00 VSS sky130_fd_pr__res_high_po w=2.85 l=3.21
 
-* node wires to the fine latches
-cwire_n00 N00 VSS 3f
-cwire_n01 N01 VSS 3f
-cwire_n02 N02 VSS 3f
-cwire_n03 N03 VSS 3f
-cwire_n04 N04 VSS 3f
-cwire_n05 N05 VSS 3f
-cwire_n06 N06 VSS 3f
-cwire_n07 N07 VSS 3f
-cwire_n08 N08 VSS 3f
-cwire_n09 N09 VSS 3f
-cwire_n10 N10 VSS 3f
-cwire_n11 N11 VSS 3f
-cwire_n12 N12 VSS 3f
-cwire_n13 N13 VSS 3f
-cwire_n14 N14 VSS 3f
-cwire_n15 N15 VSS 3f
-cwire_n16 N16 VSS 3f
-cwire_n17 N17 VSS 3f
-cwire_n18 N18 VSS 3f
-cwire_n19 N19 VSS 3f
-cwire_n20 N20 VSS 3f
-cwire_n21 N21 VSS 3f
-cwire_n22 N22 VSS 3f
-cwire_n23 N23 VSS 3f
-cwire_n24 N24 VSS 3f
-cwire_n25 N25 VSS 3f
-cwire_n26 N26 VSS 3f
-cwire_n27 N27 VSS 3f
-cwire_n28 N28 VSS 3f
-cwire_n29 N29 VSS 3f
-cwire_n30 N30 VSS 3f
-cwire_n31 N31 VSS 3f
-
 .ends interp_ring

@@ -25,6 +25,40 @@ xamp13 FP13 FN13 ap13 an13 NB VDD VSS fine_amp
 xamp14 FP14 FN14 ap14 an14 NB VDD VSS fine_amp
 xamp15 FP15 FN15 ap15 an15 NB VDD VSS fine_amp
 
+* amplifier outputs to their latches, 10 um each
+cwire_ap0 ap0 VSS 2f
+cwire_an0 an0 VSS 2f
+cwire_ap1 ap1 VSS 2f
+cwire_an1 an1 VSS 2f
+cwire_ap2 ap2 VSS 2f
+cwire_an2 an2 VSS 2f
+cwire_ap3 ap3 VSS 2f
+cwire_an3 an3 VSS 2f
+cwire_ap4 ap4 VSS 2f
+cwire_an4 an4 VSS 2f
+cwire_ap5 ap5 VSS 2f
+cwire_an5 an5 VSS 2f
+cwire_ap6 ap6 VSS 2f
+cwire_an6 an6 VSS 2f
+cwire_ap7 ap7 VSS 2f
+cwire_an7 an7 VSS 2f
+cwire_ap8 ap8 VSS 2f
+cwire_an8 an8 VSS 2f
+cwire_ap9 ap9 VSS 2f
+cwire_an9 an9 VSS 2f
+cwire_ap10 ap10 VSS 2f
+cwire_an10 an10 VSS 2f
+cwire_ap11 ap11 VSS 2f
+cwire_an11 an11 VSS 2f
+cwire_ap12 ap12 VSS 2f
+cwire_an12 an12 VSS 2f
+cwire_ap13 ap13 VSS 2f
+cwire_an13 an13 VSS 2f
+cwire_ap14 ap14 VSS 2f
+cwire_an14 an14 VSS 2f
+cwire_ap15 ap15 VSS 2f
+cwire_an15 an15 VSS 2f
+
 * fine latches
 xfine0 ap0 an0 clki F0 fineb0 VDD VSS latch
 xfine1 ap1 an1 clki F1 fineb1 VDD VSS latch
