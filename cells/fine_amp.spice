@@ -2,8 +2,8 @@
 
 * input pair
 * 16/0.5: 8 um2 holds the pair near 2 mV of offset, and a short channel keeps gm/id high in
-* moderate inversion for a gain near 4.5 at 10 uA a side. The area loads each ring node with
-* about 50 fF and triples the ring's delay spread, so the pair is no larger
+* moderate inversion at 10 uA a side. The area loads each ring node with about 50 fF and triples the
+* ring's delay spread, so the pair is no larger
 xm1 OUTN INP S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 OUTP INN S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -12,9 +12,10 @@ xt1 S NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt2 S NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loads
-* 0.69/41.9: about 20.3 kohm, a 0.2 V drop that leaves the latch input near 1.57 V at tt, and on the
-* bias resistor's material, so gm times the load holds over the corners
-xr1 VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=41.9
-xr2 VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=41.9
+* 0.69/31.3: about 15.3 kohm, a 0.15 V drop, and on the bias resistor's material, so gm times the load
+* holds over the corners. The output pole at 20 kohm was the slowest of the fine path and swallowed the
+* input's last LSB at the near-Nyquist peaks, so the load trades some gain for speed
+xr1 VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=31.3
+xr2 VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=31.3
 
 .ends fine_amp

@@ -98,4 +98,99 @@ cwire_t29 T29 VSS 4f
 cwire_t30 T30 VSS 4f
 cwire_t31 T31 VSS 4f
 
+* tap decoupling on the even taps, which carry the preamps' references
+* six 30/30 mim capacitors a tap, about 10.8 pF, drawn over the array and the ladder. The reference devices'
+* gate charge follows the input and moved mirror taps apart by up to 12 mV at near-Nyquist. The capacitors
+* slow the ladder's start from discharged taps to about 0.5 us
+xc02a T02 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc02b T02 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc02c T02 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc02d T02 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc02e T02 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc02f T02 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc04a T04 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc04b T04 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc04c T04 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc04d T04 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc04e T04 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc04f T04 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc06a T06 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc06b T06 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc06c T06 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc06d T06 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc06e T06 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc06f T06 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc08a T08 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc08b T08 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc08c T08 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc08d T08 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc08e T08 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc08f T08 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc10a T10 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc10b T10 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc10c T10 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc10d T10 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc10e T10 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc10f T10 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc12a T12 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc12b T12 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc12c T12 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc12d T12 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc12e T12 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc12f T12 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc14a T14 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc14b T14 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc14c T14 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc14d T14 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc14e T14 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc14f T14 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc16a T16 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc16b T16 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc16c T16 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc16d T16 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc16e T16 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc16f T16 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc18a T18 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc18b T18 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc18c T18 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc18d T18 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc18e T18 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc18f T18 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc20a T20 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc20b T20 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc20c T20 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc20d T20 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc20e T20 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc20f T20 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc22a T22 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc22b T22 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc22c T22 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc22d T22 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc22e T22 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc22f T22 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc24a T24 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc24b T24 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc24c T24 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc24d T24 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc24e T24 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc24f T24 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc26a T26 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc26b T26 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc26c T26 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc26d T26 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc26e T26 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc26f T26 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc28a T28 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc28b T28 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc28c T28 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc28d T28 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc28e T28 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc28f T28 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc30a T30 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc30b T30 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc30c T30 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc30d T30 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc30e T30 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc30f T30 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 .ends ladder

@@ -3,9 +3,10 @@
 * strongarm core
 * strong tail to keep 1 mV decisions under 1 ns at slow_cold
 xm0 tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 6 um2 keeps the pair near 2.3 mV sigma, L 0.5 for gm
-xm1 dp INP tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm2 dn INN tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 4 um2: these gates load the fine amplifier, whose pole shapes the near-Nyquist codes, and the pair's
+* offset reaches the ring divided by the amplifier's gain. L 0.5 for gm
+xm1 dp INP tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 dn INN tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * reaches the input at about 0.6 times its own mismatch, so sized like the pair
 xm3 outa outb dp VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm4 outb outa dn VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -78,11 +78,12 @@ xfine14 ap14 an14 clki F14 fineb14 VDD VSS latch
 xfine15 ap15 an15 clki F15 fineb15 VDD VSS latch
 
 * coarse input delay
-* 10 kohm into about 150 fF of gate: the coarse latches see the input about 1.5 ns late, as the fine
-* latches do through preamps, folders, ring and amplifiers. Without it the coarse and fine decisions of a
-* near-Nyquist input lay more than 8 LSB apart and the fold index came out 32 codes wrong
-xrdp VINP VINPD VSS sky130_fd_pr__res_high_po w=1.41 l=42.18
-xrdn VINN VINND VSS sky130_fd_pr__res_high_po w=1.41 l=42.18
+* 16 kohm into about 150 fF of gate: the coarse latches see the input about 2.4 ns late, as the fine
+* latches do through preamps, folders, ring and amplifiers with the wires between them. Without it the
+* coarse and fine decisions of a near-Nyquist input lay more than 8 LSB apart and the fold index came out
+* 32 codes wrong
+xrdp VINP VINPD VSS sky130_fd_pr__res_high_po w=1.41 l=68.21
+xrdn VINN VINND VSS sky130_fd_pr__res_high_po w=1.41 l=68.21
 * 4.2/4: about 140 fF in strong inversion across the whole input range
 xcdp VSS VINPD VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xcdn VSS VINND VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
