@@ -94,7 +94,7 @@ cqbl qbl 0 15f
 * window. The latch never holds that current at dc, because its drains fall as it integrates.
 vrgate rgate 0 dc 1.5 ac 1
 rrdrain vdd rdrain 1k noisy=0
-xreplica rdrain rgate rsource 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xreplica rdrain rgate rsource 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 ireplica rsource 0 100u
 creplica rsource 0 1u
 
