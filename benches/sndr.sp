@@ -21,12 +21,14 @@ xdut VINP VINN VREFP VREFN CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14
 .control
 set wr_singlescale
 set wr_vecnames
-save v(VINP) v(VINN) v(CLK)
+save v(VINP) v(VINN) v(CLK) i(vdd) i(vrefp)
 tran 200p 5195n
 let vd = v(VINP) - v(VINN)
 let clk = v(CLK)
+let ivdd = i(vdd)
+let iref = i(vrefp)
 eprvcd encoder_d0 encoder_d1 encoder_d2 encoder_d3 encoder_d4 encoder_d5 > sndr.vcd
-wrdata sndr.txt vd clk
+wrdata sndr.txt vd clk ivdd iref
 .endc
 
 .end

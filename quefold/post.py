@@ -116,9 +116,17 @@ def error_map(output, level, rising):
     return figures
 
 
+def power(data, at, vdd):
+    """VDD times the supply and ladder currents, averaged from the first judged edge to the last."""
+    start, stop = at[0] - SAMPLE_AFTER_EDGE, at[-1] - SAMPLE_AFTER_EDGE
+    current = waveforms.average(data["time"], -data["ivdd"], start, stop)
+    ladder = waveforms.average(data["time"], -data["iref"], start, stop)
+    return {"power_mw": vdd * (current + ladder) * 1e3, "ladder_ua": ladder * 1e6}
+
+
 def sndr(folder, vdd):
     samples, cycles = SNDR_RECORD
-    data, at, output = converted(folder, "sndr", [], vdd)
+    data, at, output = converted(folder, "sndr", ["ivdd", "iref"], vdd)
     delay = codes.fitted_error(at[:samples], output[:samples], data["time"], data["vd"], DELAYS)["delay_ns"] * 1e-9
     at, output = record(data, at, output, delay, samples, cycles)
     instants = at - delay
@@ -128,6 +136,7 @@ def sndr(folder, vdd):
     figures = spectrum_figures(output, cycles)
     figures["samples"] = len(output)
     figures["delay_ns"] = delay * 1e9
+    figures |= power(data, at, vdd)
     return figures | error_map(output, level, after > before)
 
 
@@ -139,11 +148,7 @@ def sine(folder, vdd):
     kept, record_codes = record(data, at, output, delay, samples, cycles)
     ideal = codes.quantize(codes.sample(data["time"], data["vd"], kept - delay))
     figures |= spectrum_figures(record_codes, cycles) | spectrum_figures(ideal, cycles, "ideal_")
-    start, stop = at[0] - SAMPLE_AFTER_EDGE, at[-1] - SAMPLE_AFTER_EDGE
-    current = waveforms.average(data["time"], -data["ivdd"], start, stop)
-    ladder = waveforms.average(data["time"], -data["iref"], start, stop)
-    figures["power_mw"] = vdd * (current + ladder) * 1e3
-    figures["ladder_ua"] = ladder * 1e6
+    figures |= power(data, at, vdd)
     figures["samples"] = len(at)
     return figures
 

@@ -129,7 +129,7 @@ def run_post(tmp_path, capsys, bench):
 
 def test_sndr_of_an_ideal_converter(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262)
+    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262, extra=sine_currents)
     result, printed, _ = run_post(tmp_path, capsys, "sndr")
     assert result == 0
     expected = spectrum.spectrum(codes.quantize(sndr_input()(sndr_instants())), 127)
@@ -154,7 +154,7 @@ def test_sndr_error_map_by_band_and_direction(tmp_path, capsys, monkeypatch):
         lower = (level >= -0.375) & (level < -0.25)
         return code + (rising & upper) - (~rising & lower)
 
-    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262, spoil=plant)
+    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262, spoil=plant, extra=sine_currents)
     result, printed, _ = run_post(tmp_path, capsys, "sndr")
     assert result == 0
     assert printed["err_rise_b5_lsb"] == 1
@@ -170,7 +170,7 @@ def test_sndr_reads_a_third_harmonic(tmp_path, capsys, monkeypatch):
         phase = 2 * np.pi * SNDR_FREQUENCY * (edges + post.SAMPLE_AFTER_EDGE - SNDR_DELAY)
         return codes.quantize(SNDR_AMPLITUDE * (np.sin(phase) + 10 ** (-30 / 20) * np.sin(3 * phase)))
 
-    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262, spoil=distort)
+    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262, spoil=distort, extra=sine_currents)
     result, printed, _ = run_post(tmp_path, capsys, "sndr")
     assert result == 0
     expected = spectrum.spectrum(distort(np.arange(post.FILL_CLOCKS, post.FILL_CLOCKS + 256) * 20e-9, None), 127)
@@ -182,7 +182,7 @@ def test_sndr_reads_a_third_harmonic(tmp_path, capsys, monkeypatch):
 @pytest.mark.parametrize("frequency", [SNDR_FREQUENCY * (1 + 1e-4), SNDR_FREQUENCY * (1 - 1e-4), 126 / 256 * 50e6])
 def test_sndr_input_off_the_record_frequency_fails(tmp_path, capsys, monkeypatch, frequency):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    converter_table(tmp_path / "sndr.txt", sndr_input(frequency), SNDR_DELAY, clocks=262)
+    converter_table(tmp_path / "sndr.txt", sndr_input(frequency), SNDR_DELAY, clocks=262, extra=sine_currents)
     result, printed, error = run_post(tmp_path, capsys, "sndr")
     assert result == 1 and not printed
     assert "not coherent" in error
@@ -190,7 +190,7 @@ def test_sndr_input_off_the_record_frequency_fails(tmp_path, capsys, monkeypatch
 
 def test_sndr_record_too_short_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=259)
+    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=259, extra=sine_currents)
     result, _, error = run_post(tmp_path, capsys, "sndr")
     assert result == 1
     assert "needs 256" in error
@@ -198,15 +198,35 @@ def test_sndr_record_too_short_fails(tmp_path, capsys, monkeypatch):
 
 def test_sndr_input_short_of_full_scale_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    converter_table(tmp_path / "sndr.txt", sndr_input(amplitude=0.3), SNDR_DELAY, clocks=262)
+    converter_table(tmp_path / "sndr.txt", sndr_input(amplitude=0.3), SNDR_DELAY, clocks=262, extra=sine_currents)
     result, _, error = run_post(tmp_path, capsys, "sndr")
     assert result == 1
     assert "no sample in band 0" in error
 
 
-def test_sndr_missing_or_garbled_input_fails(tmp_path, capsys, monkeypatch):
+def test_sndr_power_of_its_own_record(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+
+    def currents(time):
+        return {"ivdd": np.full(len(time), -3e-3), "iref": np.full(len(time), -120e-6)}
+
+    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262, extra=currents)
+    result, printed, _ = run_post(tmp_path, capsys, "sndr")
+    assert result == 0
+    assert printed["power_mw"] == pytest.approx(1.71 * 3.12, rel=1e-6)
+    assert printed["ladder_ua"] == pytest.approx(120, rel=1e-6)
+
+
+def test_sndr_without_its_currents_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262)
+    result, _, error = run_post(tmp_path, capsys, "sndr")
+    assert result == 1 and "no column ivdd" in error
+
+
+def test_sndr_missing_or_garbled_input_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    converter_table(tmp_path / "sndr.txt", sndr_input(), SNDR_DELAY, clocks=262, extra=sine_currents)
     table = tmp_path / "sndr.txt"
     lines = table.read_text().splitlines()
     lines[5000] = lines[5000].replace("e", "x", 1)
@@ -217,7 +237,7 @@ def test_sndr_missing_or_garbled_input_fails(tmp_path, capsys, monkeypatch):
     lines[5000] = " ".join(lines[5000].split()[:2])
     table.write_text("\n".join(lines) + "\n")
     result, _, error = run_post(tmp_path, capsys, "sndr")
-    assert result == 1 and "values where the header names 3" in error
+    assert result == 1 and "values where the header names 5" in error
 
     table.unlink()
     result, _, error = run_post(tmp_path, capsys, "sndr")
