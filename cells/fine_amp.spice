@@ -7,9 +7,9 @@
 xm1 OUTN INP S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 OUTP INN S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* tail, two copies of the 4/1 bias unit for 20 uA
-xt1 S NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xt2 S NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, two 3.6/1 for 18 uA, nine tenths of the 4/1 bias unit each, which holds the converter under 6 mW
+xt1 S NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xt2 S NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
 
 * loads
 * 0.69/31.3: about 15.3 kohm, a 0.15 V drop, and on the bias resistor's material, so gm times the load
