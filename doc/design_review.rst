@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn. Each fault below was shown by a worked case; the fix
 was taken into the plan, and the last column names the test or run that shows it closed. Rows 10 and 11
 come from a second reading of the plan and the specification. Rows 12 to 18 come from the review of the fine
-amplifier, a stage added after the first cut between the interpolation ring and the fine latches.
+amplifier, a stage added after the first cut between the interpolation ring and the fine latches. Row 19
+is the finding that the transistors read below the error model at near-Nyquist, and rows 20 to 23 come
+from one reading of the plan for that work and the drawn ring and folders that follow it.
 
 .. list-table::
    :header-rows: 1
@@ -106,15 +108,16 @@ amplifier, a stage added after the first cut between the interpolation ring and 
      - The ring unit stays at 510 ohm, the amplifier is sized for the least input capacitance at a gain
        near 4, and the sine row's dynamic share is judged against the fitted delay, not the peak-to-peak
        spread.
-     - ``sine`` at every corner; the ring's delay spread with the amplifiers as load (62 ps at tt, 68 ps at
-       slow_cold) in the design notes' SNDR budget
+     - ``sine`` at every corner; the ring's delay spread with the amplifiers as load, the ``model`` bench's
+       ``delay_spread_ps`` at every corner
    * - 13
      - With a 20 uA tail the amplifier's time constant with the latch as load is about 0.6 ns, and crossing
        slopes of 0.84 to 1.32 V/V at slow_cold spread the 16 paths' delays by 22 to 37 ps.
      - minor
-     - The pair is 16/0.5 rather than 8/1, which raises gm for the same gate area and gives a gain of 4.2
-       to 4.8 on a 20 uA tail. Its delay (0.47 to 0.57 ns at 153 MHz with the latch as load) is common to
-       the 16 paths.
+     - The pair is 16/0.5 rather than 8/1, which raises gm for the same gate area on a 20 uA tail. Its
+       delay is common to the 16 paths. The loads later went from 20 to 15.3 kohm and the latch pair from
+       12/0.5 to 8/0.5, because the amplifier's pole swallowed the input's last LSB at the near-Nyquist
+       peaks (row 19).
      - ``sine`` at every corner
    * - 14
      - If ``static`` read the fine signals after the amplifier, its offset (1.0 to 1.7 mV) would join the
@@ -128,8 +131,10 @@ amplifier, a stage added after the first cut between the interpolation ring and 
        fine skew grows to 5.4 to 6.8 LSB of the 8 LSB that synchronisation tolerates, leaving the coarse
        latches 1 to 2 sigma of their 20 mV budget.
      - minor
-     - The coarse inputs pass through a 10 kohm and 140 fF delay inside the latch array, so that both
-       paths see the input about equally late. Without it ``sine`` read 32 codes wrong at tt and slow_cold.
+     - The coarse inputs pass through an RC delay inside the latch array, so that both paths see the input
+       about equally late; 10 kohm into 140 fF at first, 16 kohm once the wires between blocks and the
+       near-Nyquist fix had slowed the fine path. Without it ``sine`` read codes two folds wrong at tt and
+       slow_cold.
      - ``sine`` at every corner; coarse latch offset 10.0 mV sigma over 200 draws at tt against its 20 mV
        budget (``make mismatch200-comparator``)
    * - 16
@@ -148,3 +153,42 @@ amplifier, a stage added after the first cut between the interpolation ring and 
      - minor
      - The start-up bench's load includes the 16 amplifier tails.
      - ``startup`` at every corner
+   * - 19
+     - On transistors the near-Nyquist record reads below the error model: 35.2 dB of SNDR and a third
+       harmonic at -41 dBc at tt against the model's 36.0 and 47.9 dB, because the model took one delay a
+       transition from a 110% sine with few passages, and the taps' movement and the swallowed peak codes
+       were in no figure of CI.
+     - serious
+     - A transistor record joins CI (``sndr``, 256 clocks at -0.03 dBFS, ``transistor_sndr`` at least
+       35 dB, ``transistor_sfdr`` at least 44 dB as a stretch row). The model times each transition rising
+       and falling at the record's amplitude, flips it only for an excursion longer than its delays differ,
+       and is set beside the transistors on the same record. The circuit fix is in the design notes.
+     - ``sndr`` at every corner; ``make model-sndr`` at tt and slow_cold, recorded in doc/records
+   * - 20
+     - A 256-clock transistor record at three corners and more configurations could take CI from about 12
+       to about 40 minutes.
+     - serious
+     - The sine bench also prints its own SNDR, SFDR and HD3 beside the ideal quantizer's. ``sndr`` runs at
+       all three corners, and the two configurations run side by side.
+     - CI wall time
+   * - 21
+     - A row on the model's worst of 200 draws at 34 dB leaned on a circuit goal that could be missed: the
+       draws cost about 1.2 dB at slow_cold, so a model that tracks the transistors reads below the row.
+     - serious
+     - ``transistor_sndr`` is held at 35 dB, the specification's 34 dB plus what the draws cost. The draws
+       row stands in ``signoff/pending`` with its best figure until the circuit holds it.
+     - ``sndr``; ``model`` figure ``sndr_draws_min_db``
+   * - 22
+     - Two hundred simulated draws in one model run are not possible, since a run is one mismatch sample,
+       and a sigma from 16 comparators is uncertain by about 18%.
+     - serious
+     - One drawn run of each block deck, each sigma pooled over its identical devices (16 comparators, 17
+       preamps, 20 folder pairs, 32 ladder units), with its uncertainty written down and kept as margin.
+     - ``model`` (``sigmas.txt`` in its run folder, the sigmas printed as figures)
+   * - 23
+     - Only NB and three taps carried wire loads between blocks, while the array is 996 um long and each
+       folder's inputs span most of it; a fix sized without them would read better than silicon.
+     - serious
+     - A floorplan in the design notes and length-based estimates at 0.15 fF/um on every net between blocks,
+       set before the fix was sized. They stay until a top cell wires the blocks.
+     - ``sndr``, ``sine`` and ``static`` with the estimates in ``cells/quefold.spice``

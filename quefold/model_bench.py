@@ -121,6 +121,10 @@ def run(environment=os.environ):
     dynamic = model.with_changes(nominal, delay_rising=timing["rising"], delay_falling=timing["falling"],
                                  noise_input=noise_input, noise_comparator=noise_comparator)
     draws = model.draws_sndr(dynamic, sigmas, DRAWS, DRAW_SEED)
+
+    # the same draws with every sigma one standard error higher, the margin that the pooled sigmas need
+    upper = model.Sigmas(**{name: value * (1 + fit.sigma_uncertainty(freedom)) for name, (value, freedom) in pooled.items()})
+    upper_draws = model.draws_sndr(dynamic, upper, DRAWS, DRAW_SEED)
     entering, leaving = ends_excess_ps(timing)
 
     corner = environment.get("SIGNOFF_CORNER", "")
@@ -157,6 +161,7 @@ def run(environment=os.environ):
         "closure_ratio": g[1] / g[2],
         "sndr_draws_min_db": float(np.min(draws)),
         "sndr_draws_median_db": float(np.median(draws)),
+        "sndr_draws_min_upper_db": float(np.min(upper_draws)),
         "preamp_sigma_mv": sigmas.preamp * 1e3,
         "pair_sigma_mv": sigmas.pair * 1e3,
         "ladder_sigma_pct": sigmas.ladder * 100,

@@ -3,40 +3,40 @@
 Each design failure met so far, with its cause and the fix taken, then the items still open.
 
 ## Closing resistor at 2.2 RA
-With RC at about 2.2 RA, as first planned, the end crossings (preamp 15 and the dummy) sat about +0.8 LSB
-from ideal at tt. The crossed neighbour of preamp 15 and of the dummy is fully switched across the whole
-range, where an open array's next neighbour would sit near -0.4 of full swing, so the closure pulls harder
-than a plain averaging resistor. RC is now 1/142 (about 46.5 kohm, 3.8 RA). The end error then moves from
--0.28 LSB at slow_cold to +0.28 LSB at fast_hot, centred rather than zeroed at tt, and the INL budget
-carries it.
+With RC at about 2.2 RA, as first planned, the end crossings (preamp 15 and the dummy) sat well above their
+ideal places at tt. The crossed neighbour of preamp 15 and of the dummy is fully switched across the whole
+range, where an open array's next neighbour would be only partly switched, so the closure pulls harder than a
+plain averaging resistor. RC is now 1/142 (about 46.5 kohm, 3.8 RA). The end error then moves from below ideal
+at slow_cold to above it at fast_hot, centred rather than zeroed at tt, and the INL budget carries it.
 
 ## Bias start-up held off at slow_cold
-A start-up device from PG into NG held the loop at 0.4 uA at slow_cold, because PG must fall to about
-0.41 V there, below NG. The start-up now feeds NG from VDD through a 1/4 device, switched off by a sense
+A start-up device from PG into NG held the loop at a small fraction of its current at slow_cold, because PG
+must fall below NG there. The start-up now feeds NG from VDD through a 1/4 device, switched off by a sense
 device once NG is up.
 
 ## Bias start-up device and dc convergence
-With the start-up feed at 1/1, every point of a dc sweep needed gmin stepping and the sweeps ran about 20
-times slower. At L = 4 the feed is weak enough once the loop is up.
+With the start-up feed at 1/1, every point of a dc sweep needed gmin stepping and the sweeps ran many times
+slower. At L = 4 the feed is weak enough once the loop is up.
 
 ## Preamp pair offset
-Input pairs of 16/0.5 gave 1.4 to 2.25 mV of crossing sigma after averaging, over the 1.2 mV budget. The
-pairs are now 32/1, which gives 0.60 to 1.06 mV over 20 draws at tt. Each input now carries 34 gates of
-32 um2, so the input capacitance is four times larger.
+Input pairs of 16/0.5 left the crossing sigma after averaging well over the 1.2 mV budget. The pairs are now
+32/1, which brought it within the budget over 20 draws at tt. Each input now carries 34 gates of 32 um2, so
+the input capacitance is four times larger.
 
 ## Folder pair bandwidth
-Folder pairs of 24/1 doubled the gate load on the preamps and gave 360 MHz with a 3 kohm source. They are
-16/0.5, which gives about 650 MHz at tt with the ring and latch load.
+Folder pairs of 24/1 doubled the gate load on the preamps and cut the bandwidth at their outputs too far.
+They are 16/0.5, which gives a much wider bandwidth at tt with the ring and latch load.
 
 ## Latch hysteresis
 In the first latch the StrongARM outputs drove the NAND SR latch directly. A NAND input loads its node
-according to the stored state, and that gave more than 20 mV of hysteresis: the latch repeated its previous
-decision at +-20 mV. Two inverters now isolate the StrongARM from the SR latch.
+according to the stored state, and that gave a large hysteresis, so the latch repeated its previous decision
+for inputs well clear of its threshold on either side. Two inverters now isolate the StrongARM from the SR
+latch.
 
 ## Static sweep with the latch array
 The static bench first carried the 19 latches on the ring as its load. In .dc the latches' precharged
 internal nodes and the SR latches need many Newton iterations and frequent gmin stepping, and a sweep point
-took 0.7 s against 0.08 s without them, which would have put the 23 static runs well past CI's time. The
+took many times as long as without them, which would have put the 23 static runs well past CI's time. The
 latch inputs are MOS gates that draw no dc current, so they load nothing in .dc. The top file therefore
 holds the analog chain as `quefold_analog`, which `static` sweeps, and `quefold` adds the latch array to it
 for the transient benches, where the latches load the ring.
@@ -44,23 +44,23 @@ for the transient benches, where the latches load the ring.
 ## Static sweep at 125 C
 At 125 C every point of a .dc sweep needs gmin stepping, for the whole chain and for a single folder alike,
 while the same folder at 27 C (ff or tt models) steps once. Tighter or looser tolerances, a larger gmin,
-rshunt and more iterations changed nothing. The sweep step is 5 mV, against 2 mV at first, which keeps
-fast_hot at about 2.5 minutes. At tt a 5 mV step moved no transition by more than 0.001 LSB from the
-2 mV sweep, because the fine signals are nearly odd about each crossing.
+rshunt and more iterations changed nothing. The sweep step is 5 mV, against 2 mV at first, which shortens
+the fast_hot run. At tt the coarser step moved the transitions by a negligible amount against the 2 mV sweep,
+because the fine signals are nearly odd about each crossing.
 
 ## Transient time
-Ten clocks of the whole converter with the encoder took 195 s at tt with a 50 ps step limit. With KLU and
-a 200 ps step limit the same stretch takes about half the time, and the transient benches use both.
+Ten clocks of the whole converter with the encoder were slow at tt with a 50 ps step limit. With KLU and a
+200 ps step limit the same stretch takes far less time, and the transient benches use both.
 
 ## Encoder co-simulation
-The sine bench at fast_hot stopped with "time reversal in Icarus Shim VPI" 75 to 80 ps after clock edges,
-and a 2 ns input bridge delay moved the reversals to 2 ns after the edges, at tt too. d_cosim cuts the
-analog step short wherever the step has passed an encoder output by more than the model's output delay,
-which was 10 ps against a 200 ps step limit, and where ngspice then rejected the shortened step it went back
-behind the time that Icarus had reached. The output delay is now 2 ns, like a register and its output
-buffer, so no step passes an output by more than it, and the input bridges are back at 10 ps. DOUT stays
-digital and the benches write it with eprvcd, because a dac_bridge back into analog nodes added more cut
-steps. With these the ramp and the three sine corners ran without a reversal, and about a third faster.
+The sine bench at fast_hot stopped with "time reversal in Icarus Shim VPI" shortly after clock edges, and a
+2 ns input bridge delay moved the reversals later by the same delay, at tt too. d_cosim cuts the analog step
+short wherever the step has passed an encoder output by more than the model's output delay, which was 10 ps
+against a 200 ps step limit, and where ngspice then rejected the shortened step it went back behind the time
+that Icarus had reached. The output delay is now 2 ns, like a register and its output buffer, so no step
+passes an output by more than it, and the input bridges are back at 10 ps. DOUT stays digital and the
+benches write it with eprvcd, because a dac_bridge back into analog nodes added more cut steps. With these
+the ramp and the three sine corners ran without a reversal in the CI run of ad8579a, and faster than before.
 
 ## Resistor widths the kit cannot draw
 The first cut sized res_high_po at widths of 1, 2 and 4 um, but the kit draws it only at 0.35, 0.69, 1.41,
@@ -78,27 +78,29 @@ value kept, by the kit model's own head and body terms (R = 345.8 / (w + 0.155) 
 
 Every area grew, so every resistor matches better than before. The closure is four pieces, each as long
 as RA, so that the drawn closure is four resistor units and its head resistances are in the schematic. At
-tt the static figures did not move (DNL 0.149, INL 0.233, end widths 0.137 LSB).
+tt the static figures did not move. Before the change the CI run of ad8579a read DNL 0.15, INL 0.23 and end
+widths 0.137 LSB, and after it the nominal run of `make mismatch200` at 9617704 (schematic array) reads
+0.149, 0.233 and 0.137 LSB.
 
 ## Resistor mismatch was there all along
-The first cut recorded that res_high_po drew no mismatch per instance, from a check whose ladder taps moved
-about 1 uV over 20 draws, and carried that as an open item. It was wrong. An operating point of the static
-bench's own decks at tt reads the ladder tap T08 at 1.075902, 1.075734 and 1.075480 V in samples 1, 2 and 3,
-and a ladder alone under signoff's header gives T08 a sigma of 0.155 mV over five samples. The kit's body
-model carries a mismatch term scaled by 1/sqrt(w l) in every instance, so the 20-draw rows always carried
-resistor mismatch. The deck of the earlier check was not kept, so what it measured can't be read back. A
-spread of 1 uV means that its readings never came from separate draws, because one ngspice run draws its
-mismatch once and keeps it across `reset` and `alterparam`.
+The first cut recorded that res_high_po drew no mismatch per instance, from a check whose ladder taps hardly
+moved over 20 draws, and carried that as an open item. It was wrong. An operating point of the static
+bench's own decks at tt reads the ladder tap T08 at a different voltage in each of samples 1, 2 and 3, and a
+ladder alone under signoff's header spreads T08 over five samples as well. The kit's body model carries a
+mismatch term scaled by 1/sqrt(w l) in every instance, so the 20-draw rows always carried resistor mismatch.
+The deck of the earlier check was not kept, so what it measured can't be read back. Taps that hardly move
+mean that its readings never came from separate draws, because one ngspice run draws its mismatch once and
+keeps it across `reset` and `alterparam`.
 
 ## Start-up band at the corners between the extremes
 The start-up bench held the final current within 20% of the tt current scaled with temperature alone. The
 constant-gm current also follows the resistor's corner, so at ss, 1.71 V, 125 C with high resistors a loop
-that had started ran at 43.8 uA against 64 expected, and at ff, 1.71 V, -40 C with low resistors at 41.7
-against 28.7, and the row read 1000 us. The band now comes from the same circuit at the same corner: a third
-copy of the bias starts at full supply with its core gate set to half the supply, so it settles in the
-loop's on-state whatever its start-up branch does, and both ramped copies must end within 5% of it. A copy
-without the start-up branch still ends within 0.7% of the full block's current when forced, while its
-ramped copies stay at about 60 pA, so the row fails only a loop that did not start.
+that had started ran well below the expected current, and at ff, 1.71 V, -40 C with low resistors well above
+it, and the row failed. The band now comes from the same circuit at the same corner: a third copy of the bias
+starts at full supply with its core gate set to half the supply, so it settles in the loop's on-state
+whatever its start-up branch does, and both ramped copies must end within 5% of it. A copy without the
+start-up branch still ends well inside that band when forced, while its ramped copies stay near zero current,
+so the row fails only a loop that did not start.
 
 ## Latency
 The datasheet and README gave 1.5 cycles of latency. The encoder takes F and C on the falling edge and
@@ -108,85 +110,86 @@ registers DOUT on the next rising edge, so DOUT changes one clock period after t
 At fast_hot a slow ramp read up to 0.66 LSB rms against the ideal quantizer, against 0.31 at tt, and 30 of
 its 73 in-range samples differed from the codes that the same corner's .dc transitions predict (4 at tt).
 The transitions of rising fine crossings sat 0.33 LSB above their .dc places and those of falling
-crossings 0.34 LSB below. A crossing delay would move both kinds the same way, so the split pointed at the
-latches. Each latch that had decided pulled its own inputs against its decision, by up to 44 mV within
-0.2 ns of the clock edge at fast_hot, and the ring carried that pull to a neighbour still resolving near its
-threshold, about 50 ps earlier at fast_hot than at tt.
+crossings 0.34 LSB below. These figures come from `make ramp-agreement` in an export of b804bbc (the record
+"Ramp against the .dc transitions"). A crossing delay would move both kinds the same way, so the split
+pointed at the latches. Each latch that had decided pulled its own inputs against its decision just after
+the clock edge, and the ring carried that pull to a neighbour still resolving near its threshold, sooner
+after the edge at fast_hot than at tt.
 
 A fine amplifier (`fine_amp`) now stands between each pair of ring nodes and its latch, so the latch's
 regenerating nodes only reach the amplifier's outputs, whose input pair sees a small drain swing. With it
-the fast_hot ramp agrees with its own .dc transitions in every sample (`make ramp-agreement`, recorded in
-doc/records/ramp_agreement.md), and its rms error against the ideal quantizer fell from 0.66 to 0.29 LSB.
-The amplifier is a new stage, so the plan was reviewed again before it was built (design review rows 12 to
-18).
+the fast_hot ramp agrees with its own .dc transitions in every sample, and its rms error against the ideal
+quantizer fell from 0.66 to 0.29 LSB (`make ramp-agreement` in the work tree of 9cd502b with the amplifier
+added, in the same record). The amplifier is a new stage, so the plan was reviewed again before it was built
+(design review rows 12 to 18).
 
 ## Latch offset against the signal at the latch
-The chain's slope at the fine crossings (the static bench's `slope_min_vv` and `slope_max_vv`) is 1.07 to
-1.43 V/V at tt, 0.84 to 1.31 at slow_cold and 1.30 to 1.66 at fast_hot. At the flattest crossing one LSB is
-13 mV at the ring at slow_cold, and the bare latch's 4 mV of offset sigma was 0.30 LSB, which left the
-model's SNDR row near 34 dB. The fine amplifier has a gain of 4.2 to 4.8 over the corners (an AC run of the
-ring with its 16 amplifiers), so the latch's own offset counts about a quarter as much, and the comparator
-offset is set by the amplifier's 16/0.5 pair. The latch offset bench (`latch_offset`) ramps the input by
-0.2 mV a clock through 2 kohm at the ring's common mode, taken from a folder with balanced inputs at the same
-corner. Over 20 draws at tt the comparator reads 1.86 mV sigma and the coarse latch 6.6 mV, and over 200 draws
-(`make mismatch200-comparator`) 2.02 and 10.0 mV.
+The chain's slope at the fine crossings (the static bench's `slope_min_vv` and `slope_max_vv` in the
+`signoff run` of fb0a392) is 1.07 to 1.42 V/V at tt, 0.85 to 1.30 at slow_cold and 1.30 to 1.65 at fast_hot.
+At the flattest crossing one LSB is about 13 mV at the ring at slow_cold, and a bare latch at its budget of
+4 mV of offset sigma came to 0.30 LSB, which left the 34 dB SNDR row almost no margin. The fine amplifier's
+gain divides the latch's own offset, and the comparator offset is set by the amplifier's 16/0.5 pair. The
+latch offset bench (`latch_offset`) ramps the input by 0.2 mV a clock through 2 kohm at the ring's common
+mode, taken from a folder with balanced inputs at the same corner. Over 20 draws at tt the comparator reads
+1.86 mV sigma in the same fb0a392 run, and over 200 draws (`make mismatch200-comparator` at e0c771f) 2.02 mV,
+with the coarse latch at 10.0 mV.
 
 The amplifier's input pair is the one place where offset and ring load trade. Its 8 um2 of gate loads each
 ring node with about 50 fF, and the ring's delay spread across its nodes at 153 MHz (the fine signals' rate
-at the sine's steepest point) rose from 18 ps to 62 ps at tt and from 20 to 68 ps at slow_cold. A lower
-ring unit would cut the spread but cuts the slope faster, and near 510 ohm the offset referred to the input
-is close to its best for a given spread, so the unit was kept. The spread is a fixed pattern of about 23 ps
-rms about the mean delay, which the sine's fitted delay does not take up, and it is carried below as
-dynamic error.
+at the sine's steepest point) rose several times over with that load. A lower ring unit would cut the
+spread but cuts the slope faster, and near 510 ohm the offset referred to the input is close to its best
+for a given spread, so the unit was kept. The spread is a fixed pattern about the mean delay, which the
+sine's fitted delay does not take up, and the error model carries it as each transition's own delay.
 
 ## Coarse and fine decisions apart at the near-Nyquist input
-With the fine amplifiers in place the near-Nyquist sine read 32 codes wrong in 2 of 100 samples at tt and 4
-at slow_cold, and its fitted delay then jumped to a wrong value, so the row read 16 LSB. The fine path
-(preamps, folders, ring and amplifier) now sees the input about 1.6 ns late, while the coarse latches took
-VINP and VINN directly. At the sine's steepest slope of about 5 LSB/ns the two decisions lay more than the
-8 LSB apart that the encoder's fold correction tolerates, a coarse latch flipped ahead of the fine code, and
-the fold index moved by two. The coarse inputs now pass through 10 kohm of res_high_po into about 140 fF of
-nfet_01v8 gate inside the latch array, a delay of about 1.5 ns that follows the fine path's resistor and
-corner. All three corners then read at most 1 LSB, with rms errors of 0.40, 0.55 and 0.42 LSB at tt,
-slow_cold and fast_hot.
+With the fine amplifiers in place the near-Nyquist sine read a few samples two folds wrong at tt and at
+slow_cold, and its fitted delay then jumped to a wrong value, so the row failed by far. The fine path
+(preamps, folders, ring and amplifier) saw the input with its whole front-end delay, while the coarse
+latches took VINP and VINN directly. At the sine's steepest slope of about 5 LSB/ns the two decisions then
+lay more than the 8 LSB apart that the encoder's fold correction tolerates, a coarse latch flipped ahead of
+the fine code, and the fold index moved by two. The coarse inputs now pass through 10 kohm of res_high_po
+into about 140 fF of nfet_01v8 gate inside the latch array, a delay of about 1.5 ns that follows the fine
+path's resistor and corner. All three corners then read at most 1 LSB, with rms errors of 0.40, 0.55 and
+0.42 LSB at tt, slow_cold and fast_hot in the `signoff run` of fb0a392.
 
 ## SNDR budget
 Each term is an rms transition error in LSB, and the SNDR is 37.9 dB less 10 log10(1 + 12 e^2), where e is
 their root sum of squares. Static INL is the rms of the endpoint-fit INL without mismatch (`inl_rms_lsb`,
 from `signoff run` of commit fb0a392 in a fresh clone on 2026-12-22), and the offset term is the
-comparator's 2.02 mV sigma over 200 draws at the flattest crossing of that corner (`slope_min_vv`). The
-front-end mismatch is the mean of the 63 transition sigmas over 200 draws at tt (doc/records). The dynamic
-term is the ring's delay pattern (from an AC run of the ring with its 16 amplifiers and latches at 153 MHz,
-made while designing and not kept as a bench) times the rms slope of the 24.93 MHz full-scale sine
-(3.54 LSB/ns). Noise is a hand estimate of 0.24 mV rms at the ring, since ngspice gives no noise in
-transient. These are estimates for the error model to replace.
+comparator's 2.02 mV sigma over 200 draws (`make mismatch200-comparator` at e0c771f) at the flattest
+crossing of that corner (`slope_min_vv` of the same fb0a392 run). The front-end mismatch is the mean of the
+63 transition sigmas over 200 draws at tt (`make mismatch200` at 9617704). Noise is a hand estimate of
+0.24 mV rms at the ring, since ngspice gives no noise in transient. The dynamic term was the ring's delay
+pattern times the rms slope of the 24.93 MHz full-scale sine (3.54 LSB/ns). Its pattern came from an AC run
+of the ring with its 16 amplifiers and latches at 153 MHz that was made while designing and not kept, so
+that term and the sum of the terms are not given here. These are estimates for the error model to replace.
 
 | term (LSB rms) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | static INL | 0.105 | 0.135 | 0.176 |
 | comparator offset | 0.121 | 0.153 | 0.099 |
 | front-end mismatch | 0.070 | 0.070 | 0.070 |
-| ring delay pattern | 0.082 | 0.089 | 0.074 |
 | noise (estimate) | 0.02 | 0.02 | 0.02 |
-| all, e | 0.194 | 0.234 | 0.227 |
-| SNDR (dB) | 36.3 | 35.7 | 35.8 |
 
-The worst corner keeps 1.7 dB above the 34 dB row. Without the amplifier the same sum at slow_cold, with
-the latch's 0.30 LSB and the ring's smaller spread, gives 34.1 dB.
+Without the amplifier the bare latch's 0.30 LSB would take the place of the comparator term at slow_cold.
+It is about twice that term and the largest in the budget, which left no room for the dynamic error. The
+error model, which carries each transition's own delay, has since replaced this budget, and its SNDR meets
+the 34 dB row at every corner in the `signoff run` of 88ff492 (datasheet, Characteristics).
 
 ## Mismatch over 200 draws
-Over 200 draws at tt the 63 transition sigmas lie between 0.065 and 0.085 LSB (t63), so the worst true
-3 sigma is 0.26 LSB against the plan's budget of 0.33 and the specification's 0.5. The first 200-draw run of
-the comparator bench read two draws at -10.5 mV, because those latches powered up with their output high
-and the bench took the power-up edge as the first decision. The bench now searches for the rise after the
-first clock, and gives the coarse latch a range of 80 mV, since its 200-draw sigma is 10 mV. The record of
-that first run is kept beside the corrected comparator run.
+Over 200 draws at tt (`make mismatch200` at 9617704, schematic array) the 63 transition sigmas lie between
+0.065 and 0.085 LSB (t63), so the worst true 3 sigma is 0.26 LSB against the plan's budget of 0.33 and the
+specification's 0.5. That run was also the first 200-draw run of the comparator bench, and it read two draws
+at -10.5 mV, because those latches powered up with their output high and the bench took the power-up edge
+as the first decision. The bench now searches for the rise after the first clock, and gives the coarse latch
+a range of 80 mV, since its 200-draw sigma is 10 mV (`make mismatch200-comparator` at e0c771f). The record
+of that first run is kept beside the corrected comparator run.
 
 ## Drawn array and .dc convergence
 The first layout drew each 32/1 input device as one two-finger device. Magic extracted half of those fingers
-with source and drain exchanged, and ngspice then needed gmin stepping at every .dc point (about 390 Newton
-iterations a point), so the array bench timed out at slow_cold. Every device is now drawn as single fingers
-with the drain on the same side, and a tt point takes about 8 iterations.
+with source and drain exchanged, and ngspice then needed gmin stepping and many Newton iterations at every
+.dc point, so the array bench timed out at slow_cold. Every device is now drawn as single fingers with the
+drain on the same side, and a tt point now converges in a few iterations.
 
 ## Error model
 `quefold/model.py` carries the converter as a chain of fitted blocks, in differential quantities. The ladder
@@ -197,24 +200,26 @@ compares the input v_d with r_i = T_(2i+2) - T_(30-2i) (the dummy with T_0 - T_3
 
 into the array, whose outputs are V = G^-1 I. G holds G_L at every node, G_A between neighbours and G_C across
 the crossed closure, which joins preamp 15's positive output to the dummy's negative one and so adds
-G_C (v_16 + v_0). Folder m sums its five pairs, J_m = sum over p of s_p B_p tanh((u_mp - phi_p) / Lambda_p),
+G_C (v_16 + v_0). Folder m sums its five pairs, J_m = sum over p of s_p B_p tanh((u_mp - phi_mp) / Lambda_p),
 with u_mp the outputs of preamps m, m+4, m+8 and m+12 and, for the fifth pair, VREFN against VREFP (folders
-0 to 2) or the dummy swapped (folder 3). The ring gives the 16 fine signals f_j = sum over m of W_jm J_m, and
-their zero crossings are the model's transitions t_k, with slopes s_k = df_j/dv_d.
+0 to 2) or the dummy swapped (folder 3). The nominal phase phi_mp = phi_p is the same in every folder. The
+ring gives the 16 fine signals f_j = sum over m of W_jm J_m, and their zero crossings are the model's
+transitions t_k, with slopes s_k = df_j/dv_d.
 
 Every parameter comes from a block deck in `benches/model/`, simulated by the `model` bench at signoff's corner
-from the same netlist as the other benches (the array from its extraction):
+from the same netlist as the other benches (the array from its extraction). A drawn run switches the kit's
+mismatch on with a fixed seed.
 
 | deck | gives |
 |---|---|
-| ladder | T_0 .. T_32, and a second set with the kit's mismatch drawn (seed 11) |
-| array | V(v_d) of the 17 nodes, and three columns of the output impedance, from which G_L, G_A and G_C are fitted (G z_k = e_k, least squares); then I = G V and one tanh a node |
-| folder | each pair swept with the others held at the array's saturated output, J_p = v_out / Z_f, one tanh a pair |
+| ladder | T_0 .. T_32, and a second set drawn (seed 11) |
+| array | V(v_d) of the 17 nodes, and three columns of the output impedance, from which G_L, G_A and G_C are fitted (G z_k = e_k, least squares); then I = G V and one tanh a node. A drawn run (seed 13) gives each node's x_i against the taps of its own drawn ladder |
+| folder | the pairs of four folders with shared inputs, each pair swept with the others held at the array's saturated output, J_p = v_out / Z_f, one tanh a pair; the nominal pair is the mean of the four. A drawn run (seed 17) gives phi_mp of the 20 pairs |
 | ring | W_jm from a test current into each folder's outputs, with the four folders and 16 fine amplifiers in place |
 | chain | the transistors' own .dc transitions, against which the model is judged |
-| comparators | the 16 fine comparators' offsets o_j, drawn with the kit's mismatch (seed 7) |
+| comparators | the 16 fine comparators' offsets o_j, drawn (seed 7) |
 | noise | sigma_n at the input and sigma_c at a comparator input, estimated from `.noise` |
-| delay | each transition's delay d_k at the ring, with the input rising and falling, near 24.93 MHz, and the power |
+| delay | each transition's delay with the input rising and falling, at the record's amplitude, and the power |
 
 The record of 2048 samples (1021 cycles, -0.03 dBFS, at which an ideal quantizer reads 37.92 dB) passes
 transition k at sample time t_n where
@@ -223,34 +228,173 @@ transition k at sample time t_n where
 
 with d_k the rising-input or falling-input delay as x rises or falls at t_n, z drawn per sample and
 transition (seed 3), and the drawn ladder. The code is the count of transitions passed. The input is
-delayed rather than each threshold moved by delay times slope, because at about 1.5 ns the second-order
-term would reach 0.9 LSB at the peaks. The coarse decisions are taken as right, because the encoder corrects a coarse
-error of up to 7 LSB.
+delayed rather than each threshold moved by delay times slope, because at about 2 ns the second-order
+term would reach 1.6 LSB at the peaks. The coarse decisions are taken as right, because the encoder corrects a
+coarse error of up to 7 LSB.
+
+### Crossing delays
+The delay deck drives the whole converter, latches clocked, with the record's amplitude (0.498 V peak
+differential) at 39/80 of the clock (24.375 MHz) for 870 ns. Its input period is 2.051 clock periods, so the
+passages of a transition slide by 1.03 ns against the clock every period and cover the clock period in 20
+periods, where the record's own frequency would take 170. The input's slope is 2.2% below the record's. The
+fine signals are read at the fine amplifier outputs, where the latches see them.
+
+A passage is timed from the input's crossing of the .dc transition t_k to the first crossing of its fine
+signal, in the direction that the passage gives it, within 5 ns. Only passages whose fine signal crosses
+within the last 5 ns before a rising clock edge count. A latch decides on its input as it stands at the edge,
+with the latches in reset before it, while a crossing in the evaluation half or just after either edge is
+moved by the latches' load (up to 1 ns more delay at the amplifier outputs) and by their kickback, which no
+decision sees. Each d_k is the mean of the four to seven passages counted in its direction. At tt the counted
+passages of one transition spread by 13 ps rms (`delay_passage_spread_ps`), and the means of alternate
+passages differ by 6 ps rms (`delay_halves_ps`). Read at the ring, where the signals are quieter, the windowed
+delays agreed with a run at 1021/2048 of the clock within 5 ps for the transitions that this run placed in
+the window (t15 to t49), and within 15 ps at t1 to t3 and t61 to t63 compared at equal clock phase (runs at tt
+made while designing).
+
+Near the ends the input turns about 1 LSB beyond t_1 and t_63, slowly, and the front end can swallow that
+excursion, so that the fine signal neither leaves nor comes back. A passage without its crossing is accepted
+only where one of the two excursions that it bounds goes less than 2 LSB beyond the level, and is counted in
+`delay_swallowed_passages`. Where a transition is never timed in one direction, because the input never
+passes it (`delay_unpassed`) or because its fine signal does not follow it within the window
+(`delay_unflipped`), it takes the delay of the nearest transition timed in that direction and the bench
+names it in a note. The model then still flips such a transition, so it reads optimistic there.
+
+The bench prints the mean delay of the input entering the top and bottom eighths (rising through t_56 ..
+t_63, falling through t_1 .. t_8) and of it leaving them, each less the mean over t_17 .. t_47
+(`delay_ends_entering_ps`, `delay_ends_leaving_ps`). The deck takes about 130 s at tt and 170 s at
+slow_cold (43.5 clocks).
+
+### Draws
+Each sigma is pooled over the identical devices of one drawn run, sigma^2 = sum d^2 / nu, with d a device's
+drawn value less its nominal one. Its relative standard error is 1 / sqrt(2 nu).
+
+| sigma | from | devices | nu | standard error |
+|---|---|---|---|---|
+| preamp offset x_i (V) | drawn array less nominal | 17 | 17 | 17% |
+| folder pair phase phi_mp (V) | drawn folders less nominal | 20 | 20 | 16% |
+| ladder unit, relative | drawn tap differences over nominal, each ratio over their mean | 32 | 31 | 13% |
+| comparator offset o_j (V) | drawn offsets less their mean | 16 | 15 | 18% |
+
+The ladder's ratios are taken over their mean because its ends are held by the references, and the
+comparators' offsets about their mean because the deck has no nominal run and their systematic offset is
+common to all 16. Each of 200 draws (numpy's generator, seed 5) takes fresh values on top of the nominal
+parameters with the crossing delays and the noise estimate:
+
+    x_i + sigma_x z,   phi_p + sigma_phi z (each of the 20 pairs),   o_j = sigma_o z,
+    T_k = T_0 + (T_32 - T_0) sum over u < k of U_u (1 + sigma_U z_u) / sum over all u of U_u (1 + sigma_U z_u)
+
+with U_u = T_(u+1) - T_u the nominal units and z a fresh standard normal each. The bench prints the lowest and
+the median SNDR of the draws (`sndr_draws_min_db`, `sndr_draws_median_db`), and the project row
+`model_draws_sndr` holds the lowest to 34 dB.
 
 ## Crossing delays read after the fine amplifiers
-The delay deck first read the fine signals at the amplifier outputs, where the latches see them. The delays
-came out bowed, 2.0 ns at mid-range and 2.8 ns at the ends, and the model's SNDR at tt was 28.6 dB (a
-`signoff sim` of the model bench made while designing). Against the 100 codes of the sine bench at tt (the
-CI run of commit a9d2b95, through `quefold.model_sine`) the model then differed in 42 samples, and in 20 with
-one common delay in place of the measured ones. Each latch's regeneration kicks its amplifier's outputs after the edge, and where the input passes a
-transition slowly, near the ends of the range, the first zero crossing after the passage lands on such a
-glitch. The latch has decided by then, so the glitch is not a delay that it sees. The deck now reads the
-ring nodes, where a run at tt made while designing gave delays flat at about 1.5 ns with a 57 ps spread,
-rising only at t1 to t3 and t61 to t63. The amplifiers add a delay common to all 16 paths (0.47 to 0.57 ns), which does not change
-the SNDR. With the ring delays the model differs from the sine bench's codes at tt in 12 of 100 samples, by
-1 LSB each (the record "Model against the near-Nyquist sine", `make model-sine CORNER=tt` on 88ff492).
+The delay deck first read the fine signals at the amplifier outputs, where the latches see them, and timed
+each passage to the first zero crossing that followed it. The delays came out bowed, longer at the ends of
+the range than at mid-range, and the model's SNDR fell well below the 34 dB row while its codes differed from
+the sine bench's in many samples. Each latch's regeneration kicks its amplifier's outputs after the edge, and
+where the input passes a transition slowly, near the ends of the range, the first zero crossing after the
+passage lands on such a glitch. The latch has decided by then, so the glitch is not a delay that it sees.
+
+The first fix read the ring nodes instead, ahead of the amplifiers, where the kickback does not reach. The
+delays there are nearly flat over the range (1.41 to 1.64 ns over the transitions at tt in the `signoff run`
+of 88ff492), and the amplifiers add a delay common to the 16 paths, which does not change the SNDR. With the
+ring delays the model differs from the sine bench's codes at tt in 12 of 100 samples, by 1 LSB each (the
+record "Model against the near-Nyquist sine", `make model-sine CORNER=tt` on 88ff492).
+
+A window before the clock edge has since replaced the reading at the ring. The deck again reads the
+amplifier outputs, where the latches see the signals, and times only the crossings within the last 5 ns
+before a rising clock edge, while the latches are in reset. That keeps the latches' kickback out of the
+delays (Error model, Crossing delays).
+
+## Floorplan and wires between blocks
+The preamp array is one row of 17 slots at a 57.1 um pitch, 996 by 76 um, with the dummy in slot 0 and
+preamp i in slot i + 1. The ladder lies under it as a row of 32 units, so that each even tap drops about
+10 um into the reference column of its slot, and its tap capacitors are drawn over the array and the ladder.
+The four folders sit side by side above the middle of the row (in the order 0, 1, 3, 2, at 100 um pitch), with
+a channel of 34 tracks between them and the array's outputs. The interpolation ring lies over the folders in
+two rows of 16 units, N00 to N15 above N16 to N31, so that each fine amplifier sits under its own two nodes.
+The amplifiers and the fine latches form a row of 16 cells at 16 um pitch above the ring, the three coarse
+latches and the clock driver at its left end, and the encoder above them. The bias sits at the array's left
+end.
+
+Every net between blocks carries a capacitor at 0.15 fF/um, the figure that Magic's extraction gives the
+array's own tap tracks (metal 2, 0.8 um pitch, 30 fF at the 0 um long T16 track to 156 fF at the 800 um long
+T02 track). These stay until a top cell wires the blocks and is extracted.
+
+| net | count | length (um) | estimate (fF) |
+|---|---|---|---|
+| array output to its folder | 34 | 560, matched | 84 |
+| folder output to the ring | 8 | 150, matched | 23 |
+| ring node to its fine amplifier | 32 | 20 | 3 |
+| amplifier output to its latch | 32 | 10 | 2 |
+| even tap into the array | 15 | 10 | 2 |
+| coarse taps T08, T16, T24 to the coarse latches | 3 | 380, 460, 690 | 57, 69, 104 |
+| input from the array's pins to the coarse latches | 2 | 610 | 92 |
+| NB to the folders and amplifiers | 1 | 700 | 105 |
+| clock to the 19 latches | 1 | 400 | 60 |
+
+The array's outputs to the folders run from 70 to 560 um, and every line is drawn as long as the longest, so
+that every preamp output carries the same load. The preamp outputs set most of the front end's delay: a
+spatially smooth pattern across the array sees only the loads, so its time constant is the 6 kohm load times
+the node's capacitance, and each 10 fF there adds about 60 ps. Two other arrangements were tried on
+transistors before the fix was sized (the record "Near-Nyquist exploration on transistors"). Lines of their
+own lengths give the end preamps, whose crossings the record's peaks barely pass, the most load. Folders
+spread along the row, each pair over its own preamp, leave 5 fF on the array outputs but 150 fF on every
+folder output, and read 33.2 dB of SNDR at tt against 34.4 dB with matched lines.
+
+## Near-Nyquist distortion on transistors
+The `sndr` bench converts 127 cycles in 256 clocks at -0.03 dBFS on the whole converter with the encoder.
+On the cells of 7dfb15f, without wires between blocks, it read 35.23 dB of SNDR and 41.22 dB of SFDR at tt,
+the largest spur the third harmonic, where the error model of that commit read 36.0 and 47.9 dB on its own
+record. With the estimated wires the same record fell to 34.40 dB and 39.17 dB, below the 35 dB row. The
+error map showed two mechanisms.
+
+The ladder taps moved with the input. The reference devices' gate charge follows the pairs' common sources,
+so the taps carry a disturbance at twice the input frequency, up to 20 mV peak to peak at the middle taps.
+Its part that is symmetric between mirror taps (T(2i+2) and T(30-2i)) cancels in each quad, but the
+antisymmetric part, up to 12 mV peak to peak between T08 and T24 at tt, moves preamp i's reference
+difference with the input's slope. That is a delay, largest at the quarter points of the range, and it shows
+as a W-shaped crossing delay against level. These tap waveforms come from 261 ns transients of the same
+deck variants at tt, also not kept. With the matched wires, 10 pF on each even tap took 0.34 dB of SNDR
+back, ideal taps 0.33 dB and halving the ladder's units 0.92 dB for 0.24 mW. With the folder pairs at 8/0.5
+the capacitors took 0.48 dB and halving the units only 0.11 dB more, so the ladder keeps its units.
+
+The front end swallowed the input's last LSB at its peaks. At -0.03 dBFS the input stays above t63 (and
+below t1) for about 1.5 ns a period, and the fine signal of such a transition rises late and falls early by
+the front end's filtering, so that with the wires at tt it never crossed at all and the peaks read 62 and 1.
+The model's crossing delays show it as a rising delay far longer than the falling one at t61 to t63 (and the
+reverse at t1 to t3), and the model now flips a transition only for an excursion longer than the two delays
+differ (the error-model section). The cure is a faster fine path, and the preamp outputs weigh most. The
+folder pairs, whose gates are most of an output's load besides the wire, went from 16/0.5 to 8/0.5, which
+also squares the folds less and lowered the static DNL and INL at every corner. The fine amplifier's output
+pole, 20 kohm against the latch's input pair, was the slowest of the rest, so its loads went to 15.3 kohm and
+the latch pair to 8/0.5. Each of these was tried alone at slow_cold, the worst corner, before they were
+combined.
+
+The fix therefore has four parts: folder pairs of 8/0.5, six 30/30 mim capacitors (about 10.8 pF) on each
+even tap, fine amplifier loads of 15.3 kohm and a fine latch pair of 8/0.5. The slower fine path also moved
+the coarse input delay from 10 to 16 kohm, because the coarse and fine decisions of the record had drifted
+7 to 8 LSB apart, at the edge of what the encoder corrects. From discharged taps the ladder now settles
+within 0.1 LSB in 0.41 to 0.47 us at tt (a transient of the ladder alone with its references stepped up
+in 1 ns, not kept), which the power-down mode will need to allow for. The comparator's offset sigma rose
+from 1.86 to 2.10 mV over 20 draws at tt (`signoff sim ... latch_offset --samples 20` on 9e2651a), against
+the 2.5 mV row.
 
 ## Open items
 - The ring's delay spread over the 63 transitions is 54 ps rms at tt and 65 ps at slow_cold with the fine
-  amplifiers and latches as its load (the model bench's delay deck, `signoff run` on 88ff492), against the
-  20 ps that the plan gave it. It is a fixed pattern, carried as dynamic error in the
-  SNDR budget, and the near-Nyquist sine meets its row at every corner with it.
-- The power at tt is 6.09 mW, over the 6 mW stretch row by the fine amplifiers' 0.58 mW.
-- The end code widths read 0.19 LSB at fast_hot and at the crossing of fast, hot and low supply, against
-  0.2. Most of it is the interpolation ring's quarter-point pattern (about 0.08 LSB of DNL at every fold),
-  and the rest is the end crossings' drift with temperature. The corrected-resistor ring is the remedy.
-- At slow_cold every .dc point of `static` and `array` still needs gmin stepping, about 390 Newton
-  iterations a point, while the same sweep with NB held by a fixed source takes 9. The bias loop is the
-  cause, and `static` at slow_cold takes about 10 minutes with the extracted array.
-- The ring unit (2.85/3.21) is short, so its head resistance dominates and its mismatch is about 1.1% per
-  unit. It is in the 20-draw rows, and a longer unit of the same value on a wider strip would cut it.
+  amplifiers and latches as its load (the model bench's delay deck, read at the ring, in the `signoff run`
+  of 88ff492), against the 20 ps that the plan gave it. It is a fixed pattern, which the error model carries
+  as each transition's own delay, and the near-Nyquist sine meets its row at every corner with it in the
+  same run.
+- The power at tt is 6.09 mW in the `signoff run` of 88ff492, over the 6 mW stretch row by the fine
+  amplifiers' 0.58 mW.
+- The end code widths read 0.19 LSB at fast_hot (the `signoff run` of 88ff492) and at the crossing of fast,
+  hot and low supply (the record "Corner crossings", `make crossings` on 9279990 with uncommitted changes),
+  against 0.2. Most of it is the interpolation ring's quarter-point pattern, which repeats at every fold, and
+  the rest is the end crossings' drift with temperature. The corrected-resistor ring is the remedy.
+- At slow_cold every .dc point of `static` and `array` still needs gmin stepping and many Newton iterations,
+  while the same sweep with NB held by a fixed source converges in a few. The bias loop is the cause, and it
+  makes `static` at slow_cold slow with the extracted array.
+- The ring unit (2.85/3.21) is short, so its head resistance dominates, and with the smallest area of any
+  resistor in the converter it matches worst. It is in the 20-draw rows, and a longer unit of the same value
+  on a wider strip would cut its mismatch.
