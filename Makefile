@@ -87,21 +87,20 @@ ramp-agreement: all
 	-signoff sim signoff/quefold.toml static ramp --corner $(CORNER) --samples 0 -j 2 --out $(AGREEMENT)
 	$(PYTHON) -m quefold.agreement $(AGREEMENT)/spec/static/$(CORNER) $(AGREEMENT)/spec/ramp/$(CORNER)
 
-# the model's codes for the sine bench's own samples against the transistors', at one corner
-model-sine: all
-	-signoff sim signoff/quefold.toml model sine --corner $(CORNER) --samples 0 -j 2 --out build/model_sine/$(CORNER)
+# the model against a transistor bench (sine or sndr) on that bench's own record, at one corner
+define against_model
+	-signoff sim signoff/quefold.toml model $(1) --corner $(CORNER) --samples 0 -j 2 --out build/model_$(1)/$(CORNER)
 	mkdir -p doc/records
-	$(PYTHON) -m quefold.model_sine build/model_sine/$(CORNER)/spec/model/$(CORNER) build/model_sine/$(CORNER)/spec/sine/$(CORNER) \
-		"make model-sine CORNER=$(CORNER)" > build/model_sine/$(CORNER).md
-	mv build/model_sine/$(CORNER).md doc/records/model_sine_$(CORNER).md
+	$(PYTHON) -m quefold.model_$(1) build/model_$(1)/$(CORNER)/spec/model/$(CORNER) build/model_$(1)/$(CORNER)/spec/$(1)/$(CORNER) \
+		"make model-$(1) CORNER=$(CORNER)" > build/model_$(1)/$(CORNER).md
+	mv build/model_$(1)/$(CORNER).md doc/records/model_$(1)_$(CORNER).md
+endef
 
-# the model's SNDR, SFDR and HD3 on the sndr bench's own record, beside the transistors', at one corner
+model-sine: all
+	$(call against_model,sine)
+
 model-sndr: all
-	-signoff sim signoff/quefold.toml model sndr --corner $(CORNER) --samples 0 -j 2 --out build/model_sndr/$(CORNER)
-	mkdir -p doc/records
-	$(PYTHON) -m quefold.model_sndr build/model_sndr/$(CORNER)/spec/model/$(CORNER) build/model_sndr/$(CORNER)/spec/sndr/$(CORNER) \
-		"make model-sndr CORNER=$(CORNER)" > build/model_sndr/$(CORNER).md
-	mv build/model_sndr/$(CORNER).md doc/records/model_sndr_$(CORNER).md
+	$(call against_model,sndr)
 
 # the transistor SNDR bench at the three corners, recorded under a name, as each attempt at the near-Nyquist
 # figures is

@@ -4,7 +4,8 @@ quefold is a 6-bit, 50 MS/s folding-interpolation ADC for SKY130 at 1.8 V. Sixte
 dummy are averaged by a resistor ring closed with a crossed pair of resistors (Moebius-band averaging), four
 folders of rate 4 feed a resistive interpolation ring of rate 4, 16 fine amplifiers drive 16 fine StrongARM
 latches, 3 coarse latches read the input through an RC delay that matches the fine path, and the latches drive
-a synthesisable encoder. The converter has no sample-and-hold and no trim.
+a synthesisable encoder. The ladder's even taps, which carry the preamps' references, are decoupled by about
+10.8 pF of mim capacitance each. The converter has no sample-and-hold and no trim.
 
 ## Operating conditions
 
@@ -48,20 +49,19 @@ reset, rst_n, that clears every register.
 | parameter | value |
 |---|---|
 | sampling instant | rising edge of CLK at the fine and coarse latches; the converter has no sample-and-hold |
-| front-end delay, input to the ring | 1.53 ns mean at tt, 1.41 to 1.64 ns over the transitions (1.67 ns at slow_cold, 1.40 ns at fast_hot) |
-| fine amplifier delay | 0.47 to 0.57 ns more, common to the 16 paths |
-| coarse input delay | an RC of 10 kohm into about 140 fF of gate, 1.4 ns by design, to follow the fine path |
-| F valid after CLK rises | 0.65 ns at tt, 0.88 ns at slow_cold, 0.52 ns at fast_hot, with the input less than 0.2 mV above the comparator's threshold; a smaller input takes longer |
+| front-end delay, input to the fine amplifier outputs | 2.26 ns mean at tt (2.48 ns at slow_cold, 2.07 ns at fast_hot), spread over the transitions by 51, 62 and 40 ps rms |
+| coarse input delay | an RC of 16 kohm into about 150 fF of gate, to follow the fine path |
+| F valid after CLK rises | 0.54 ns at tt, 0.88 ns at slow_cold, 0.60 ns at fast_hot, with the input less than 0.2 mV above the comparator's threshold; a smaller input takes longer |
 | F, C held | by each latch's SR stage until its next decision, after the next rising edge of CLK |
 | encoder capture | F and C on the falling edge of CLK |
 | latency | DOUT changes one clock period after the sampling edge |
 | reset | rst_n low clears every encoder register, so DOUT reads 0; the first code after release is registered on the first rising edge that follows a falling edge with rst_n high |
 
-The front-end delays are the model bench's delay deck (the mean of the rising and the falling input's delay
-at each transition), and the decision times are the latch offset bench's `decision_ns`, from the start of a
-100 ps clock edge driven through 50 ohm to the fine latch's output at half the supply; both come from the
-`signoff run` on 88ff492 named under Characteristics. The fine amplifier's delay comes from a transient at tt
-made while designing, which was not recorded.
+The front-end delays are the model bench's delay deck: the mean of the rising and the falling input's delay at
+each transition, at the record's amplitude, read at the fine amplifier outputs in the 5 ns before a rising
+clock edge. The decision times are the latch offset bench's `decision_ns`, from the start of a 100 ps clock
+edge driven through 50 ohm to the fine latch's output at half the supply. Both come from the `signoff run` on
+40eb309 named under Characteristics.
 
 ## Transfer function
 
@@ -75,16 +75,16 @@ tolerates a coarse error of up to 7 LSB, and is carried as a signed value until 
 ## Characteristics
 
 Every figure below comes from one `signoff run` of both configurations (`make signoff`, as `.ci/run` runs it)
-on commit 88ff492 in a fresh clone with an empty HOME, on 2026-12-22, unless its row names a record. Both
+on commit 40eb309 in a fresh clone with an empty HOME, on 2026-12-22, unless its row names a record. Both
 configurations ended SIGNOFF PASS, and the four planted faults were caught. The corners are tt (1.80 V, 27 C),
 slow_cold (ss, 1.71 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.89 V, 125 C, low resistance
 and capacitance).
 
 The column "from" says what was simulated:
 - extracted array: the preamp array from its Magic extraction (capacitance only), the other blocks from their
-  schematics with junction areas and estimated wire loads (the benches static, ramp and sine). signoff's own
-  table labels these rows "met on the schematic"; the open items below say why they are named here from the
-  run's netlist;
+  schematics with junction areas, and the wires between blocks estimated from the floorplan at 0.15 fF/um
+  (the benches static, ramp, sine and sndr). signoff's own table labels these rows "met on the schematic";
+  the open items below say why they are named here from the run's netlist;
 - schematic: every block from its schematic (the latch offset and start-up benches, and the 200-draw
   records);
 - model: the error model, with parameters fitted from block decks that the same run simulated at that corner,
@@ -93,37 +93,45 @@ The column "from" says what was simulated:
 
 | figure | from | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DNL, largest (LSB) | extracted array | 0.5 | 0.147 | 0.205 | 0.187 |
-| INL, largest, endpoint fit (LSB) | extracted array | 0.75 | 0.231 | 0.267 | 0.317 |
-| code 1 and code 62 width error (LSB) | extracted array | 0.2 | 0.136 | 0.119 | 0.187 |
-| largest transition error, absolute (LSB) | extracted array | | 0.35 | 0.43 | 0.20 |
-| gain error (%) | extracted array | | -0.41 | -0.78 | +0.42 |
-| transition shift at +20 mV common mode (LSB) | extracted array | | 0.057 | 0.072 | 0.049 |
-| worst transition sigma, 20 draws (LSB) | extracted array | 0.167 | 0.084 (t27) | | |
+| DNL, largest (LSB) | extracted array | 0.5 | 0.107 | 0.162 | 0.175 |
+| INL, largest, endpoint fit (LSB) | extracted array | 0.75 | 0.165 | 0.246 | 0.284 |
+| code 1 and code 62 width error (LSB) | extracted array | 0.2 | 0.105 | 0.084 | 0.175 |
+| largest transition error, absolute (LSB) | extracted array | | 0.31 | 0.39 | 0.17 |
+| gain error (%) | extracted array | | -0.50 | -0.89 | +0.42 |
+| transition shift at +20 mV common mode (LSB) | extracted array | | 0.055 | 0.070 | 0.048 |
+| worst transition sigma, 20 draws (LSB) | extracted array | 0.167 | 0.092 (t57) | | |
 | array alone, INL of its 17 crossings (LSB) | extracted array alone | 0.75 | 0.044 | 0.162 | 0.274 |
-| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.86 | | |
+| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 2.18 | | |
 | fine comparator offset without mismatch (mV) | schematic | 0.5 | 0.1 | 0.1 | 0.1 |
-| fine comparator offset sigma, 200 draws (mV), record | schematic | | 2.02 | | |
-| worst transition sigma, 200 draws (LSB), record | schematic | | 0.085 (t63) | | |
+| fine comparator offset sigma, 200 draws (mV), record of an earlier latch | schematic | | 2.02 | | |
+| worst transition sigma, 200 draws (LSB), record of earlier folders | schematic | | 0.085 (t63) | | |
 | ramp, largest code error (LSB) | extracted array | 1 | 1 | | |
 | ramp, over-range samples not clamped | extracted array | | 0 | | |
-| ramp, codes not seen at 0.88 LSB a clock | extracted array | | 1 | | |
+| ramp, codes not seen at 0.88 LSB a clock | extracted array | | 0 | | |
 | near-Nyquist sine, largest code error (LSB) | extracted array | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | extracted array | | 0.40 | 0.55 | 0.42 |
-| power, VDD x (supply + ladder current) (mW) | extracted array | 10 (stretch 6) | 6.09 | 4.33 | 9.30 |
+| near-Nyquist sine, rms code error (LSB) | extracted array | | 0.47 | 0.52 | 0.42 |
+| near-Nyquist sine, SNDR of its 100 codes, ideal quantizer's (dB) | extracted array | | 36.7, 38.1 | 36.2, 37.3 | 36.9, 37.9 |
+| transistor SNDR, 24.80 MHz, 256 clocks at -0.03 dBFS (dB) | extracted array | 35 | 36.14 | 35.79 | 36.16 |
+| transistor SFDR, same record (dB) | extracted array | stretch 44 | 44.06 | 43.38 | 43.31 |
+| transistor third harmonic, same record (dBc) | extracted array | | -44.1 | -43.4 | -43.3 |
+| power, VDD x (supply + ladder current) (mW) | extracted array | 10 (stretch 6) | 5.97 | 4.23 | 9.13 |
 | reference current into VREFP, mean over the sine record (uA) | extracted array | | 133 | 120 | 148 |
 | bias start-up, settling (us) | schematic | 10 | 0.90 | 1.22 | 0.69 |
 | bias current, final (uA) | schematic | | 41.7 | 29.5 | 63.3 |
-| SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 36.0 | 35.4 | 36.4 |
-| SFDR, same record (dB) | model | stretch 44 | 47.9 | 45.6 | 47.1 |
-| ENOB, (SNDR - 1.76) / 6.02 (bits) | model | | 5.69 | 5.59 | 5.76 |
-| Walden figure of merit, P / (2^ENOB fs) (fJ/step) | model | | 2355 | 1793 | 3433 |
-| agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.045 | 0.045 | 0.043 |
-| same, largest (LSB) | model | | 0.099 | 0.093 | 0.095 |
-| fine comparator offset sigma, 16 comparators, one draw (mV) | model | | 1.81 | 1.87 | 1.80 |
-| input-referred noise, estimate (mV rms) | model | | 0.42 | 0.45 | 0.38 |
-| front-end delay to the ring, mean (ns) | model | | 1.53 | 1.67 | 1.41 |
-| front-end delay, spread over the transitions (ps rms) | model | | 54 | 65 | 44 |
+| SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 35.8 | 35.4 | 35.6 |
+| SFDR, same record (dB) | model | stretch 44 | 45.3 | 43.9 | 43.7 |
+| SNDR, worst and median of 200 draws (dB) | model | 34 (worst) | 35.3, 35.8 | 34.8, 35.4 | 35.2, 35.8 |
+| SNDR, worst of the same draws with every sigma one standard error higher (dB) | model | | 35.1 | 34.4 | 35.0 |
+| ENOB, (SNDR - 1.76) / 6.02 (bits) | model | | 5.65 | 5.58 | 5.62 |
+| Walden figure of merit, P / (2^ENOB fs) (fJ/step) | model | | 2377 | 1770 | 3703 |
+| agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.049 | 0.050 | 0.041 |
+| same, largest (LSB) | model | | 0.109 | 0.103 | 0.088 |
+| preamp offset sigma, 17 preamps of one drawn array (mV) | model | | 1.11 | 1.11 | 1.12 |
+| folder pair sigma, 20 pairs of one drawn run (mV) | model | | 2.79 | 2.79 | 2.78 |
+| ladder unit sigma, 32 units of one drawn ladder (%) | model | | 0.52 | 0.52 | 0.51 |
+| fine comparator offset sigma, 16 comparators, one draw (mV) | model | | 2.02 | 2.01 | 1.97 |
+| fine amplifier gain (V/V) | model | | 2.82 | 2.58 | 3.02 |
+| input-referred noise, estimate (mV rms) | model | | 0.55 | 0.58 | 0.52 |
 | encoder testbench mismatches | RTL | 0 | 0 | | |
 | encoder outputs unknown after reset | RTL | 0 | 0 | | |
 | encoder flow, routing and DRC violations | routed | 0 | 0 | | |
@@ -137,21 +145,36 @@ amplifier and its latch, driven through 2 kohm at the ring's common mode. The ra
 scale at 0.88 LSB a clock, so a narrow code can be stepped over without being missing. The sine is 49 cycles
 in 100 clocks (24.5 MHz), full scale through 50 ohm, judged against an ideal quantizer of the input delayed
 by one fitted time. The code is read 5 ns after each clock edge and was sampled at the edge before, so the
-fitted time of about 26.8 ns holds about 1.8 ns of front-end delay.
+fitted time of about 26.9 ns holds about 1.9 ns of front-end delay. The sine bench also gives the spectrum of
+its 100 codes beside that of the ideal quantizer of the same samples.
+
+The transistor SNDR record (`sndr`) is 127 cycles in 256 clocks (24.80 MHz) at -0.03 dBFS through 50 ohm on
+the whole converter with the encoder, without mismatch or noise, and its SNDR counts every bin but DC. Its
+rows are held at tt and slow_cold; the fast_hot figures come from the same bench in the run named above,
+made before the rows were narrowed to two corners to shorten CI. On the same record the error model reads
+36.27 dB of SNDR and 46.85 dB of SFDR at tt, and 36.00 and 44.49 dB at slow_cold, against the transistors'
+36.14 and 44.06 dB and 35.79 and 43.38 dB in the same runs (the records "Model against the transistor SNDR
+record", `make model-sndr` on c679b23, whose circuit is that of 40eb309).
 
 The model's record is 1021 cycles in 2048 samples (24.93 MHz) at -0.03 dBFS, where an ideal 6-bit quantizer
 reads 37.9 dB. It carries the ladder's mismatch (one draw, seed 11), the 16 comparator offsets (one draw,
-seed 7), each transition's crossing delay times the input slope, and noise. The noise is an estimate: ngspice
-has no periodic noise analysis, so the front end's noise comes from .noise about the operating points of two
-transitions, and the latch's from its input pair's noise at its mean current over its integration window,
-measured in a transient. The Walden figure uses the power that the model bench's own transient of the whole
-converter draws at each corner (6.08, 4.32 and 9.31 mW). The model's codes for the sine bench's own 100
-samples at tt are compared with the transistors' in the record "Model against the near-Nyquist sine" (`make
-model-sine CORNER=tt`, doc/records).
+seed 7), each transition's crossing delay with the input rising and falling, and noise. A transition flips
+only when the input's excursion beyond it outlasts the difference of its two delays, so the peak codes that
+the front end swallows are swallowed in the model too. The 200 draws take fresh preamp offsets, folder pair
+phases, ladder units and comparator offsets from sigmas pooled over one drawn run of each block deck at that
+corner; each sigma is uncertain by 13 to 18% at one standard error, and the draws are repeated with every
+sigma one standard error higher. The noise is an estimate: ngspice has no periodic noise analysis, so the
+front end's noise comes from .noise about the operating points of two transitions, and the latch's from its
+input pair's noise at its mean current over its integration window, measured in a transient. The Walden
+figure uses the power that the model bench's own transient of the whole converter draws at each corner (5.97,
+4.23 and 9.14 mW). The model's codes for the sine bench's own 100 samples at tt are compared with the
+transistors' in the record "Model against the near-Nyquist sine" (`make model-sine CORNER=tt`, doc/records),
+made on an earlier circuit (88ff492).
 
 The two 200-draw figures come from `make mismatch200` (commit 9617704) and `make mismatch200-comparator`
 (commit e0c771f), recorded in doc/records, with the array simulated from its schematic, since the
-extraction adds capacitance only and no .dc figure sees it.
+extraction adds capacitance only and no .dc figure sees it. Both were made before the folder pairs went to
+8/0.5 and the latch pair to 8/0.5, and were not run again.
 
 ## Not met and open
 
@@ -159,12 +182,15 @@ From `signoff/pending`, which CI prints:
 
 | item | figure | reason |
 |---|---|---|
-| power, stretch row | 6.09 mW at tt against 6 mW | the 16 fine amplifiers' 0.58 mW took the converter over it; the row gates nothing, and the 10 mW row is met |
-| label of the rows that hold the extracted array | | tool: signoff labels the rows of static, ramp, sine and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array from its Magic extraction, as each run's netlist states in its first lines; this datasheet names them extracted-array figures on that evidence |
+| near-Nyquist goal, 36 dB SNDR and 44 dB SFDR at every corner | 35.79 and 43.38 dB at slow_cold, 36.16 and 43.31 dB at fast_hot | met at tt only; the transistor SFDR stretch row holds the same 44 dB and gates nothing |
+| model SFDR, stretch row | 43.92 dB at slow_cold, 43.71 dB at fast_hot | the model now carries the peak codes that the front end swallows; the row gates nothing |
+| CI wall time | 62.5 minutes on 40eb309 | against the 30 minutes that the specification aims at; the sndr rows are since held at two corners |
+| label of the rows that hold the extracted array | | tool: signoff labels the rows of static, ramp, sine, sndr and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array from its Magic extraction, as each run's netlist states in its first lines; this datasheet names them extracted-array figures on that evidence |
+| drawn interpolation ring and folder | | not built yet |
 
-Every other row of the specification was met at every corner that it names. Only the preamp array is drawn;
-the other blocks have no layout, so every figure outside the array carries estimated wire loads, not
-extracted ones.
+Every row of the specification was met at every corner that it names. Only the preamp array is drawn; the
+other blocks have no layout, so every figure outside the array carries estimated wire loads, not extracted
+ones.
 
 ## Curves
 

@@ -377,24 +377,35 @@ the coarse input delay from 10 to 16 kohm, because the coarse and fine decisions
 7 to 8 LSB apart, at the edge of what the encoder corrects. From discharged taps the ladder now settles
 within 0.1 LSB in 0.41 to 0.47 us at tt (a transient of the ladder alone with its references stepped up
 in 1 ns, not kept), which the power-down mode will need to allow for. The comparator's offset sigma rose
-from 1.86 to 2.10 mV over 20 draws at tt (`signoff sim ... latch_offset --samples 20` on 9e2651a), against
-the 2.5 mV row.
+from 1.86 to 2.10 mV over 20 draws at tt (`signoff sim ... latch_offset --samples 20` on 9e2651a), and to
+2.18 mV with the amplifier tails below (the CI run of 40eb309), against the 2.5 mV row.
+
+## Power under the stretch row
+The fine amplifiers' 20 uA tails had taken the converter to 6.09 mW at tt, over the 6 mW stretch row. The
+smaller latch pairs lowered the clock's load, and the sine bench read 6.03 mW on 9e2651a (`signoff sim ...
+sine` at tt). The amplifier tails are now two 3.6/1 devices for 18 uA, and the converter reads 5.97 mW in the
+CI run of 40eb309. The sndr bench read 35.79 dB at slow_cold, the worst corner, both before the change (on
+9e2651a) and after it (on c679b23, `make model-sndr`), and 36.09 and 36.14 dB at tt.
 
 ## Open items
-- The ring's delay spread over the 63 transitions is 54 ps rms at tt and 65 ps at slow_cold with the fine
-  amplifiers and latches as its load (the model bench's delay deck, read at the ring, in the `signoff run`
-  of 88ff492), against the 20 ps that the plan gave it. It is a fixed pattern, which the error model carries
-  as each transition's own delay, and the near-Nyquist sine meets its row at every corner with it in the
-  same run.
-- The power at tt is 6.09 mW in the `signoff run` of 88ff492, over the 6 mW stretch row by the fine
-  amplifiers' 0.58 mW.
-- The end code widths read 0.19 LSB at fast_hot (the `signoff run` of 88ff492) and at the crossing of fast,
-  hot and low supply (the record "Corner crossings", `make crossings` on 9279990 with uncommitted changes),
+- The front end's delay spread over the 63 transitions is 51 ps rms at tt, 62 ps at slow_cold and 40 ps at
+  fast_hot, read at the fine amplifier outputs (the model bench's delay deck in the CI run of 40eb309),
+  against the 20 ps that the plan gave the ring. It is a fixed pattern, which the error model carries as each
+  transition's own delay.
+- The near-Nyquist goal of 36 dB SNDR and 44 dB SFDR holds at tt (36.14 and 44.06 dB) but not at slow_cold
+  (35.79 and 43.38 dB) or in SFDR at fast_hot (36.16 and 43.31 dB), in the CI run of 40eb309. What is left is
+  mostly the peak codes that the front end swallows, and the next step would be a faster preamp output, which
+  costs preamp current. The model's SFDR stretch row misses 44 dB at slow_cold and fast_hot for the same
+  reason, now that the model carries the swallowed codes.
+- The end code widths read 0.105, 0.084 and 0.175 LSB at tt, slow_cold and fast_hot (the CI run of 40eb309),
   against 0.2. Most of it is the interpolation ring's quarter-point pattern, which repeats at every fold, and
   the rest is the end crossings' drift with temperature. The corrected-resistor ring is the remedy.
 - At slow_cold every .dc point of `static` and `array` still needs gmin stepping and many Newton iterations,
-  while the same sweep with NB held by a fixed source converges in a few. The bias loop is the cause, and it
-  makes `static` at slow_cold slow with the extracted array.
+  while the same sweep with NB held by a fixed source converges in a few. The bias loop is the cause. In the
+  CI run of 40eb309 `static` took 17 minutes at slow_cold, and with the 25-minute sndr record and the
+  closing-resistor fault's model runs the whole run took 62.5 minutes against the 30 that CI aims at.
+- The 200-draw records (`make mismatch200` and `make mismatch200-comparator`) were made before the folder
+  pairs and the latch pair went to 8/0.5, and have not been run again.
 - The ring unit (2.85/3.21) is short, so its head resistance dominates, and with the smallest area of any
   resistor in the converter it matches worst. It is in the 20-draw rows, and a longer unit of the same value
   on a wider strip would cut its mismatch.
