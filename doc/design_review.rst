@@ -168,8 +168,10 @@ from one reading of the plan for that work and the drawn ring and folders that f
      - A 256-clock transistor record at three corners and more configurations could take CI from about 12
        to about 40 minutes.
      - serious
-     - The sine bench also prints its own SNDR, SFDR and HD3 beside the ideal quantizer's. ``sndr`` runs at
-       all three corners, and the two configurations run side by side.
+     - The sine bench also prints its own SNDR, SFDR and HD3 beside the ideal quantizer's. CI on 40eb309,
+       with ``sndr`` at all three corners, took 62.5 minutes, so its rows are held at tt and slow_cold, listed
+       first among the project's rows, and fast_hot is recorded; the two configurations run side by side.
+       CI stays over 30 minutes (the design notes' open items).
      - CI wall time
    * - 21
      - A row on the model's worst of 200 draws at 34 dB leaned on a circuit goal that could be missed: the
