@@ -6,21 +6,27 @@ VVP := build/rtl/encoder_cosim.vvp
 
 all: $(VVP) layout
 
-# the drawn preamp array. Magic exits 0 even when its script stops, so the target checks for the GDS.
-LAYOUT := build/layout/preamp_array.gds
+# the drawn blocks, one Magic script each. Magic exits 0 even when its script stops, so each rule checks for
+# its GDS.
+BLOCKS := preamp_array
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: layout layout-plot
 
-layout:
-	mkdir -p $(dir $(LAYOUT))
-	rm -f $(LAYOUT)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp_array.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
-	@test -s $(LAYOUT) || (tail -20 build/layout/magic.log; echo "magic wrote no $(LAYOUT)"; false)
+layout: $(LAYOUTS)
+
+build/layout/%.gds: FORCE
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; false)
+	@test -s $@ || (tail -20 build/layout/$*.log; echo "magic wrote no $@"; false)
+
+FORCE:
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/preamp_array.png
+	$(PYTHON_EXE) layout/plot.py build/layout/preamp_array.gds doc/preamp_array.png 1600 175
 
 build/rtl/%.vvp: rtl/%.sv rtl/encoder.sv
 	mkdir -p $(dir $@)

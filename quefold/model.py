@@ -27,6 +27,8 @@ AMPLITUDE = CODES // 2 * LSB * 10 ** (-0.03 / 20)
 PHASE = 0.1
 IDEAL_SNDR_DB = 6.02 * 6 + 1.76
 GRID = np.arange(-0.6, 0.6 + 1e-9, 0.25e-3)
+RING_NODES = 2 * FINE_SIGNALS
+RING_STEP = 4
 
 
 @dataclass
@@ -148,6 +150,45 @@ def folder_currents(p, outputs):
 def fine_signals(p, vd):
     """f_j = sum over m of W_jm J_m, the ring's 16 differential signals at the comparators."""
     return p.weights @ folder_currents(p, array_outputs(p, vd))
+
+
+def ring_weights(units, load):
+    """W_jm (ohm) of a ring of 32 units R_k, unit k joining N_k and N_k+1, with folder m driving +1 A into
+    N_4m and -1 A into N_4m+16, each of which carries the folder's output conductance G_F (S) to ground."""
+    units = np.asarray(units, float)
+    if units.shape != (RING_NODES,) or np.any(units <= 0):
+        raise MeasurementError(f"a ring needs {RING_NODES} positive units")
+    matrix = np.zeros((RING_NODES, RING_NODES))
+    for unit, resistance in enumerate(units):
+        ends = [unit, (unit + 1) % RING_NODES]
+        matrix[np.ix_(ends, ends)] += np.array([[1, -1], [-1, 1]]) / resistance
+    drives = np.arange(0, RING_NODES, RING_STEP)
+    matrix[drives, drives] += load
+    currents = np.zeros((RING_NODES, FOLDERS))
+    for folder in range(FOLDERS):
+        currents[RING_STEP * folder, folder] = 1
+        currents[RING_STEP * folder + FINE_SIGNALS, folder] = -1
+    nodes = np.linalg.solve(matrix, currents)
+    return nodes[:FINE_SIGNALS] - nodes[FINE_SIGNALS:]
+
+
+def regraded(weights, ratio):
+    """W_jm of the same ring with the unit beside each folder output `ratio` times the two between, and
+    every four-unit step kept at its total. The inner nodes carry no dc load, so the folder outputs keep
+    their voltages and the inner nodes divide between them: node 1 of a step sits w = ratio / (2 ratio + 2)
+    of the way to the next folder output, node 2 halfway. The rows may as well be the fine signals of a .dc
+    sweep, one column a point."""
+    weights = np.asarray(weights, float)
+    if weights.ndim != 2 or weights.shape[0] != FINE_SIGNALS or ratio <= 0:
+        raise MeasurementError("regrading needs rows of the 16 fine signals and a positive ratio")
+    nodes = np.vstack([weights, -weights])
+    share = ratio / (2 * ratio + 2)
+    graded = nodes.copy()
+    for step in range(RING_NODES // RING_STEP):
+        start, end = nodes[RING_STEP * step], nodes[(RING_STEP * (step + 1)) % RING_NODES]
+        for offset, w in ((1, share), (2, 0.5), (3, 1 - share)):
+            graded[RING_STEP * step + offset] = (1 - w) * start + w * end
+    return graded[:FINE_SIGNALS]
 
 
 def transitions(p, grid=GRID):

@@ -1,6 +1,7 @@
-"""Figures of the static, ramp, sine and sndr benches from the tables that their decks write in $SIGNOFF_DIR.
+"""Figures of the static, transfer, ramp, sine and sndr benches from the tables that their decks write in
+$SIGNOFF_DIR.
 
-    python3 -m quefold.post static|ramp|sine|sndr [FOLDER]
+    python3 -m quefold.post static|transfer|ramp|sine|sndr [FOLDER]
 """
 
 import os
@@ -53,6 +54,16 @@ def static(folder):
     figures["slope_max_vv"] = float(np.max(slopes))
     figures["cm_shift_lsb"] = transitions.shift_max_lsb(levels, moved)
     figures |= transitions.errors_lsb(levels)
+    return figures
+
+
+def transfer(folder):
+    vd, fine = fine_table(folder / "transfer.txt")
+    levels = transitions.transitions(vd, fine)
+    slopes = transitions.slopes(vd, fine, levels)
+    figures = transitions.linearity(levels)
+    figures["slope_min_vv"] = float(np.min(slopes))
+    figures["slope_max_vv"] = float(np.max(slopes))
     return figures
 
 
@@ -154,13 +165,15 @@ def sine(folder, vdd):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("static", "ramp", "sine", "sndr"):
+    if len(argv) not in (2, 3) or argv[1] not in ("static", "transfer", "ramp", "sine", "sndr"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "static":
             figures = static(folder)
+        elif argv[1] == "transfer":
+            figures = transfer(folder)
         else:
             if "SIGNOFF_VDD" not in os.environ:
                 raise MeasurementError("SIGNOFF_VDD is not set, so the logic levels are unknown")

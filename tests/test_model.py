@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from quefold import LSB, MeasurementError, codes, fit, model, model_sndr, post, spectrum
+from quefold import LSB, MeasurementError, codes, fit, grading, model, model_sndr, post, spectrum
 from quefold.transitions import crossing_of
 
 CASES = Path(__file__).parent / "cases"
@@ -369,3 +369,56 @@ def test_a_missing_or_foreign_transistor_record_fails(tmp_path, ideal):
     (model_folder / "parameters_drawn.json").unlink()
     with pytest.raises(MeasurementError, match="parameters_drawn"):
         model_sndr.compare(model_folder, sndr_folder)
+
+
+def quarter_crossing_degrees(weights):
+    """Where fine signal 1 crosses zero with four pure sine folds 45 degrees apart."""
+    angle = np.linspace(0, 22.5, 225001)
+    folds = np.sin(np.radians(angle)[None, :] - np.radians(45) * np.arange(4)[:, None])
+    signal = weights[1] @ folds
+    return angle[np.nonzero(np.diff(np.sign(signal)))[0][0]]
+
+
+@pytest.mark.parametrize("outer, degrees", [(1.0, 10.80), (1.0824, 11.25), (1 / 1.0824, 10.35)])
+def test_voltage_driven_ring_puts_the_quarter_crossing_by_its_grading(outer, degrees):
+    units = np.array([outer if k % 4 in (0, 3) else 1.0 for k in range(32)])
+    stiff = 1e6
+    assert quarter_crossing_degrees(model.ring_weights(units, stiff) * stiff) == pytest.approx(degrees, abs=0.01)
+
+
+def test_regrading_matches_the_graded_ring_under_load():
+    plain = model.ring_weights(np.full(32, 500.0), 1 / 4490)
+    graded = model.ring_weights(np.array([1.25 if k % 4 in (0, 3) else 1.0 for k in range(32)]) * 4000 / 9, 1 / 4490)
+    assert np.allclose(model.regraded(plain, 1.25), graded, atol=1e-6)
+    assert np.allclose(model.regraded(graded, 1.0), plain, atol=1e-6)
+    assert plain[1, 0] == pytest.approx(0.75 * plain[0, 0] + 0.25 * plain[4, 0])
+
+
+def test_grading_picks_the_ratio_of_the_lowest_worst_set(fitted):
+    narrow = model.with_changes(fitted, pair_range=fitted.pair_range * 0.8)
+    ratios = np.array([1.0, 1.2, 1.4])
+    table, best = grading.sweep([fitted, narrow], ratios)
+    swapped, best_swapped = grading.sweep([narrow, fitted], ratios)
+    assert best == best_swapped
+    assert np.allclose(table, swapped[:, ::-1])
+    assert best == ratios[np.argmin(table.max(axis=1))]
+    assert table[0, 0] > table[1, 0]
+
+
+def test_grading_without_parameters_fails(tmp_path):
+    (tmp_path / "bad.json").write_text("{}")
+    assert grading.main(["grading", str(tmp_path / "bad.json")]) == 1
+    with pytest.raises(MeasurementError):
+        grading.sweep([])
+
+
+def test_a_dc_table_regrades_as_the_model_does(tmp_path, fitted):
+    vd = np.arange(-0.6, 0.6 + 1e-9, 0.5e-3)
+    fine = model.fine_signals(fitted, vd)
+    names = ["vd", *[f"f{j}" for j in range(16)]]
+    rows = np.column_stack([vd, *fine])
+    (tmp_path / "transfer.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+    table = grading.Sweep(tmp_path / "transfer.txt")
+    for ratio in (1.0, 1.3):
+        assert grading.dnl_max(table, ratio) == pytest.approx(grading.dnl_max(fitted, ratio), abs=0.01)
+    assert grading.dnl_max(table, 1.3) < grading.dnl_max(table, 1.0) - 0.05

@@ -35,6 +35,28 @@ def test_static_without_its_second_sweep_fails(tmp_path, capsys):
     assert "static_cm.txt: no such table" in capsys.readouterr().err
 
 
+def test_transfer_figures(tmp_path, capsys):
+    vd = sweep()
+    fine = fine_signals(vd, {20: -0.15, 21: 0.15})
+    write_table(tmp_path / "transfer.txt", {"vd": vd, **{f"f{j}": fine[j] for j in range(16)}})
+    assert post.main(["post", "transfer", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dnl_max_lsb"]) == pytest.approx(0.3, abs=1e-3)
+    assert float(printed["inl_max_lsb"]) == pytest.approx(0.15, abs=1e-3)
+    assert "t20_lsb" not in printed
+
+
+def test_transfer_with_a_garbled_row_fails(tmp_path, capsys):
+    vd = sweep()
+    fine = fine_signals(vd, {})
+    write_table(tmp_path / "transfer.txt", {"vd": vd, **{f"f{j}": fine[j] for j in range(16)}})
+    text = (tmp_path / "transfer.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "transfer.txt").write_text("\n".join(text) + "\n")
+    assert post.main(["post", "transfer", str(tmp_path)]) == 1
+    assert "error: transfer" in capsys.readouterr().err
+
+
 def converter_table(path, vd_of_time, delay, extra=None, clocks=90, spoil=None):
     time = np.arange(0, clocks * 20e-9, 50e-12)
     edges = np.arange(0, clocks) * 20e-9
