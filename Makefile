@@ -8,7 +8,7 @@ all: $(VVP) layout
 
 # the drawn blocks, one Magic script each. Magic exits 0 even when its script stops, so each rule checks for
 # its GDS.
-BLOCKS := preamp_array
+BLOCKS := preamp_array folder
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)

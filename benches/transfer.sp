@@ -1,5 +1,10 @@
 quefold .dc transfer through the analog chain at the nominal common mode
+.include ../cells/ladder.spice
+.include ../cells/bias.spice
+.include ../cells/preamp.spice
 .include ../cells/preamp_array.spice
+.include ../cells/folder.spice
+.include ../cells/interp_ring.spice
 .include ../cells/quefold.spice
 
 .include supplies.sp
