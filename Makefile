@@ -8,7 +8,7 @@ all: $(VVP) layout
 
 # the drawn blocks, one Magic script each. Magic exits 0 even when its script stops, so each rule checks for
 # its GDS.
-BLOCKS := preamp_array folder
+BLOCKS := preamp_array interp_ring folder
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
@@ -27,6 +27,8 @@ FORCE:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/preamp_array.gds doc/preamp_array.png 1600 175
+	$(PYTHON_EXE) layout/plot.py build/layout/folder.gds doc/folder.png 1000 50
+	$(PYTHON_EXE) layout/plot.py build/layout/interp_ring.gds doc/interp_ring.png 1000 60
 
 build/rtl/%.vvp: rtl/%.sv rtl/encoder.sv
 	mkdir -p $(dir $@)
