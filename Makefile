@@ -44,11 +44,13 @@ setup:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into its own log, which is printed whole when all have ended
+# the configurations run side by side, each into its own log, which is printed whole when all have ended.
+# The drawn blocks' own configurations take two cores each, so that the converter's long runs keep the rest.
 signoff: all
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
-		signoff run -j $$(nproc) $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		jobs=$$(nproc); case $$config in signoff/quefold.toml) ;; *) jobs=2;; esac; \
+		signoff run -j $$jobs $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
