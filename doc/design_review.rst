@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn. Each fault below was shown b
 was taken into the plan, and the last column names the test or run that shows it closed. Rows 10 and 11
 come from a second reading of the plan and the specification. Rows 12 to 18 come from the review of the fine
 amplifier, a stage added after the first cut between the interpolation ring and the fine latches. Row 19
-is the finding that the transistors read below the error model at near-Nyquist, and rows 20 to 23 come
+is the finding that the transistors read below the error model at near-Nyquist, and rows 20 to 24 come
 from one reading of the plan for that work and the drawn ring and folders that follow it.
 
 .. list-table::
@@ -194,3 +194,15 @@ from one reading of the plan for that work and the drawn ring and folders that f
      - A floorplan in the design notes and length-based estimates at 0.15 fF/um on every net between blocks,
        set before the fix was sized. They stay until a top cell wires the blocks.
      - ``sndr``, ``sine`` and ``static`` with the estimates in ``cells/quefold.spice``
+   * - 24
+     - With extraction of capacitance alone, a .dc row of a drawn block returns its schematic's figure, so
+       ``ring_dnl`` and ``folder_inl`` can't see the layout. The ring's layout error is wire resistance:
+       20 um of thin met1 is about 18 ohm, a large part of the grading step.
+     - serious
+     - Each drawn block's configuration adds a row that its capacitance moves: the ring's delay spread with
+       the 16 amplifiers as load, held at each corner to the plain ring's figure on its schematic, and the
+       folder's bandwidth with the converter's load, held to 90% of its schematic's. The ring is joined by
+       1 um met1 straps of 10 to 12 um, and every join's resistance is estimated in the design notes
+       against the 83 ohm grading step.
+     - ``interp_ring`` rows ``ring_delay_spread``, ``ring_delay_spread_slow_cold`` and
+       ``ring_delay_spread_fast_hot``; ``folder`` row ``folder_bandwidth``; design notes, "The ring drawn"

@@ -2,8 +2,8 @@
 
 quefold is a 6-bit, 50 MS/s folding-interpolation ADC for SKY130 at 1.8 V. Sixteen quad-input preamps and one
 dummy are averaged by a resistor ring closed with a crossed pair of resistors (Moebius-band averaging), four
-folders of rate 4 feed a resistive interpolation ring of rate 4, 16 fine amplifiers drive 16 fine StrongARM
-latches, 3 coarse latches read the input through an RC delay that matches the fine path, and the latches drive
+folders of rate 4 feed a corrected resistive interpolation ring of rate 4 (the unit beside each folder output
+1.25 times the two between), 16 fine amplifiers drive 16 fine StrongARM latches, 3 coarse latches read the input through an RC delay that matches the fine path, and the latches drive
 a synthesisable encoder. The ladder's even taps, which carry the preamps' references, are decoupled by about
 10.8 pF of mim capacitance each. The converter has no sample-and-hold and no trim.
 
@@ -49,7 +49,7 @@ reset, rst_n, that clears every register.
 | parameter | value |
 |---|---|
 | sampling instant | rising edge of CLK at the fine and coarse latches; the converter has no sample-and-hold |
-| front-end delay, input to the fine amplifier outputs | 2.26 ns mean at tt (2.48 ns at slow_cold, 2.07 ns at fast_hot), spread over the transitions by 51, 62 and 40 ps rms |
+| front-end delay, input to the fine amplifier outputs | 2.34 ns mean at tt (2.56 ns at slow_cold, 2.14 ns at fast_hot), spread over the transitions by 48, 59 and 38 ps rms |
 | coarse input delay | an RC of 16 kohm into about 150 fF of gate, to follow the fine path |
 | F valid after CLK rises | 0.54 ns at tt, 0.88 ns at slow_cold, 0.60 ns at fast_hot, with the input less than 0.2 mV above the comparator's threshold; a smaller input takes longer |
 | F, C held | by each latch's SR stage until its next decision, after the next rising edge of CLK |
@@ -61,7 +61,7 @@ The front-end delays are the model bench's delay deck: the mean of the rising an
 each transition, at the record's amplitude, read at the fine amplifier outputs in the 5 ns before a rising
 clock edge. The decision times are the latch offset bench's `decision_ns`, from the start of a 100 ps clock
 edge driven through 50 ohm to the fine latch's output at half the supply. Both come from the `signoff run` on
-40eb309 named under Characteristics.
+8a96c6b named under Characteristics.
 
 ## Transfer function
 
@@ -74,64 +74,73 @@ tolerates a coarse error of up to 7 LSB, and is carried as a signed value until 
 
 ## Characteristics
 
-Every figure below comes from one `signoff run` of both configurations (`make signoff`, as `.ci/run` runs it)
-on commit 40eb309 in a fresh clone with an empty HOME, on 2026-12-22, unless its row names a record. Both
-configurations ended SIGNOFF PASS, and the four planted faults were caught. The corners are tt (1.80 V, 27 C),
+Every figure below comes from one `signoff run` of the four configurations (`make signoff`, as `.ci/run` runs
+it) on commit 8a96c6b in a fresh clone with an empty HOME, on 2026-12-23, unless its row names a record. Every
+configuration ended SIGNOFF PASS, and the six planted faults were caught. The corners are tt (1.80 V, 27 C),
 slow_cold (ss, 1.71 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.89 V, 125 C, low resistance
 and capacitance).
 
 The column "from" says what was simulated:
-- extracted array: the preamp array from its Magic extraction (capacitance only), the other blocks from their
-  schematics with junction areas, and the wires between blocks estimated from the floorplan at 0.15 fF/um
-  (the benches static, ramp, sine and sndr). signoff's own table labels these rows "met on the schematic";
-  the open items below say why they are named here from the run's netlist;
+- extracted blocks: the preamp array, the four folders and the interpolation ring from their Magic extractions
+  (capacitance only), the other blocks from their schematics with junction areas, and the wires between
+  blocks estimated from the floorplan at 0.15 fF/um (the benches static, ramp, sine and sndr). signoff's own
+  table labels these rows "met on the schematic"; the open items below say why they are named here from the
+  run's netlist;
+- drawn block: the block's own configuration, with that block extracted and every other block from its
+  schematic;
 - schematic: every block from its schematic (the latch offset and start-up benches, and the 200-draw
   records);
 - model: the error model, with parameters fitted from block decks that the same run simulated at that corner,
-  with the extracted preamp array where a deck holds it;
+  with the extracted preamp array, folders and ring where a deck holds them;
 - RTL and routed: the encoder in Icarus, and after the stock OpenROAD flow.
 
 | figure | from | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DNL, largest (LSB) | extracted array | 0.5 | 0.107 | 0.162 | 0.175 |
-| INL, largest, endpoint fit (LSB) | extracted array | 0.75 | 0.165 | 0.246 | 0.284 |
-| code 1 and code 62 width error (LSB) | extracted array | 0.2 | 0.105 | 0.084 | 0.175 |
-| largest transition error, absolute (LSB) | extracted array | | 0.31 | 0.39 | 0.17 |
-| gain error (%) | extracted array | | -0.50 | -0.89 | +0.42 |
-| transition shift at +20 mV common mode (LSB) | extracted array | | 0.055 | 0.070 | 0.048 |
-| worst transition sigma, 20 draws (LSB) | extracted array | 0.167 | 0.092 (t57) | | |
-| array alone, INL of its 17 crossings (LSB) | extracted array alone | 0.75 | 0.044 | 0.162 | 0.274 |
-| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 2.18 | | |
+| DNL, largest (LSB) | extracted blocks | 0.5 | 0.054 | 0.059 | 0.082 |
+| INL, largest, endpoint fit (LSB) | extracted blocks | 0.75 | 0.148 | 0.213 | 0.185 |
+| code 1 and code 62 width error (LSB) | extracted blocks | 0.2 | 0.015 | 0.031 | 0.048 |
+| largest transition error, absolute (LSB) | extracted blocks | | 0.28 | 0.39 | 0.19 |
+| gain error (%) | extracted blocks | | -0.89 | -1.27 | -0.00 |
+| transition shift at +20 mV common mode (LSB) | extracted blocks | | 0.054 | 0.070 | 0.048 |
+| slope at the fine crossings (V/V at the ring) | extracted blocks | | 0.89 to 1.07 | 0.75 to 0.98 | 1.02 to 1.25 |
+| worst transition sigma, 20 draws (LSB) | extracted blocks | 0.167 | 0.091 (t44) | | |
+| array alone, INL of its 17 crossings (LSB) | drawn array | 0.75 | 0.044 | 0.162 | 0.274 |
+| ring drawn, DNL of the .dc chain (LSB) | drawn ring | 0.5 | 0.050 | 0.054 | 0.081 |
+| ring delay spread between 1.53 and 153 MHz, 16 amplifiers as load (ps) | drawn ring | 59.3, 65.0, 54.4 | 55.2 | 61.2 | 50.2 |
+| ring mean delay, same bench (ps) | drawn ring | | 499 | 553 | 448 |
+| folders drawn, INL of the .dc chain (LSB) | drawn folder | 0.75 | 0.147 | 0.214 | 0.185 |
+| folder output -3 dB bandwidth with the converter's load (MHz) | drawn folder | 208 | 229.8 | 212.5 | 246.8 |
+| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 2.29 | | |
 | fine comparator offset without mismatch (mV) | schematic | 0.5 | 0.1 | 0.1 | 0.1 |
 | fine comparator offset sigma, 200 draws (mV), record of an earlier latch | schematic | | 2.02 | | |
 | worst transition sigma, 200 draws (LSB), record of earlier folders | schematic | | 0.085 (t63) | | |
-| ramp, largest code error (LSB) | extracted array | 1 | 1 | | |
-| ramp, over-range samples not clamped | extracted array | | 0 | | |
-| ramp, codes not seen at 0.88 LSB a clock | extracted array | | 0 | | |
-| near-Nyquist sine, largest code error (LSB) | extracted array | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | extracted array | | 0.47 | 0.52 | 0.42 |
-| near-Nyquist sine, SNDR of its 100 codes, ideal quantizer's (dB) | extracted array | | 36.7, 38.1 | 36.2, 37.3 | 36.9, 37.9 |
-| transistor SNDR, 24.80 MHz, 256 clocks at -0.03 dBFS (dB) | extracted array | 35 | 36.14 | 35.79 | 36.16 |
-| transistor SFDR, same record (dB) | extracted array | stretch 44 | 44.06 | 43.38 | 43.31 |
-| transistor third harmonic, same record (dBc) | extracted array | | -44.1 | -43.4 | -43.3 |
-| power, VDD x (supply + ladder current) (mW) | extracted array | 10 (stretch 6) | 5.97 | 4.23 | 9.13 |
-| reference current into VREFP, mean over the sine record (uA) | extracted array | | 133 | 120 | 148 |
+| ramp, largest code error (LSB) | extracted blocks | 1 | 1 | | |
+| ramp, over-range samples not clamped | extracted blocks | | 0 | | |
+| ramp, codes not seen at 0.88 LSB a clock | extracted blocks | | 0 | | |
+| near-Nyquist sine, largest code error (LSB) | extracted blocks | 1 | 1 | 1 | 1 |
+| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.50 | 0.50 | 0.41 |
+| near-Nyquist sine, SNDR of its 100 codes, ideal quantizer's (dB) | extracted blocks | | 36.6, 38.9 | 35.6, 37.7 | 37.0, 38.9 |
+| transistor SNDR, 24.80 MHz, 256 clocks at -0.03 dBFS (dB) | extracted blocks | 35 | 36.47 | 35.75 | 36.28 (recorded) |
+| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 46.10 | 43.79 | 45.06 (recorded) |
+| transistor third harmonic, same record (dBc) | extracted blocks | | -46.1 | -43.8 | -45.1 (recorded) |
+| power, VDD x (supply + ladder current) (mW) | extracted blocks | 10 (stretch 6) | 5.97 | 4.23 | 9.13 |
+| reference current into VREFP, mean over the sine record (uA) | extracted blocks | | 133 | 120 | 148 |
 | bias start-up, settling (us) | schematic | 10 | 0.90 | 1.22 | 0.69 |
 | bias current, final (uA) | schematic | | 41.7 | 29.5 | 63.3 |
-| SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 35.8 | 35.4 | 35.6 |
-| SFDR, same record (dB) | model | stretch 44 | 45.3 | 43.9 | 43.7 |
-| SNDR, worst and median of 200 draws (dB) | model | 34 (worst) | 35.3, 35.8 | 34.8, 35.4 | 35.2, 35.8 |
-| SNDR, worst of the same draws with every sigma one standard error higher (dB) | model | | 35.1 | 34.4 | 35.0 |
-| ENOB, (SNDR - 1.76) / 6.02 (bits) | model | | 5.65 | 5.58 | 5.62 |
-| Walden figure of merit, P / (2^ENOB fs) (fJ/step) | model | | 2377 | 1770 | 3703 |
-| agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.049 | 0.050 | 0.041 |
-| same, largest (LSB) | model | | 0.109 | 0.103 | 0.088 |
+| SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 36.2 | 35.6 | 36.4 |
+| SFDR, same record (dB) | model | stretch 44 | 49.5 | 47.0 | 48.4 |
+| SNDR, worst and median of 200 draws (dB) | model | 34 (worst) | 35.1, 35.8 | 34.5, 35.3 | 35.2, 35.9 |
+| SNDR, worst of the same draws with every sigma one standard error higher (dB) | model | | 34.7 | 34.0 | 34.9 |
+| ENOB, (SNDR - 1.76) / 6.02 (bits) | model | | 5.72 | 5.63 | 5.75 |
+| Walden figure of merit, P / (2^ENOB fs) (fJ/step) | model | | 2262 | 1712 | 3397 |
+| agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.049 | 0.050 | 0.040 |
+| same, largest (LSB) | model | | 0.110 | 0.107 | 0.086 |
 | preamp offset sigma, 17 preamps of one drawn array (mV) | model | | 1.11 | 1.11 | 1.12 |
-| folder pair sigma, 20 pairs of one drawn run (mV) | model | | 2.79 | 2.79 | 2.78 |
+| folder pair sigma, 20 pairs of one drawn run (mV) | model | | 2.84 | 2.84 | 2.84 |
 | ladder unit sigma, 32 units of one drawn ladder (%) | model | | 0.52 | 0.52 | 0.51 |
-| fine comparator offset sigma, 16 comparators, one draw (mV) | model | | 2.02 | 2.01 | 1.97 |
-| fine amplifier gain (V/V) | model | | 2.82 | 2.58 | 3.02 |
-| input-referred noise, estimate (mV rms) | model | | 0.55 | 0.58 | 0.52 |
+| fine comparator offset sigma, 16 comparators, one draw (mV) | model | | 2.44 | 2.43 | 2.49 |
+| fine amplifier gain (V/V) | model | | 2.82 | 2.58 | 3.01 |
+| input-referred noise, estimate (mV rms) | model | | 0.64 | 0.67 | 0.60 |
 | encoder testbench mismatches | RTL | 0 | 0 | | |
 | encoder outputs unknown after reset | RTL | 0 | 0 | | |
 | encoder flow, routing and DRC violations | routed | 0 | 0 | | |
@@ -145,16 +154,18 @@ amplifier and its latch, driven through 2 kohm at the ring's common mode. The ra
 scale at 0.88 LSB a clock, so a narrow code can be stepped over without being missing. The sine is 49 cycles
 in 100 clocks (24.5 MHz), full scale through 50 ohm, judged against an ideal quantizer of the input delayed
 by one fitted time. The code is read 5 ns after each clock edge and was sampled at the edge before, so the
-fitted time of about 26.9 ns holds about 1.9 ns of front-end delay. The sine bench also gives the spectrum of
+fitted time of about 27.0 ns holds about 2.0 ns of front-end delay. The sine bench also gives the spectrum of
 its 100 codes beside that of the ideal quantizer of the same samples.
 
 The transistor SNDR record (`sndr`) is 127 cycles in 256 clocks (24.80 MHz) at -0.03 dBFS through 50 ohm on
 the whole converter with the encoder, without mismatch or noise, and its SNDR counts every bin but DC. Its
-rows are held at tt and slow_cold; the fast_hot figures come from the same bench in the run named above,
-made before the rows were narrowed to two corners to shorten CI. On the same record the error model reads
-36.27 dB of SNDR and 46.85 dB of SFDR at tt, and 36.00 and 44.49 dB at slow_cold, against the transistors'
-36.14 and 44.06 dB and 35.79 and 43.38 dB in the same runs (the records "Model against the transistor SNDR
-record", `make model-sndr` on c679b23, whose circuit is that of 40eb309).
+rows are held at tt and slow_cold; the fast_hot figures come from `signoff sim signoff/quefold.toml sndr
+--corner fast_hot` on the cells of 8a96c6b. With the plain ring and the folders and ring from their
+schematics, the same record read 36.14, 35.79 and 36.16 dB of SNDR (the record "Corrected interpolation ring
+against the plain one"). On that earlier circuit the error model read 36.27 dB of SNDR and 46.85 dB of SFDR
+at tt, and 36.00 and 44.49 dB at slow_cold, on the transistors' own record (the records "Model against the
+transistor SNDR record", `make model-sndr` on c679b23); those records were not made again with the corrected
+ring.
 
 The model's record is 1021 cycles in 2048 samples (24.93 MHz) at -0.03 dBFS, where an ideal 6-bit quantizer
 reads 37.9 dB. It carries the ladder's mismatch (one draw, seed 11), the 16 comparator offsets (one draw,
@@ -166,15 +177,24 @@ corner; each sigma is uncertain by 13 to 18% at one standard error, and the draw
 sigma one standard error higher. The noise is an estimate: ngspice has no periodic noise analysis, so the
 front end's noise comes from .noise about the operating points of two transitions, and the latch's from its
 input pair's noise at its mean current over its integration window, measured in a transient. The Walden
-figure uses the power that the model bench's own transient of the whole converter draws at each corner (5.97,
-4.23 and 9.14 mW). The model's codes for the sine bench's own 100 samples at tt are compared with the
-transistors' in the record "Model against the near-Nyquist sine" (`make model-sine CORNER=tt`, doc/records),
-made on an earlier circuit (88ff492).
+figure uses the power that the model bench's own transient of the whole converter draws at each corner. The
+model's codes for the sine bench's own 100 samples at tt are compared with the transistors' in the record
+"Model against the near-Nyquist sine" (`make model-sine CORNER=tt`, doc/records), made on an earlier circuit
+(88ff492).
 
 The two 200-draw figures come from `make mismatch200` (commit 9617704) and `make mismatch200-comparator`
 (commit e0c771f), recorded in doc/records, with the array simulated from its schematic, since the
 extraction adds capacitance only and no .dc figure sees it. Both were made before the folder pairs went to
-8/0.5 and the latch pair to 8/0.5, and were not run again.
+8/0.5, the latch pair to 8/0.5 and the ring to its corrected units, and were not run again.
+
+The drawn blocks' rows come from their own configurations, `interp_ring.toml` and `folder.toml`, each a .dc
+run of the converter's chain (`transfer`) with that block extracted and every other block from its
+schematic, and a row that the drawn capacitance moves. The ring's delay spread (`ring_delay`) drives the four
+folders' outputs in quadrature with AC currents and takes each fine signal's delay from its phase change
+between 1.53 and 153 MHz, the fine signals' rate at the near-Nyquist sine's steepest point. Each corner is
+held to the plain ring's figure there on its schematic. The folder's bandwidth (`folder_bw`) is the -3 dB
+frequency of folder 0's output with pair 0 driven through 3 kohm a side and the ring, the other folders and
+the 16 amplifiers as load, held to 90% of the schematic folder's 231.0 MHz at slow_cold.
 
 ## Not met and open
 
@@ -182,28 +202,29 @@ From `signoff/pending`, which CI prints:
 
 | item | figure | reason |
 |---|---|---|
-| near-Nyquist goal, 36 dB SNDR and 44 dB SFDR at every corner | 35.79 and 43.38 dB at slow_cold, 36.16 and 43.31 dB at fast_hot | met at tt only; the transistor SFDR stretch row holds the same 44 dB and gates nothing |
-| model SFDR, stretch row | 43.92 dB at slow_cold, 43.71 dB at fast_hot | the model now carries the peak codes that the front end swallows; the row gates nothing |
-| CI wall time | 62.5 minutes on 40eb309 | against the 30 minutes that the specification aims at; the sndr rows are since held at two corners |
-| label of the rows that hold the extracted array | | tool: signoff labels the rows of static, ramp, sine, sndr and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array from its Magic extraction, as each run's netlist states in its first lines; this datasheet names them extracted-array figures on that evidence |
-| drawn interpolation ring and folder | | not built yet |
+| near-Nyquist goal, 36 dB SNDR and 44 dB SFDR at every corner | 35.75 and 43.79 dB at slow_cold | met at tt and fast_hot; the transistor SFDR stretch row holds the same 44 dB and gates nothing |
+| model SNDR, worst of 200 draws, with the sigmas' uncertainty as margin | 34.46 dB at slow_cold, 33.97 dB with every sigma one standard error higher | the row holds at 34 dB, but not with that margin |
+| folder bandwidth against the architecture's 500 MHz budget | 229.8, 212.5 and 246.8 MHz drawn | the folder output with the converter's load; the near-Nyquist figures that it sets are judged on the sndr bench |
+| CI wall time | 75 minutes on 8a96c6b | against the 30 minutes that the specification aims at |
+| label of the rows that hold the extracted blocks | | tool: signoff labels the rows of static, ramp, sine, sndr and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array, the folders and the ring from their Magic extractions, as each run's netlist states in its first lines; this datasheet names them extracted-block figures on that evidence |
 
-Every row of the specification was met at every corner that it names. Only the preamp array is drawn; the
-other blocks have no layout, so every figure outside the array carries estimated wire loads, not extracted
-ones.
+Every row of the specification was met at every corner that it names. The preamp array, the folders and
+the interpolation ring are drawn; the ladder, bias, fine amplifiers and latches have no layout, and every
+net between blocks carries an estimated wire load until a top cell wires them.
 
 ## Curves
 
 ![DNL and INL at the three corners](linearity.png)
 
-DNL and INL at tt, slow_cold and fast_hot, extracted array. The pattern that repeats every four codes is the
-plain interpolation ring's own error: the folded waveforms are squarer than a sine, so the quarter-position
-crossings lean toward the nearer folder node.
+DNL and INL at tt, slow_cold and fast_hot, extracted blocks. With the plain ring a pattern of 0.1 to 0.2 LSB
+repeated every four codes, because the folded waveforms are squarer than a sine and the quarter-position
+crossings leaned toward the nearer folder node. The corrected ring leaves at most 0.08 LSB (fast_hot), which
+alternates from code to code at tt and fast_hot, since one grading serves the three corners.
 
 ![near-Nyquist sine at tt](sine_tt.png)
 
 The 100 output codes of the near-Nyquist sine at tt against the delayed input, and the code error
-(extracted array).
+(extracted blocks).
 
 ![the model's spectrum at slow_cold](model_spectrum.png)
 
@@ -216,5 +237,15 @@ the odd harmonics of the converter's error crowd toward the top of the band.
 The drawn preamp array, 996 by 76 um: the dummy and preamps 0 to 15 in ring order, with the loads and
 averaging resistors above the input pairs and the crossed closure folded back under the row.
 
-The first three plots are made by `make plots` (`quefold/plots.py`) from the tables of that run, the last by
-`make layout-plot` (`layout/plot.py`).
+![the drawn folder](folder.png)
+
+The drawn folder, 87 by 45 um, and its left 50 um enlarged: the five common-centroid pairs with their tails
+below and the two straight 5.73/77.9 loads above.
+
+![the drawn interpolation ring](interp_ring.png)
+
+The drawn interpolation ring, 320 by 28 um, and its left 60 um enlarged: four tracks of eight units, folded so
+that the columns hold the fine signals 0, 15, 1, 14 .. 7, 8, with outer-grade dummies at the track ends.
+
+The first three plots are made by `make plots` (`quefold/plots.py`) from the tables of that run, the last
+three by `make layout-plot` (`layout/plot.py`).

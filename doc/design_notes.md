@@ -312,8 +312,10 @@ preamp i in slot i + 1. The ladder lies under it as a row of 32 units, so that e
 10 um into the reference column of its slot, and its tap capacitors are drawn over the array and the ladder.
 The four folders sit side by side above the middle of the row (in the order 0, 1, 3, 2, at 100 um pitch), with
 a channel of 34 tracks between them and the array's outputs. The interpolation ring lies over the folders in
-two rows of 16 units, N00 to N15 above N16 to N31, so that each fine amplifier sits under its own two nodes.
-The amplifiers and the fine latches form a row of 16 cells at 16 um pitch above the ring, the three coarse
+four tracks of eight units, folded so that the columns hold the fine signals in the order 0, 15, 1, 14 .. 7,
+8, each with N(j) over N(j+16), and each fine amplifier sits under its own two nodes (the section on the
+ring drawn). The amplifiers and the fine latches form a row of 16 cells at 16 um pitch above the ring, in
+the ring's column order, the three coarse
 latches and the clock driver at its left end, and the encoder above them. The bias sits at the array's left
 end.
 
@@ -387,25 +389,118 @@ sine` at tt). The amplifier tails are now two 3.6/1 devices for 18 uA, and the c
 CI run of 40eb309. The sndr bench read 35.79 dB at slow_cold, the worst corner, both before the change (on
 9e2651a) and after it (on c679b23, `make model-sndr`), and 36.09 and 36.14 dB at tt.
 
+## Corrected interpolation ring
+The plain ring of 32 equal units put a period-4 pattern on the DNL, ±0.1 to ±0.2 LSB at every fold, and most
+of the end code widths' error (0.175 LSB at fast_hot in the CI run of 40eb309, against 0.2). With two pure
+sine folds 45 degrees apart, equal units put the quarter crossing at 10.80 degrees rather than 11.25, and outer
+units 1.082 times the inner ones would correct it. The pattern measured here is several times larger, because
+the tanh pairs' finite range squares the folds.
+
+The ring's inner nodes carry no dc load, since the fine amplifiers are gates, so each inner node divides
+between the two folder nodes beside it, and a ring whose four-unit steps keep their total leaves the folder
+nodes' voltages as they were. With the unit beside each folder node ρ times the two between, node 1 of a
+step sits ρ / (2ρ + 2) of the way to the next folder node and node 2 halfway (`model.regraded`, and
+`model.ring_weights` for the whole network). `python3 -m quefold.grading` applies this to the model's fitted
+parameters and to the transistors' own .dc fine signals, whose recombination is exact (the record "Grading of
+the interpolation ring"). On the plain ring's runs at the three corners the model's worst DNL is lowest at
+ρ = 1.31 (0.071 LSB) and the transistors' at ρ = 1.22 (0.065 LSB). The model's fitted folds give a larger
+quarter-point pattern than the transistors (0.152 against 0.107 LSB at tt with equal units), so its optimum
+lies higher. The ring uses ρ = 1.25, where the model reads 0.091 and the transistor recombination 0.078 LSB at
+its worst corner. The optimum hardly moves with the step's total: in a script that was not kept, the model's DNL
+at ρ = 1.25 changed by at most 0.003 LSB between 2 and 1.6 kohm a step.
+
+The static bench confirmed it with the graded ring from its schematic (`signoff sim ... static` at the three
+corners, on the cells of c693b1c with 2 kohm steps): DNL 0.048, 0.053 and 0.079 LSB, INL 0.140, 0.218 and
+0.182 LSB, end widths 0.011, 0.026 and 0.048 LSB at tt, slow_cold and fast_hot. With 1.5 kohm steps and the
+folders and ring drawn (the same bench on the cells of 11c6154) it read DNL 0.054, 0.059 and 0.082 LSB, INL
+0.148, 0.213 and 0.185 LSB and end widths 0.015, 0.031 and 0.048 LSB.
+
+## Delay spread of the graded ring
+The grading raised the ring's delay spread on the `ring_delay` bench from 59.3 to 67.1 ps at tt (schematic,
+plain against graded at 2 kohm a step, `signoff sim signoff/interp_ring.toml ring_delay --schematic` on
+2026-12-23, as every spread in this section). The inner nodes lag the folder nodes by the ring's own RC with the
+amplifiers' gate load, and longer outer units add to it. The spread scales with the step's resistance, so the
+steps went to 1.7 kohm (56.4 ps on the schematic), and after the drawn heads added their capacitance to
+1.5 kohm. Three drawings were tried, each with `signoff sim signoff/interp_ring.toml ring_delay` at the
+three corners:
+
+| attempt | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| plain ring, 2 kohm steps, schematic (the rows' limits) | 59.3 | 65.0 | 54.4 |
+| graded, 2 kohm, two rows in column order, closing joins as 257 um met5 lines | 101.8 | 112.8 | 92.7 |
+| graded, 1.7 kohm, folded rows | 63.0 | 69.8 | 57.2 |
+| graded, 1.5 kohm, folded rows | 55.2 | 61.2 | 50.2 |
+
+In column order the two closing joins (N15 to N16 and N31 to N00) cross the block, and their 36 fF on N00 and
+N16 alone added about 35 ps (the schematic ring with 33 fF on each of those nodes read 96.3 ps at tt, in a
+deck variant that was not kept). Balanced dummy lines on the other folder nodes would have slowed every folder
+node, so the ring is drawn folded: the columns hold the pairs in the order 0, 15, 1, 14 .. 7, 8, each unit
+spans two columns, and no join crosses the block. Every node then carries about 6.2 fF (N00 8.5 fF, in the
+1.7 kohm cut), most of it from the two resistor heads, which still raised the spread over the schematic's. Lower steps cut
+the slope at the fine crossings with the folder nodes' swing: at 1.5 kohm the static bench's smallest slope
+is 0.746 V/V at slow_cold against 0.89 with the plain ring (`signoff sim ... static` at the three corners
+with the drawn folders and ring, on the cells of 11c6154), so the comparator's offset referred to the input
+is about 19% larger there.
+
+## The ring drawn
+The ring is 320 by 28 um in four tracks, units 0 to 7, 8 to 15, 16 to 23 and 24 to 31 from the top, so that
+it winds inwards and no join crosses another. Every unit lies turned the same way, with its neighbours in the
+track 32 um away, and outer-grade dummies close every track. Joins are 1 um met1 straps of 10 to 12 um, about
+1.3 to 1.5 ohm, under 2% of the 83 ohm grading step. The turning units 7, 15 and 23 reach the next track on 0.8 um
+met2, about 4 ohm, and unit 31 climbs three tracks to N00, about 7 ohm (1.7% of its unit). Straps as wide as
+the heads added about 4 fF to every node and 4 ps of spread in an earlier cut at 1.7 kohm, so they are 1 um
+wide.
+
+## The folder drawn
+The folder is 87 by 45 um, inside the 100 um pitch of the floorplan. Each pair is common-centroid (dummy, A,
+B, B, A, dummy), each 8/0.5 device two 4/0.5 fingers, and each tail a row of its four 16/1 devices between
+dummies with their inner nodes kept. Folded in two, a 77.9 um load extracts 5% short, which fails LVS, so the
+two loads lie straight and side by side over the transistors. FP and FN at 0.8 um apart coupled 9 fF in an earlier cut, so
+their tracks run 3 um apart (4 fF). The drawn capacitance costs the folder's bandwidth about 8% (`folder_bw`:
+249.5 MHz on the schematic and 229.8 MHz drawn at tt with the 1.5 kohm ring). That is the folder output
+loaded by the ring, the other folders and the 16 amplifiers through 3 kohm drive, and it misses the
+architecture's 500 MHz budget for the folder even on the schematic: in deck variants that were not kept, ideal
+drive read 284 MHz and the deck without the amplifiers 383 MHz (2 kohm ring, tt). The row holds the drawn folder to 90% of its
+schematic's figure at slow_cold. The converter's near-Nyquist figures, which this pole sets with the
+preamp outputs, are judged on the `sndr` bench.
+
+## Blocks of an analog configuration from their schematics
+The first `interp_ring` and `folder` configurations listed the other blocks in `[library]`, and signoff
+failed every row with "has no layout yet", because an analog configuration takes a listed block as one to be
+drawn. Their decks now include every other block's schematic themselves, as the preamp array's bench does,
+and only the drawn block is listed.
+
+## Time-outs of the drawn blocks' .dc chains
+The first CI run with the two new configurations (on 11c6154, stopped once it had failed) timed out the
+folder's and the ring's .dc chain at slow_cold after 7 and 5 minutes, though each took about 3 minutes alone.
+Every .dc point there needs gmin stepping for the bias loop, and four configurations side by side had loaded
+the machine to about 14 runs on 8 cores. Those benches now allow 20 minutes, `static` 40, and the drawn
+blocks' configurations run on two cores each beside the converter's. The next run (on b7564a3, stopped
+once it had failed) timed out the model bench at slow_cold after 20 minutes, and its slow_cold `sndr`
+record took about 38 minutes against a time-out of 38, so the model bench now allows 45 minutes and `sndr`
+60.
+
 ## Open items
-- The front end's delay spread over the 63 transitions is 51 ps rms at tt, 62 ps at slow_cold and 40 ps at
-  fast_hot, read at the fine amplifier outputs (the model bench's delay deck in the CI run of 40eb309),
-  against the 20 ps that the plan gave the ring. It is a fixed pattern, which the error model carries as each
-  transition's own delay.
-- The near-Nyquist goal of 36 dB SNDR and 44 dB SFDR holds at tt (36.14 and 44.06 dB) but not at slow_cold
-  (35.79 and 43.38 dB) or in SFDR at fast_hot (36.16 and 43.31 dB), in the CI run of 40eb309. What is left is
-  mostly the peak codes that the front end swallows, and the next step would be a faster preamp output, which
-  costs preamp current. The model's SFDR stretch row misses 44 dB at slow_cold and fast_hot for the same
-  reason, now that the model carries the swallowed codes.
-- The end code widths read 0.105, 0.084 and 0.175 LSB at tt, slow_cold and fast_hot (the CI run of 40eb309),
-  against 0.2. Most of it is the interpolation ring's quarter-point pattern, which repeats at every fold, and
-  the rest is the end crossings' drift with temperature. The corrected-resistor ring is the remedy.
-- At slow_cold every .dc point of `static` and `array` still needs gmin stepping and many Newton iterations,
-  while the same sweep with NB held by a fixed source converges in a few. The bias loop is the cause. In the
-  CI run of 40eb309 `static` took 17 minutes at slow_cold, and with the 25-minute sndr record and the
-  closing-resistor fault's model runs the whole run took 62.5 minutes against the 30 that CI aims at.
+- The front end's delay spread over the 63 transitions is 48 ps rms at tt, 59 ps at slow_cold and
+  38 ps at fast_hot, read at the fine amplifier outputs (the model bench's delay deck in the CI run of
+  8a96c6b), against the 20 ps that the plan gave the ring. It is a fixed pattern, which the error model
+  carries as each transition's own delay.
+- The near-Nyquist goal of 36 dB SNDR and 44 dB SFDR holds at tt (36.47 and 46.10 dB) and at
+  fast_hot (36.28 and 45.06 dB, recorded) but not at slow_cold (35.75 and 43.79 dB), in the CI run
+  of 8a96c6b and the fast_hot record named in the README. What is left is mostly the peak codes that the
+  front end swallows, and the next step would be a faster preamp output, which costs preamp current.
+- At slow_cold every .dc point of `static`, `array` and the drawn blocks' `transfer` chains still needs gmin
+  stepping and many Newton iterations, while the same sweep with NB held by a fixed source converges in a
+  few. The bias loop is the cause. With the 25 to 38 minute sndr records and the closing-resistor fault's
+  model runs, CI on 8a96c6b took 75 minutes against the 30 that it aims at.
 - The 200-draw records (`make mismatch200` and `make mismatch200-comparator`) were made before the folder
-  pairs and the latch pair went to 8/0.5, and have not been run again.
-- The ring unit (2.85/3.21) is short, so its head resistance dominates, and with the smallest area of any
-  resistor in the converter it matches worst. It is in the 20-draw rows, and a longer unit of the same value
-  on a wider strip would cut its mismatch.
+  pairs and the latch pair went to 8/0.5 and the ring to its corrected units, and have not been run again.
+- The folder output's bandwidth with the converter's load misses the architecture's 500 MHz budget (the
+  section on the folder drawn), and `signoff/pending` lists it.
+- The model's worst of 200 draws reads 34.46 dB at slow_cold, and 33.97 dB with every sigma one standard
+  error higher, against the 34 dB row (CI run of 8a96c6b). With the plain ring it read 34.81 and 34.42 dB
+  (CI run of 40eb309). The row holds, but no longer with the sigmas' uncertainty as margin. The slope at
+  the flattest crossing fell by 16% with the 1.5 kohm steps, and the comparator deck's pooled sigma reads
+  2.43 mV against 2.01 mV in the earlier run, a change whose cause was not looked into.
+- The amplifier row follows the ring's folded column order, so the fine latches' outputs reach the encoder
+  in that order, which the top cell will have to wire.

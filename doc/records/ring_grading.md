@@ -144,3 +144,12 @@ slow_cold, fast_hot)
 | 1.49 | 0.141 | 0.135 | 0.174 | 0.174 |
 | 1.50 | 0.144 | 0.138 | 0.177 | 0.177 |
 best_ratio = 1.22
+
+## Choice
+
+The ring takes 1.25: its worst corner reads 0.091 LSB on the model and 0.078 LSB on the transistors'
+recombined signals, both under 0.1. The model's optimum, 1.31, reads 0.099 LSB on the transistors at 1.30
+(fast_hot). The tables hold the step's total. In a script that was not kept, `model.ring_weights` fitted to
+each corner's weights and scaled to 1.7 and 1.6 kohm a step moved the model's DNL at 1.25 by at most 0.003
+LSB, and the static bench on the drawn 1.5 kohm ring confirms the ratio (design notes, "Corrected
+interpolation ring").
