@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/encoder_cosim.vvp
 
-.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 mismatch200-comparator ramp-agreement model-sine model-sndr sndr-record clean
+.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 mismatch200-comparator ramp-agreement model-sine model-sndr sndr-record sndr-draws clean
 
 all: $(VVP) layout
 
@@ -118,6 +118,21 @@ ATTEMPT ?= attempt
 sndr-record: all
 	-signoff sim signoff/quefold.toml sndr --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/sndr_$(ATTEMPT)
 	$(call record,sndr_$(ATTEMPT),Transistor SNDR$(comma) $(ATTEMPT),make sndr-record ATTEMPT=$(ATTEMPT))
+
+# the transistor SNDR record over mismatch at slow_cold on fixed seeds, with the model's draws of the same
+# corner beside it, recorded whether the goal is met or not
+DRAW_SEEDS ?= 8
+DRAW_CORES ?= 8
+sndr-draws: all
+	-signoff sim signoff/quefold.toml sndr model --corner slow_cold --samples $(DRAW_SEEDS) -j $(DRAW_CORES) --out build/sndr_draws
+	$(call record,sndr_draws,Transistor SNDR over mismatch at slow_cold,make sndr-draws)
+	seeds=""; for seed in $$(seq 1 $(DRAW_SEEDS)); do \
+		value=$$(sed -n 's/^sndr_db = //p' build/sndr_draws/spec/sndr/slow_cold_sample_$$seed/post.log 2>/dev/null); \
+		[ -n "$$value" ] || { echo "sndr-draws: seed $$seed gave no SNDR" >&2; exit 1; }; seeds="$$seeds $$value"; \
+	done; \
+	{ echo; echo "## Against the model's draws"; echo; echo '```'; \
+	  $(PYTHON) -m quefold.draws build/sndr_draws/spec/model/slow_cold/draws.txt $$seeds; echo '```'; } > build/sndr_draws.tail
+	cat build/sndr_draws.tail >> doc/records/sndr_draws.md
 
 plots:
 	$(PYTHON) -m quefold.plots build/signoff/quefold doc

@@ -1,5 +1,6 @@
 quefold slow ramp over 110% of full scale with the encoder
 .include ../cells/preamp_array.spice
+.include ../cells/fine_amp_array.spice
 .include ../cells/latch_array.spice
 .include ../cells/quefold.spice
 .include cosim_snippet.sp

@@ -1,5 +1,6 @@
 quefold coherent near-nyquist sndr record with the encoder
 .include ../cells/preamp_array.spice
+.include ../cells/fine_amp_array.spice
 .include ../cells/latch_array.spice
 .include ../cells/quefold.spice
 .include cosim_snippet.sp

@@ -8,22 +8,10 @@ xm4 clki clkb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 c1 clki VSS 60f $ estimated clock wire across 19 latch cells
 
 * fine amplifiers, which keep the latches' kickback off the ring and raise the signal at the latch
-xamp0 FP0 FN0 ap0 an0 NB VDD VSS fine_amp
-xamp1 FP1 FN1 ap1 an1 NB VDD VSS fine_amp
-xamp2 FP2 FN2 ap2 an2 NB VDD VSS fine_amp
-xamp3 FP3 FN3 ap3 an3 NB VDD VSS fine_amp
-xamp4 FP4 FN4 ap4 an4 NB VDD VSS fine_amp
-xamp5 FP5 FN5 ap5 an5 NB VDD VSS fine_amp
-xamp6 FP6 FN6 ap6 an6 NB VDD VSS fine_amp
-xamp7 FP7 FN7 ap7 an7 NB VDD VSS fine_amp
-xamp8 FP8 FN8 ap8 an8 NB VDD VSS fine_amp
-xamp9 FP9 FN9 ap9 an9 NB VDD VSS fine_amp
-xamp10 FP10 FN10 ap10 an10 NB VDD VSS fine_amp
-xamp11 FP11 FN11 ap11 an11 NB VDD VSS fine_amp
-xamp12 FP12 FN12 ap12 an12 NB VDD VSS fine_amp
-xamp13 FP13 FN13 ap13 an13 NB VDD VSS fine_amp
-xamp14 FP14 FN14 ap14 an14 NB VDD VSS fine_amp
-xamp15 FP15 FN15 ap15 an15 NB VDD VSS fine_amp
+xamps FP0 FP1 FP2 FP3 FP4 FP5 FP6 FP7 FP8 FP9 FP10 FP11 FP12 FP13 FP14 FP15
++ FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 FN8 FN9 FN10 FN11 FN12 FN13 FN14 FN15
++ ap0 ap1 ap2 ap3 ap4 ap5 ap6 ap7 ap8 ap9 ap10 ap11 ap12 ap13 ap14 ap15
++ an0 an1 an2 an3 an4 an5 an6 an7 an8 an9 an10 an11 an12 an13 an14 an15 NB VDD VSS fine_amp_array
 
 * amplifier outputs to their latches, 10 um each
 cwire_ap0 ap0 VSS 2f
@@ -78,12 +66,12 @@ xfine14 ap14 an14 clki F14 fineb14 VDD VSS latch
 xfine15 ap15 an15 clki F15 fineb15 VDD VSS latch
 
 * coarse input delay
-* 16 kohm into about 150 fF of gate: the coarse latches see the input about 2.4 ns late, as the fine
-* latches do through preamps, folders, ring and amplifiers with the wires between them. Without it the
-* coarse and fine decisions of a near-Nyquist input lay more than 8 LSB apart and the fold index came out
-* 32 codes wrong
-xrdp VINP VINPD VSS sky130_fd_pr__res_high_po w=1.41 l=68.21
-xrdn VINN VINND VSS sky130_fd_pr__res_high_po w=1.41 l=68.21
+* 18.7 kohm into about 150 fF of gate: the coarse latches see the input about 2.8 ns late, as the fine
+* latches do through preamps, folders, ring and both amplifier stages with the wires between them. Without
+* it the coarse and fine decisions of a near-Nyquist input lay more than 8 LSB apart and the fold index came
+* out 32 codes wrong
+xrdp VINP VINPD VSS sky130_fd_pr__res_high_po w=1.41 l=80
+xrdn VINN VINND VSS sky130_fd_pr__res_high_po w=1.41 l=80
 * 4.2/4: about 140 fF in strong inversion across the whole input range
 xcdp VSS VINPD VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xcdn VSS VINND VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.22 as=1.22 pd=8.98 ps=8.98

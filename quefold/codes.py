@@ -72,3 +72,42 @@ def over_range_errors(codes, level):
 
 def missing_codes(codes):
     return sorted(set(range(CODES)) - set(int(code) for code in codes))
+
+
+def latency(level, output, marker):
+    """Clocks from a sample to its code: the first sample at or above `marker` volts against the first code at
+    or above the marker's own code. Either missing, or a code ahead of its sample, fails."""
+    level, output = np.asarray(level, float), np.asarray(output, int)
+    stepped = np.nonzero(level >= marker)[0]
+    answered = np.nonzero(output >= quantize(marker))[0]
+    if not len(stepped) or not len(answered):
+        raise MeasurementError("the latency marker step is missing from the input or from the codes")
+    clocks = int(answered[0] - stepped[0])
+    if clocks < 0:
+        raise MeasurementError(f"the codes answer the marker step {-clocks} clocks before the input makes it")
+    return clocks
+
+
+def up_down_transitions(level, output):
+    """Transitions of a ramp that rises to its peak and falls back, from aligned samples and codes.
+
+    Returns {k: (rising, falling)} in volts for every k that the codes cross on both halves: the rising place
+    lies halfway between the last level below code k and the first at or above it, the falling place likewise
+    on the way down. A transition crossed on one half only fails.
+    """
+    level, output = np.asarray(level, float), np.asarray(output, int)
+    if level.shape != output.shape or level.ndim != 1 or len(level) < 3:
+        raise MeasurementError("the ramp's levels and codes differ in shape or are too short")
+    peak = int(np.argmax(level))
+    rising, falling = slice(0, peak + 1), slice(peak, len(level))
+    found = {}
+    for k in range(int(output[rising].min()) + 1, int(output[rising].max()) + 1):
+        up = np.nonzero(output[rising] >= k)[0][0]
+        down = np.nonzero(output[falling] < k)[0]
+        if not len(down):
+            raise MeasurementError(f"code {k} is crossed on the rising half only")
+        down = down[0] + peak
+        found[k] = ((level[up - 1] + level[up]) / 2, (level[down - 1] + level[down]) / 2)
+    if not found:
+        raise MeasurementError("the ramp crosses no transition")
+    return found

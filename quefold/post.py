@@ -1,7 +1,7 @@
-"""Figures of the static, transfer, ramp, sine and sndr benches from the tables that their decks write in
+"""Figures of the static, transfer, ramp, sine, sndr and hysteresis benches from the tables that their decks write in
 $SIGNOFF_DIR.
 
-    python3 -m quefold.post static|transfer|ramp|sine|sndr [FOLDER]
+    python3 -m quefold.post static|transfer|ramp|sine|sndr|hysteresis [FOLDER]
 """
 
 import os
@@ -11,9 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import FULL_SCALE, MeasurementError, codes, spectrum, transitions, waveforms
+from . import FULL_SCALE, LSB, MeasurementError, codes, spectrum, transitions, waveforms
 
 FINE = [f"f{j}" for j in range(transitions.FINE_SIGNALS)]
+AMPLIFIED = [f"a{j}" for j in range(transitions.FINE_SIGNALS)]
 BITS = [f"encoder_d{bit}" for bit in range(6)]
 SAMPLE_AFTER_EDGE = 5e-9
 DELAYS = np.arange(15e-9, 35e-9, 10e-12)
@@ -22,6 +23,7 @@ SINE_RECORD = (100, 49)
 SNDR_RECORD = (256, 127)
 BANDS = 8
 SLOPE_STEP = 1e-9
+HYSTERESIS_MARKER = 2 * LSB
 
 
 def supply(folder):
@@ -38,10 +40,10 @@ def show(figures):
         print(f"{name} = {value:.6g}")
 
 
-def fine_table(path):
+def fine_table(path, names=FINE):
     """The sweep and the 16 fine signals of a table that the static bench writes."""
-    data = waveforms.read_table(path, ["vd", *FINE])
-    return data["vd"], np.array([data[name] for name in FINE])
+    data = waveforms.read_table(path, ["vd", *names])
+    return data["vd"], np.array([data[name] for name in names])
 
 
 def static(folder):
@@ -54,6 +56,8 @@ def static(folder):
     figures["slope_max_vv"] = float(np.max(slopes))
     figures["cm_shift_lsb"] = transitions.shift_max_lsb(levels, moved)
     figures |= transitions.errors_lsb(levels)
+    amplified = transitions.transitions(*fine_table(folder / "static_amp.txt", AMPLIFIED))
+    figures |= {f"amp_{name}": value for name, value in transitions.linearity(amplified).items()}
     return figures
 
 
@@ -92,6 +96,23 @@ def ramp(folder, vdd):
     figures["over_range_errors"] = codes.over_range_errors(output, level)
     figures["missing_codes"] = len(codes.missing_codes(output))
     figures["samples"] = len(at)
+    return figures
+
+
+def hysteresis(folder, vdd):
+    """Transitions of the up-and-down ramp in LSB, each rising place less its falling one."""
+    data, at, output = converted(folder, "hysteresis", [], vdd)
+    level = codes.sample(data["time"], data["vd"], at - SAMPLE_AFTER_EDGE)
+    clocks = codes.latency(level, output, HYSTERESIS_MARKER)
+    level, output = level[:len(level) - clocks], output[clocks:]
+    start = int(np.argmax(level >= HYSTERESIS_MARKER))
+    found = codes.up_down_transitions(level[start:], output[start:])
+    figures = {f"t{k:02d}_rise_lsb": float(up / LSB - (k - 32)) for k, (up, _) in found.items()}
+    figures |= {f"t{k:02d}_fall_lsb": float(down / LSB - (k - 32)) for k, (_, down) in found.items()}
+    gaps = [(up - down) / LSB for up, down in found.values()]
+    figures["hysteresis_max_lsb"] = float(np.max(np.abs(gaps)))
+    figures["transitions"] = len(found)
+    figures["latency_clocks"] = clocks
     return figures
 
 
@@ -165,7 +186,7 @@ def sine(folder, vdd):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("static", "transfer", "ramp", "sine", "sndr"):
+    if len(argv) not in (2, 3) or argv[1] not in ("static", "transfer", "ramp", "sine", "sndr", "hysteresis"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
@@ -177,7 +198,7 @@ def main(argv):
         else:
             if "SIGNOFF_VDD" not in os.environ:
                 raise MeasurementError("SIGNOFF_VDD is not set, so the logic levels are unknown")
-            bench = {"ramp": ramp, "sine": sine, "sndr": sndr}[argv[1]]
+            bench = {"ramp": ramp, "sine": sine, "sndr": sndr, "hysteresis": hysteresis}[argv[1]]
             figures = bench(folder, float(os.environ["SIGNOFF_VDD"]))
     except MeasurementError as error:
         print(f"error: {argv[1]}: {error}", file=sys.stderr)

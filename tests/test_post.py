@@ -11,11 +11,13 @@ def write_table(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
 
-def write_static(folder, shifts, moved):
+def write_static(folder, shifts, moved, amplified=None):
     vd = sweep()
     for table, table_shifts in (("static", shifts), ("static_cm", moved)):
         fine = fine_signals(vd, table_shifts)
         write_table(folder / f"{table}.txt", {"vd": vd, **{f"f{j}": fine[j] for j in range(16)}})
+    fine = 2.5 * fine_signals(vd, shifts if amplified is None else amplified)
+    write_table(folder / "static_amp.txt", {"vd": vd, **{f"a{j}": fine[j] for j in range(16)}})
 
 
 def test_static_figures(tmp_path, capsys):
@@ -26,6 +28,22 @@ def test_static_figures(tmp_path, capsys):
     assert float(printed["inl_max_lsb"]) == pytest.approx(0.25, abs=1e-4)
     assert float(printed["cm_shift_lsb"]) == pytest.approx(0.1, abs=1e-4)
     assert len([name for name in printed if name.startswith("t")]) == 63
+
+
+def test_static_after_the_amplifiers(tmp_path, capsys):
+    write_static(tmp_path, {}, {}, {1: 0.06, 2: -0.06, 63: 0.12})
+    assert post.main(["post", "static", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["amp_first_width_err_lsb"]) == pytest.approx(0.12, abs=2e-3)
+    assert float(printed["amp_last_width_err_lsb"]) == pytest.approx(0.12, abs=2e-3)
+    assert float(printed["dnl_max_lsb"]) == pytest.approx(0, abs=1e-3)
+
+
+def test_static_without_its_amplified_sweep_fails(tmp_path, capsys):
+    write_static(tmp_path, {}, {})
+    (tmp_path / "static_amp.txt").unlink()
+    assert post.main(["post", "static", str(tmp_path)]) == 1
+    assert "static_amp.txt: no such table" in capsys.readouterr().err
 
 
 def test_static_without_its_second_sweep_fails(tmp_path, capsys):

@@ -1,0 +1,34 @@
+quefold slow clocked ramp up and down across two transitions with the encoder
+.include ../cells/preamp_array.spice
+.include ../cells/fine_amp_array.spice
+.include ../cells/latch_array.spice
+.include ../cells/quefold.spice
+.include cosim_snippet.sp
+
+.include supplies.sp
+.include clock.sp
+
+* mid-scale for the fill clocks, then a step to 4.4 LSB that marks the latency, up to 6.8 LSB and back in
+* 0.05 LSB a clock, across t37 and t38. A latch that kicks its neighbours moves a transition one way on
+* the rising half and the other way on the falling half.
+vinp inp 0 pwl(0 1.2 95n 1.2 96n 1.234375 105n 1.234375 1065n 1.253125 2025n 1.234375 2085n 1.234375)
+vinn inn 0 pwl(0 1.2 95n 1.2 96n 1.165625 105n 1.165625 1065n 1.146875 2025n 1.165625 2085n 1.165625)
+rinp inp VINP 50
+rinn inn VINN 50
+
+xdut VINP VINN VREFP VREFN CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 vdd 0 quefold
+
+.options klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(VINP) v(VINN) v(CLK)
+tran 200p 2085n
+let vd = v(VINP) - v(VINN)
+let clk = v(CLK)
+eprvcd encoder_d0 encoder_d1 encoder_d2 encoder_d3 encoder_d4 encoder_d5 > hysteresis.vcd
+wrdata hysteresis.txt vd clk
+.endc
+
+.end
