@@ -3,6 +3,7 @@
 import numpy as np
 
 from . import CODES, LSB, MeasurementError, transitions, waveforms
+from .post import rising_edges
 
 FINE = [f"f{j}" for j in range(transitions.FINE_SIGNALS)]
 SETTLE = 25e-9
@@ -20,15 +21,6 @@ def passages(time, vin, level, start, stop):
         times = transitions.crossings(time, vin - level, rising)
         found.append(times[(times >= start) & (times <= stop)])
     return found
-
-
-def clock_edges(time, clock, vdd):
-    """Rising edges of the clock at half the supply."""
-    time, clock = np.asarray(time, float), np.asarray(clock, float)
-    edges = transitions.crossings(time, clock - vdd / 2, True)
-    if len(edges) < 2:
-        raise MeasurementError(f"the clock has {len(edges)} rising edges")
-    return edges
 
 
 def before_an_edge(crossings, edges, before=BEFORE_EDGE):
@@ -155,7 +147,7 @@ def power_mw(time, ivdd, iref, vdd, settle=SETTLE, period=CLOCK_PERIOD):
 def measure(path, levels, vdd, settle=SETTLE):
     """Delays of t_1 .. t_63 and the power (mW) from the deck's table, given the .dc transition levels (V)."""
     data = waveforms.read_table(path, ["time", "vin", "clk", "ivdd", "iref", *FINE])
-    edges = clock_edges(data["time"], data["clk"], vdd)
+    edges = rising_edges(data["time"], data["clk"], vdd / 2)
     figures = crossing_delays(data["time"], data["vin"], np.array([data[name] for name in FINE]), levels, edges,
                               settle)
     figures["power_mw"] = power_mw(data["time"], data["ivdd"], data["iref"], vdd, settle)

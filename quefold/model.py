@@ -350,16 +350,16 @@ def draw(p, sigmas, generator):
                         comparator_offset=p.comparator_offset + comparators)
 
 
-def draws_sndr(p, sigmas, count, seed, record=None):
-    """SNDR (dB) of `count` draws of the converter on the record (signal and instants, by default `sine()`),
+def draws_sndr(p, sigmas, count, seed, samples=SAMPLES, cycles=CYCLES):
+    """SNDR (dB) of `count` draws of the converter on the coherent record of `cycles` in `samples` clocks,
     each with its own noise, all from one generator seeded with `seed`."""
     if count < 1:
         raise MeasurementError("no draws asked for")
-    signal, instants = record or sine()
+    signal, instants = sine(samples=samples, cycles=cycles)
     generator = np.random.default_rng(seed)
     results = np.empty(count)
     for index in range(count):
         drawn = draw(p, sigmas, generator)
         levels, slopes = transitions(drawn)
-        results[index] = spectrum(codes(levels, slopes, drawn, signal, instants, seed=generator), CYCLES)["sndr_db"]
+        results[index] = spectrum(codes(levels, slopes, drawn, signal, instants, seed=generator), cycles)["sndr_db"]
     return results

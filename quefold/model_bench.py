@@ -32,9 +32,9 @@ def deck(name):
 
 
 def noise_figures(estimates, slopes):
-    """sigma_n at the converter input, the larger of the two front-end estimates, and sigma_c at a comparator
-    input: the latch's own estimate over the fine amplifier's gain, which is the chain's gain to the latch
-    input over the model's slope at the ring (V)."""
+    """sigma_n at the converter input, the larger of the two front-end estimates, which hold both amplifier
+    stages, and sigma_c at a comparator input: the latch's own estimate over the stages' gain, which is the
+    chain's gain to the latch input over the model's slope at the ring (V)."""
     amplifier = np.mean([estimates["gain_t32_vv"] / abs(slopes[31]), estimates["gain_t34_vv"] / abs(slopes[33])])
     front = max(estimates["noise_front_t32_mv"], estimates["noise_front_t34_mv"]) * 1e-3
     return front, estimates["latch_noise_mv"] * 1e-3 / amplifier, amplifier
@@ -94,6 +94,8 @@ def run(environment=os.environ):
     # comparators, noise and crossing delays
     _, figures = simulate("comparators", mismatch_seed=COMPARATOR_SEED)
     offsets = comparators.offsets(figures) * 1e-3
+    stage_share, latch_share = comparators.shares(figures)
+    stage_gain = comparators.stages(figures)[1]
     _, figures = simulate("noise")
     estimates = comparators.noise(figures)
     noise_input, noise_comparator, amplifier = noise_figures(estimates, slopes)
@@ -166,6 +168,9 @@ def run(environment=os.environ):
         "pair_sigma_mv": sigmas.pair * 1e3,
         "ladder_sigma_pct": sigmas.ladder * 100,
         "comparator_sigma_mv": sigmas.comparator * 1e3,
+        "comparator_stage_sigma_mv": fit.pooled_sigma(stage_share - np.mean(stage_share), fitted=1)[0],
+        "comparator_latch_sigma_mv": fit.pooled_sigma(latch_share - np.mean(latch_share), fitted=1)[0],
+        "comparator_gain_vv": float(np.mean(stage_gain)),
         "noise_input_mv": noise_input * 1e3,
         "noise_comparator_mv": noise_comparator * 1e3,
         "amplifier_gain_vv": amplifier,

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from quefold import MeasurementError, delay, transitions
+from quefold.post import rising_edges
 from synthetic import fine_signals
 
 FREQUENCY = 50e6 * 39 / 80
@@ -94,7 +95,7 @@ def test_passages_spread_by_a_known_amount(columns):
     shifted = {name: value.copy() for name, value in columns.items()}
     signal = transitions.crossing_of(32)[0]
     time = columns["time"]
-    edges = delay.clock_edges(time, columns["clk"], VDD)
+    edges = rising_edges(time, columns["clk"], VDD / 2)
     rising = delay.passages(time, columns["vin"], LEVELS[31], delay.SETTLE, STOP)[0]
     kept = rising[delay.before_an_edge(rising + RISING[31], edges)]
     # every other kept passage of t32 crosses 40 ps later, so the halves differ by 40 ps and the mean moves by
@@ -136,7 +137,7 @@ def test_a_swallowed_end_transition_takes_its_neighbours_delays(columns):
     for rise, fall in zip(*delay.passages(time, columns["vin"], 0.45, 0, STOP)):
         high |= (time > rise) & (time < fall + 4e-9)
     held[signal, high] = np.maximum(held[signal, high], 0.01)
-    edges = delay.clock_edges(columns["time"], columns["clk"], VDD)
+    edges = rising_edges(columns["time"], columns["clk"], VDD / 2)
     found = delay.crossing_delays(columns["time"], columns["vin"], held, LEVELS, edges)
     assert sorted(found["unflipped"]) == [(63, False), (63, True)] and found["unpassed"] == []
     assert 38 <= found["swallowed"] <= 42
@@ -180,14 +181,14 @@ def test_missing_crossing_fails(columns):
     held = np.array([columns[name] for name in delay.FINE])
     near = (time > crossing - 0.5e-9) & (time < passage + delay.WINDOW + 1e-9)
     held[signal, near] = held[signal, near][0]
-    edges = delay.clock_edges(time, columns["clk"], VDD)
+    edges = rising_edges(time, columns["clk"], VDD / 2)
     with pytest.raises(MeasurementError, match="t10: no rising crossing"):
         delay.crossing_delays(time, columns["vin"], held, LEVELS, edges)
 
 
 def test_input_that_does_not_slide_across_the_clock_fails():
     columns = make_columns(frequency=50e6 * 1021 / 2048, stop=300e-9)
-    edges = delay.clock_edges(columns["time"], columns["clk"], VDD)
+    edges = rising_edges(columns["time"], columns["clk"], VDD / 2)
     with pytest.raises(MeasurementError, match="slide across the clock period"):
         delay.crossing_delays(columns["time"], columns["vin"], np.array([columns[name] for name in delay.FINE]),
                               LEVELS, edges)
@@ -196,10 +197,16 @@ def test_input_that_does_not_slide_across_the_clock_fails():
 def test_short_run_fails(columns):
     short = columns["time"] < 60e-9
     signals = np.array([columns[name][short] for name in delay.FINE])
-    edges = delay.clock_edges(columns["time"][short], columns["clk"][short], VDD)
+    edges = rising_edges(columns["time"], columns["clk"], VDD / 2)
     with pytest.raises(MeasurementError, match="slide across the clock period"):
         delay.crossing_delays(columns["time"][short], columns["vin"][short], signals, LEVELS, edges)
     with pytest.raises(MeasurementError, match="no whole clock period"):
         delay.power_mw(columns["time"][:2000], columns["ivdd"][:2000], columns["iref"][:2000], VDD)
     with pytest.raises(MeasurementError, match="rising edges"):
-        delay.clock_edges(columns["time"][:400], columns["clk"][:400], VDD)
+        rising_edges(columns["time"][:400], columns["clk"][:400], VDD / 2)
+
+
+def test_clock_edges_one_a_period(columns):
+    edges = rising_edges(columns["time"], columns["clk"], VDD / 2)
+    assert len(edges) == 44
+    assert edges - 5e-9 - delay.CLOCK_PERIOD * np.arange(44) == pytest.approx(np.zeros(44), abs=STEP)

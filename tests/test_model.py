@@ -277,6 +277,16 @@ def test_zero_sigmas_give_every_draw_the_nominal_sndr(ideal):
     assert draws == pytest.approx(np.full(5, nominal), abs=1e-9)
 
 
+@pytest.mark.parametrize("samples, cycles", [(256, 127), (2048, 1019)])
+def test_draws_are_judged_at_their_own_record(ideal, samples, cycles):
+    p, levels, slopes = ideal
+    signal, instants = model.sine(samples=samples, cycles=cycles)
+    nominal = spectrum.spectrum(model.codes(levels, slopes, p, signal, instants), cycles)["sndr_db"]
+    assert nominal > 36
+    draws = model.draws_sndr(p, model.Sigmas(0.0, 0.0, 0.0, 0.0), 2, seed=5, samples=samples, cycles=cycles)
+    assert draws == pytest.approx(np.full(2, nominal), abs=1e-9)
+
+
 def test_wider_sigmas_lower_the_draws(fitted):
     levels, slopes = model.transitions(fitted)
     signal, instants = model.sine()

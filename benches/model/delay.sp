@@ -1,4 +1,5 @@
 quefold model block: fine-signal crossing delay at the near-Nyquist sine
+.include ../../cells/fine_amp_array.spice
 .include ../../cells/latch_array.spice
 .include ../../cells/quefold.spice
 
@@ -18,7 +19,7 @@ xdut VINP VINN VREFP VREFN CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14
 
 .options klu
 
-* the fine signals are read at the amplifier outputs, where the latches see them. Each latch's
+* the fine signals are read at the second-stage outputs, where the latches see them. Each latch's
 * regeneration and reset kick these nodes after either clock edge, and the latches load them while they
 * evaluate, so only the crossings in the last 5 ns before a rising edge are timed (quefold/delay.py).
 .control

@@ -1,8 +1,10 @@
 quefold model block: noise of the analog chain and of the fine latch, from .noise
+.include ../../cells/fine_amp_array.spice
 
 * ngspice has no periodic noise analysis, so every figure here is an estimate from small-signal noise about
-* an operating point. The chain's figure is the rms noise at one fine amplifier's differential output from
-* 10 kHz to 100 GHz, with the latches in reset as its load, divided by the dc gain from the converter input.
+* an operating point. The chain's figure is the rms noise at one comparator's second-stage output, the
+* latch input, from 10 kHz to 100 GHz with the latches in reset as its load, divided by the dc gain from the
+* converter input, so it holds both amplifier stages and the averaging between them.
 * It leaves out noise below 10 kHz, which a record of a few thousand samples sees as offset, and the latch's
 * own averaging over its window. The latch's figure is the noise of its input pair at its mean current,
 * integrated over its integration window as measured in a transient, and referred to the latch input.
@@ -22,23 +24,11 @@ rinn inn VINN 50 noisy=0
 xchain VINP VINN VREFP VREFN n00 n01 n02 n03 n04 n05 n06 n07 n08 n09 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31
 + t08 t16 t24 nb vdd 0 quefold_analog
 
-* fine amplifiers on the ring, as in the latch array
-xamp0 n00 n16 ap0 an0 nb vdd 0 fine_amp
-xamp1 n01 n17 ap1 an1 nb vdd 0 fine_amp
-xamp2 n02 n18 ap2 an2 nb vdd 0 fine_amp
-xamp3 n03 n19 ap3 an3 nb vdd 0 fine_amp
-xamp4 n04 n20 ap4 an4 nb vdd 0 fine_amp
-xamp5 n05 n21 ap5 an5 nb vdd 0 fine_amp
-xamp6 n06 n22 ap6 an6 nb vdd 0 fine_amp
-xamp7 n07 n23 ap7 an7 nb vdd 0 fine_amp
-xamp8 n08 n24 ap8 an8 nb vdd 0 fine_amp
-xamp9 n09 n25 ap9 an9 nb vdd 0 fine_amp
-xamp10 n10 n26 ap10 an10 nb vdd 0 fine_amp
-xamp11 n11 n27 ap11 an11 nb vdd 0 fine_amp
-xamp12 n12 n28 ap12 an12 nb vdd 0 fine_amp
-xamp13 n13 n29 ap13 an13 nb vdd 0 fine_amp
-xamp14 n14 n30 ap14 an14 nb vdd 0 fine_amp
-xamp15 n15 n31 ap15 an15 nb vdd 0 fine_amp
+* both fine amplifier stages with the averaging between them, as in the latch array
+xamps n00 n01 n02 n03 n04 n05 n06 n07 n08 n09 n10 n11 n12 n13 n14 n15
++ n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31
++ ap0 ap1 ap2 ap3 ap4 ap5 ap6 ap7 ap8 ap9 ap10 ap11 ap12 ap13 ap14 ap15
++ an0 an1 an2 an3 an4 an5 an6 an7 an8 an9 an10 an11 an12 an13 an14 an15 nb vdd 0 fine_amp_array
 
 * fine latches in reset, the state in which the amplifiers settle before each edge
 vreset reset 0 0
@@ -76,16 +66,13 @@ cf13 f13 0 15f
 cf14 f14 0 15f
 cf15 f15 0 15f
 
-* a separate fine comparator at the ring's common mode, 1 mV apart, clocked once at 5 ns
-xbiasl nbl vdd 0 bias
-vgate gate 0 {vdd - 0.3}
-xfolderl gate gate gate gate gate gate gate gate gate gate fpl fnl nbl vdd 0 folder
-vd vd 0 1m
-bpl spl 0 v = (v(fpl) + v(fnl)) / 2 + v(vd) / 2
-bnl snl 0 v = (v(fpl) + v(fnl)) / 2 - v(vd) / 2
-rpl spl inpl 2k
-rnl snl innl 2k
-xampl inpl innl apl anl nbl vdd 0 fine_amp
+* a separate fine latch at the second stage's output common mode, through that stage's 15 kohm load,
+* clocked once at 5 ns. 5 mV apart is about 1 mV at the ring through both stages.
+vd vd 0 5m
+bpl spl 0 v = (v(ap12) + v(an12)) / 2 + v(vd) / 2
+bnl snl 0 v = (v(ap12) + v(an12)) / 2 - v(vd) / 2
+rpl spl apl 15k
+rnl snl anl 15k
 xlatchl apl anl CLK ql qbl vdd 0 latch
 cql ql 0 15f
 cqbl qbl 0 15f

@@ -1,4 +1,5 @@
 quefold model block: interpolation ring weights with its four folders and the fine amplifiers
+.include ../../cells/fine_amp_array.spice
 .include ../supplies.sp
 
 * folders with balanced inputs at the array's output common mode, from the array block
@@ -13,23 +14,11 @@ xfold3 cp cp cp cp cp cp cp cp cp cp n12 n28 nb vdd 0 folder
 xring n00 n01 n02 n03 n04 n05 n06 n07 n08 n09 n10 n11 n12 n13 n14 n15
 + n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 0 interp_ring
 
-* the fine amplifiers as the ring's load
-xamp0 n00 n16 ap0 an0 nb vdd 0 fine_amp
-xamp1 n01 n17 ap1 an1 nb vdd 0 fine_amp
-xamp2 n02 n18 ap2 an2 nb vdd 0 fine_amp
-xamp3 n03 n19 ap3 an3 nb vdd 0 fine_amp
-xamp4 n04 n20 ap4 an4 nb vdd 0 fine_amp
-xamp5 n05 n21 ap5 an5 nb vdd 0 fine_amp
-xamp6 n06 n22 ap6 an6 nb vdd 0 fine_amp
-xamp7 n07 n23 ap7 an7 nb vdd 0 fine_amp
-xamp8 n08 n24 ap8 an8 nb vdd 0 fine_amp
-xamp9 n09 n25 ap9 an9 nb vdd 0 fine_amp
-xamp10 n10 n26 ap10 an10 nb vdd 0 fine_amp
-xamp11 n11 n27 ap11 an11 nb vdd 0 fine_amp
-xamp12 n12 n28 ap12 an12 nb vdd 0 fine_amp
-xamp13 n13 n29 ap13 an13 nb vdd 0 fine_amp
-xamp14 n14 n30 ap14 an14 nb vdd 0 fine_amp
-xamp15 n15 n31 ap15 an15 nb vdd 0 fine_amp
+* the fine amplifiers' first stage as the ring's load
+xamps n00 n01 n02 n03 n04 n05 n06 n07 n08 n09 n10 n11 n12 n13 n14 n15
++ n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31
++ ap0 ap1 ap2 ap3 ap4 ap5 ap6 ap7 ap8 ap9 ap10 ap11 ap12 ap13 ap14 ap15
++ an0 an1 an2 an3 an4 an5 an6 an7 an8 an9 an10 an11 an12 an13 an14 an15 nb vdd 0 fine_amp_array
 
 * test currents into each folder's outputs, one at a time
 iinj0 n16 n00 dc 0 ac 0
