@@ -1,11 +1,11 @@
 .subckt fine_amp INP INN OUTP OUTN NB VDD VSS
 
 * input pair
-* 16/0.5: 8 um2 holds the pair near 2 mV of offset, and a short channel keeps gm/id high in
-* moderate inversion at 18 uA a side. The area loads each ring node with about 50 fF and triples the
-* ring's delay spread, so the pair is no larger
-xm1 OUTN INP S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2 OUTP INN S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 12/0.66: 8 um2 holds the pair near 2 mV of offset. The area loads each ring node with about 50 fF and
+* triples the ring's delay spread, so the pair is no larger. At 16/0.5 and 18 uA a side its wider overlap,
+* multiplied by the stage's gain of 4, took the folder output under its bandwidth row at slow_cold
+xm1 OUTN INP S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.66 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2 OUTP INN S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.66 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * tail, four 3.6/1 for 36 uA, nine tenths of the 4/1 bias unit each. The gain ahead of the averaging divides
 * the second stage's and the latch's offsets, and the load cannot rise for it without slowing the
