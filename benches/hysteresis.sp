@@ -8,11 +8,12 @@ quefold slow clocked ramp up and down across two transitions with the encoder
 .include supplies.sp
 .include clock.sp
 
-* mid-scale for the fill clocks, then a step to 4.4 LSB that marks the latency, up to 6.8 LSB and back in
-* 0.05 LSB a clock, across t37 and t38. A latch that kicks its neighbours moves a transition one way on
-* the rising half and the other way on the falling half.
-vinp inp 0 pwl(0 1.2 95n 1.2 96n 1.234375 105n 1.234375 1065n 1.253125 2025n 1.234375 2085n 1.234375)
-vinn inn 0 pwl(0 1.2 95n 1.2 96n 1.165625 105n 1.165625 1065n 1.146875 2025n 1.165625 2085n 1.165625)
+* mid-scale for the fill clocks, then a step to 2.4 LSB that marks the latency, up to 4.8 LSB and back in
+* 0.05 LSB a clock, across t35 and t36, whose fine signals 15 and 0 meet at the averaging ring's crossed
+* closure. A latch that kicks its neighbours moves a transition one way on the rising half and the other
+* way on the falling half.
+vinp inp 0 pwl(0 1.2 95n 1.2 96n 1.21875 105n 1.21875 1065n 1.2375 2025n 1.21875 2085n 1.21875)
+vinn inn 0 pwl(0 1.2 95n 1.2 96n 1.18125 105n 1.18125 1065n 1.1625 2025n 1.18125 2085n 1.18125)
 rinp inp VINP 50
 rinn inn VINN 50
 

@@ -10,9 +10,9 @@ rtails1 vdd1 dt1 750
 * folder tails, 20 x 16/1
 xfold1 df1 nb1 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 rfold1 vdd1 df1 1.6k
-* fine amplifier tails, 32 x 4/1, drains near 0.75 V
-xamp1 da1 nb1 0 0 sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=18.56 pd=132.6 ps=132.6
-ramp1 vdd1 da1 3.3k
+* fine amplifier tails, 96 x 3.6/1 (four in each first stage, two in each latch driver), drains near 0.7 V
+xamp1 da1 nb1 0 0 sky130_fd_pr__nfet_01v8 w=345.6 l=1 nf=96 ad=50.11 as=50.11 pd=359.4 ps=359.4
+ramp1 vdd1 da1 1.27k
 
 * slow copy, 1 ms ramp
 vramp2 vdd2 0 pwl(0 0 0.1u 0 1000.1u {vdd})
@@ -22,8 +22,8 @@ xtails2 dt2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=680 l=1 nf=34 ad=98.6 as=98.6 pd=7
 rtails2 vdd2 dt2 750
 xfold2 df2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 rfold2 vdd2 df2 1.6k
-xamp2 da2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=18.56 pd=132.6 ps=132.6
-ramp2 vdd2 da2 3.3k
+xamp2 da2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=345.6 l=1 nf=96 ad=50.11 as=50.11 pd=359.4 ps=359.4
+ramp2 vdd2 da2 1.27k
 
 * reference copy, forced on: full supply from the start and the core gate set high, so that it
 * settles in the loop's on-state whatever its start-up branch does
@@ -34,8 +34,8 @@ xtails3 dt3 nb3 0 0 sky130_fd_pr__nfet_01v8 w=680 l=1 nf=34 ad=98.6 as=98.6 pd=7
 rtails3 vdd3 dt3 750
 xfold3 df3 nb3 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 rfold3 vdd3 df3 1.6k
-xamp3 da3 nb3 0 0 sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=18.56 pd=132.6 ps=132.6
-ramp3 vdd3 da3 3.3k
+xamp3 da3 nb3 0 0 sky130_fd_pr__nfet_01v8 w=345.6 l=1 nf=96 ad=50.11 as=50.11 pd=359.4 ps=359.4
+ramp3 vdd3 da3 1.27k
 .ic v(xbias3.ng)={vdd/2} v(vb3)={vdd} v(vdd3)={vdd}
 
 .control

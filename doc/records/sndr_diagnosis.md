@@ -56,6 +56,7 @@ reset. Their gains read 2.56 to 2.70.
 - The clocked ramp of `offsets_s4` (1045 ns, 200 ps step) had not ended after 1 h 45 min, so the comparators'
   total offsets, the latch shares and the cancelled SNDR run are missing.
 - `zero_s4` (the check that the probes keep seed 4 at 33.75 dB) and `only_comparators_s4` had not ended either.
-  The load average stayed near 9 on 8 cores. A first start of all three was ended at about 09:40 from outside
-  these runs and was restarted at 09:58.
+  The load average stayed near 9 on 8 cores. A first start of all three was ended at about 09:40 by a kill by
+  process name aimed at other runs on the machine, and was restarted at 09:58. The restarted runs were ended at
+  about 11:50 with the session that ran them, before any of them had finished, so their folders hold no figure.
 - No run of the preamp array, folders, ring, ladder or bias alone, no nominal run, and nothing on seeds 1 and 2.
