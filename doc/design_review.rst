@@ -6,7 +6,11 @@ was taken into the plan, and the last column names the test or run that shows it
 come from a second reading of the plan and the specification. Rows 12 to 18 come from the review of the fine
 amplifier, a stage added after the first cut between the interpolation ring and the fine latches. Row 19
 is the finding that the transistors read below the error model at near-Nyquist, and rows 20 to 24 come
-from one reading of the plan for that work and the drawn ring and folders that follow it.
+from one reading of the plan for that work and the drawn ring and folders that follow it. Row 25 is the
+finding that the transistors' mismatch draws read below the model's and one of them below 34 dB, rows 26 to
+28 come from one reading of the plan for the SNDR over mismatch, and rows 29 to 36 from one review of the
+two-stage comparator, which read its first attempt (second stage the same 16/0.5 amplifier) by hand and in
+its own short decks.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +210,95 @@ from one reading of the plan for that work and the drawn ring and folders that f
        against the 83 ohm grading step.
      - ``interp_ring`` rows ``ring_delay_spread``, ``ring_delay_spread_slow_cold`` and
        ``ring_delay_spread_fast_hot``; ``folder`` row ``folder_bandwidth``; design notes, "The ring drawn"
+   * - 25
+     - With the kit's mismatch, six fixed seeds of the 256-clock record at slow_cold read 33.75 to 35.56 dB
+       (mean 34.35), one of them under the specification's 34 dB, while the model's draws of the same corner
+       sat about 1 dB higher. Nearly all of the model's cost was the fine comparators' 2.43 mV at the ring.
+     - serious
+     - Two amplifier stages with Moebius offset averaging between them (``fine_amp_array``). The eight-seed
+       record on 3821314 reads 34.52 to 36.61 dB (mean 35.58), and the model's draws agree with its mean but
+       not its spread, which stays open in ``signoff/pending``.
+     - ``transistor_sndr_draws`` on four seeds at slow_cold; ``make sndr-draws`` beside the model's draws
+   * - 26
+     - Averaging resistors at the fine amplifiers' outputs join every latch input to its neighbours again,
+       each latch on 3.7 to 6.8 kohm, so 0.4 to 0.6 of a decided latch's kick reaches the next latch, and
+       the .dc rows can't see it.
+     - serious
+     - The averaging sits between the two stages, a node that no latch loads. A clocked ramp up and down
+       across t35 and t36, where fine signals 15 and 0 meet at the crossed closure, compares each
+       transition's two places at every corner.
+     - ``latch_hysteresis`` at every corner
+   * - 27
+     - Averaging at the amplifier outputs does not reach the latch's own offset: the 8/0.5 latch pair gives
+       about 1.47 mV at the ring behind a gain of 2.58 at slow_cold, more than the whole comparator's goal.
+     - serious
+     - The latch and the amplifiers are budgeted apart. The latch sits behind both stages (a gain of about
+       8 at slow_cold), and its share in the model's comparator deck reads 0.46 mV. The comparators' goal
+       of 1.17 mV is still missed (1.46 mV) and stands in ``signoff/pending``.
+     - ``latch_offset`` over 20 draws at tt; the model's comparator deck; ``comparator_offset_goal``
+   * - 28
+     - Three fixed seeds can show neither the 34 dB limit held nor the model within 0.3 dB, since the draws
+       spread by about 0.7 dB each and a change that adds devices moves every later draw.
+     - serious
+     - Four seeds in CI as regression rows, the goal judged on eight, and the model's 200 draws compared with
+       them by Welch's test on the means and an F test on the spreads.
+     - ``transistor_sndr_draws``; ``make sndr-draws`` (``quefold.draws``)
+   * - 29
+     - A second stage with the first stage's 16/0.5 pair loads the averaging node with about 36 fF more than
+       a latch did. The first stage's pole fell from 489 to 181 MHz, the peak codes read one code towards
+       mid-scale, and the record without mismatch read 34.89 and 33.98 dB at tt and slow_cold.
+     - serious
+     - The second stage is a latch driver with the latch's own 8/0.5 pair. The gain it loses is bought with
+       current in the first stage (36 uA), and its pair went to 12/0.66 to keep the folder's bandwidth row.
+       The record without mismatch reads 36.54, 36.01 and 36.28 dB.
+     - ``transistor_sndr`` at tt and slow_cold; the record "Fine comparator offset without trim: attempts"
+   * - 30
+     - The averaging lowers the first stage's gain at the averaging node, because neighbouring nodes carry
+       different signal, so the offset budget does not close at the plan's sigmas (1.35 mV at the ring
+       against the 1.17 mV goal).
+     - serious
+     - First stage at twice the current and stronger averaging on wide units. The goal is still missed
+       (1.46 mV in the model's comparator deck at slow_cold) and listed.
+     - ``comparator_offset_goal``; ``signoff/pending``
+   * - 31
+     - The offset row is held at tt to 2.5 mV and reads one comparator, so a comparator at 1.35 mV, or
+       anything under 2.5 mV, passes.
+     - minor
+     - The pooled sigma of the model's 16 comparators at slow_cold is printed against the 1.17 mV goal in a
+       stretch row, which costs CI no more runs. Twenty more ``latch_offset`` draws at slow_cold would cost
+       about 100 core minutes, so they were not added.
+     - ``comparator_offset_goal``
+   * - 32
+     - The coarse RC was matched to the old fine path. With the second stage the fine path is 0.4 to 0.8 ns
+       later, and the worst coarse error at slow_cold read 5.96 LSB against the 8 LSB tolerance.
+     - minor
+     - The coarse delay rose from 16 to 18.7 kohm (about 2.8 ns). The worst coarse error is not printed as
+       its own figure.
+     - ``sine`` and ``sndr`` at every corner
+   * - 33
+     - The averaging moves the odd transitions by about 0.05 LSB and the end transitions outwards, so the end
+       width error after the amplifiers reached 0.12 LSB at fast_hot, while the model is compared with the
+       ring's crossings.
+     - minor
+     - The crossings after the second stage get their own DNL, INL and end width rows at every corner. The
+       model is still compared with the ring's crossings.
+     - ``amplified_dnl``, ``amplified_inl``, ``amplified_first_code_width``, ``amplified_last_code_width``
+   * - 34
+     - The hysteresis bench read 0.0496 LSB at tt, one ramp step, and crossed t37 and t38 only, not the
+       crossed closure.
+     - minor
+     - The ramp now crosses t35 and t36 at the closure. Its step stays at 0.05 LSB, because a finer one
+       would double a bench that runs at every corner.
+     - ``latch_hysteresis``
+   * - 35
+     - The start-up bench loaded NB with 128 um of amplifier tails where the design has 345.6 um.
+     - minor
+     - The start-up bench carries the 96 tail units.
+     - ``bias_startup`` at every corner
+   * - 36
+     - CI's sndr runs rose from two to six, 16 to 38 minutes each, beside three hysteresis runs, against a
+       60-minute cap.
+     - serious
+     - None in the benches: four seeds are the fewest that row 28 allows. The wall time is measured in a fresh
+       clone on the final commit and listed in ``signoff/pending`` while it is over 30 minutes.
+     - CI wall time

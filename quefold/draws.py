@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError
+from . import MeasurementError, post
 
 LEVEL = 0.05
 SEEDS = 8
@@ -169,8 +169,7 @@ def main(argv):
     except MeasurementError as error:
         print(f"error: draws: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.show(figures)
     return 0
 
 

@@ -103,8 +103,7 @@ def main(argv):
     except MeasurementError as error:
         print(f"error: model_offsets: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.show(figures)
     return 0
 
 

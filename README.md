@@ -9,10 +9,12 @@ Sixteen quad-input preamps and one dummy are averaged by a resistor ring that cl
 resistors (Moebius-band averaging). The dummy sits one preamp spacing below the bottom of the range, so the
 count is odd and every preamp sees a symmetric neighbour without extra dummies outside the range. Four folders
 of folding rate 4 feed a corrected resistive interpolation ring of rate 4, whose unit beside each folder output
-is 1.25 times the two between, so that the quarter crossings fall in place. Its 16 fine signals go through fine
-amplifiers to StrongARM latches. The amplifiers keep the latches' kickback off the ring and divide the latch
-offset by their gain. The even ladder taps, which carry the preamps' references, are decoupled by about
-10.8 pF each. Three coarse latches compare the input, delayed by an RC of about 2.4 ns to match the fine
+is 1.25 times the two between, so that the quarter crossings fall in place. Each of its 16 fine signals goes
+through two amplifier stages to a StrongARM latch. A second resistor ring joins the first stages' outputs to
+their neighbours and closes with a crossed pair, since the fine signals are cyclic (f16 = -f0), so each
+amplifier's offset spreads over its neighbours without end effects. No latch loads that ring: the second
+stages drive the latches, keep their kickback off it and divide their offset by the gain of both stages. The even ladder taps, which carry the preamps' references, are decoupled by about
+10.8 pF each. Three coarse latches compare the input, delayed by an RC of about 2.8 ns to match the fine
 path, with ladder taps, and a SystemVerilog encoder turns the cyclic fine code and the coarse code into
 binary.
 
@@ -20,7 +22,7 @@ binary.
  VINP/VINN --+--------------------------------------------------+
              |                                                  |
  VREFP -[ladder, 32 units]- VREFN                               v
-          | 33 taps, 10.8 pF on each even tap           [RC delay, 2.4 ns]
+          | 33 taps, 10.8 pF on each even tap           [RC delay, 2.8 ns]
           v                                                     |
  [16 quad preamps + dummy, Moebius averaging ring] (drawn)      |
           | 16 outputs + dummy                                  |
@@ -29,8 +31,10 @@ binary.
           | F0..F3, -F0..-F3                                    |
           v                                                     |
  [interpolation ring, 32 graded units] (drawn) -> fine 0..15    |
+          v                                                     |
+ [16 first stages] -[averaging ring, 32 units, crossed closure] |
           v                                                     v
- [16 fine amplifiers]                                   [3 coarse latches]
+ [16 latch drivers]                                     [3 coarse latches]
           v                                                     |
  [16 fine StrongARM latches] --- F[15:0] ---> [encoder] <--- C[2:0]
  CLK -> [clock driver] -> latches              DOUT[5:0], one cycle of latency
@@ -40,48 +44,55 @@ binary.
 ## Results
 
 The figures below come from `signoff run` on all four configurations as `.ci/run` runs them (`make signoff`),
-on commit 8a96c6b in a fresh clone with an empty HOME, on 2026-12-23 (the run took 75 minutes). Every
-configuration ended SIGNOFF PASS, and every row of the specification and of the project was met at its
-corners. The six planted faults were caught: the bias without its start-up branch, an averaging resistor
-wired to the wrong neighbour in the array's layout, a fold index that wraps in the encoder, a closing
-resistor equal to the averaging one (which the model's SNDR row catches), two ring units of different
-grades swapped in the ring's layout, and one folder pair's drains crossed in the folder's layout. The column
-"from" says what was simulated: extracted blocks, estimated wiring between blocks (the preamp array, the
-four folders and the interpolation ring from their Magic extractions, every other block from its schematic;
-the benches static, ramp, sine and sndr; signoff labels these rows "met on the schematic", and
-`signoff/pending` holds that as a tool row), a drawn block's own configuration with that block extracted,
-schematics alone, the error model fitted from block decks of the same run, or the encoder's RTL and routed
-netlist. The datasheet (`doc/datasheet.md`) has every figure with its conditions.
+on commit a5338ef in a fresh clone with an empty HOME, on 2026-12-23 (the whole of `.ci/run` took 45
+minutes on 8 cores). Every configuration ended SIGNOFF PASS, and every row of the specification and of the
+project was met at its corners; the stretch rows that missed are named below. The six planted faults were
+caught: the bias without its start-up branch, an averaging resistor wired to the wrong neighbour in the
+array's layout, a fold index that wraps in the encoder, a closing resistor equal to the averaging one (which
+the model's SNDR row catches), two ring units of different grades swapped in the ring's layout, and one
+folder pair's drains crossed in the folder's layout. The column "from" says what was simulated: extracted
+blocks, estimated wiring between blocks (the preamp array, the four folders and the interpolation ring from
+their Magic extractions, every other block from its schematic; the benches static, ramp, sine, sndr and
+hysteresis; signoff labels these rows "met on the schematic", and `signoff/pending` holds that as a tool
+row), a drawn block's own configuration with that block extracted, schematics alone, the error model
+fitted from block decks of the same run, or the encoder's RTL and routed netlist. The datasheet
+(`doc/datasheet.md`) has every figure with its conditions.
 
 | figure | from | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | DNL, largest (LSB) | extracted blocks | 0.5 | 0.054 | 0.059 | 0.082 |
 | INL, largest, endpoint fit (LSB) | extracted blocks | 0.75 | 0.148 | 0.213 | 0.185 |
 | code 1 and code 62 width error (LSB) | extracted blocks | 0.2 | 0.015 | 0.031 | 0.048 |
+| DNL after the amplifiers' averaging (LSB) | extracted blocks | 0.5 | 0.039 | 0.077 | 0.123 |
+| INL after the amplifiers' averaging (LSB) | extracted blocks | 0.75 | 0.077 | 0.217 | 0.201 |
+| code 1 and code 62 width error after the amplifiers (LSB) | extracted blocks | 0.2 | 0.039 | 0.009 | 0.123 |
 | largest transition error, absolute (LSB) | extracted blocks | | 0.28 | 0.39 | 0.19 |
 | transition shift at +20 mV common mode (LSB) | extracted blocks | | 0.054 | 0.070 | 0.048 |
 | slope at the fine crossings (V/V at the ring) | extracted blocks | | 0.89 to 1.07 | 0.75 to 0.98 | 1.02 to 1.25 |
 | worst transition sigma, 20 draws (LSB) | extracted blocks | 0.167 | 0.091 (t44) | | |
 | array alone, INL of its 17 crossings (LSB) | drawn array | 0.75 | 0.044 | 0.162 | 0.274 |
 | ring alone drawn, DNL of the .dc chain (LSB) | drawn ring | 0.5 | 0.050 | 0.054 | 0.081 |
-| ring delay spread, 16 amplifiers as load (ps) | drawn ring | plain ring's: 59.3, 65.0, 54.4 | 55.2 | 61.2 | 50.2 |
+| ring delay spread, amplifier array as load (ps) | drawn ring | plain ring's: 59.3, 65.0, 54.4 | 54.3 | 60.4 | 49.0 |
 | folders alone drawn, INL of the .dc chain (LSB) | drawn folder | 0.75 | 0.147 | 0.214 | 0.185 |
-| folder output bandwidth with the converter's load (MHz) | drawn folder | 208 | 229.8 | 212.5 | 246.8 |
-| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 2.29 | | |
+| folder output bandwidth with the converter's load (MHz) | drawn folder | 208 | 231.8 | 213.9 | 249.5 |
+| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.06 | | |
+| fine comparator offset sigma, 16 comparators of one draw (mV) | model deck | goal 1.17 at slow_cold | 1.38 | 1.46 | 1.36 |
 | fine comparator offset without mismatch (mV) | schematic | 0.5 | 0.1 | 0.1 | 0.1 |
+| hysteresis, clocked ramp up and down across t35 and t36 (LSB) | extracted blocks | 0.1 | 0.050 | 0.000 | 0.000 |
 | ramp, largest code error (LSB) | extracted blocks | 1 | 1 | | |
 | near-Nyquist sine, largest code error (LSB) | extracted blocks | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.50 | 0.50 | 0.41 |
-| transistor SNDR, 24.80 MHz, 256 clocks (dB) | extracted blocks | 35 | 36.47 | 35.75 | 36.28 (recorded) |
-| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 46.10 | 43.79 | 45.06 (recorded) |
-| power, VDD x (supply + ladder current) (mW) | extracted blocks | 10 (stretch 6) | 5.97 | 4.23 | 9.13 |
+| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.51 | 0.44 | 0.40 |
+| transistor SNDR, 24.80 MHz, 256 clocks (dB) | extracted blocks | 35 | 36.54 | 36.01 | 36.28 (recorded) |
+| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 44.72 | 42.39 | 43.30 (recorded) |
+| transistor SNDR over mismatch, seeds 1 to 4 (dB) | extracted blocks | 34 (stretch 35) | | 34.52, 35.87, 35.38, 35.00 | |
+| power, VDD x (supply + ladder current) (mW) | extracted blocks | 10 (stretch 6) | 7.03 | 4.94 | 10.82 |
 | bias start-up, settling (us) | schematic | 10 | 0.90 | 1.22 | 0.69 |
-| SNDR, 24.93 MHz, 2048 samples (dB) | model | 34 | 36.2 | 35.6 | 36.4 |
-| SFDR, same record (dB) | model | stretch 44 | 49.5 | 47.0 | 48.4 |
-| SNDR, worst of 200 draws (dB) | model | 34 | 35.1 | 34.5 | 35.2 |
-| same, every sigma one standard error higher (dB) | model | | 34.7 | 34.0 | 34.9 |
-| ENOB (bits) | model | | 5.72 | 5.63 | 5.75 |
-| Walden figure of merit (fJ/step) | model | | 2262 | 1712 | 3397 |
+| SNDR, 24.93 MHz, 2048 samples (dB) | model | 34 | 36.7 | 36.2 | 36.3 |
+| SFDR, same record (dB) | model | stretch 44 | 46.6 | 44.4 | 44.5 |
+| SNDR, worst of 200 draws (dB) | model | 34 | 35.8 | 35.2 | 35.4 |
+| same, every sigma one standard error higher (dB) | model | | 35.6 | 35.0 | 35.2 |
+| ENOB (bits) | model | | 5.80 | 5.72 | 5.73 |
+| Walden figure of merit (fJ/step) | model | | 2532 | 1874 | 4073 |
 | agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.049 | 0.050 | 0.040 |
 | encoder testbench mismatches | RTL | 0 | 0 | | |
 | encoder outputs unknown after reset | RTL | 0 | 0 | | |
@@ -89,13 +100,16 @@ netlist. The datasheet (`doc/datasheet.md`) has every figure with its conditions
 | encoder worst slack at the slow and fast corners, 20 ns, 5% derate (ns) | routed | 0 | 0.35, 0.31 | | |
 
 The transistor SNDR and SFDR come from the `sndr` bench, 127 cycles in 256 clocks at -0.03 dBFS on the whole
-converter with the encoder, without mismatch or noise. Its rows are held at tt and slow_cold, because a
-record takes 25 to 38 minutes a corner; the fast_hot figures come from `signoff sim signoff/quefold.toml
-sndr --corner fast_hot` on the cells of 8a96c6b and are recorded, not held. With the plain ring, the
-schematic folders and ring and the same record, the CI run of 40eb309 read 36.14, 35.79 and 36.16 dB of
-SNDR and 44.06, 43.38 and 43.31 dB of SFDR (the record "Corrected interpolation ring against the plain
-one"). The transistors' SFDR stretch row misses 44 dB at slow_cold and stands on the pending list with the
-near-Nyquist goal. Power is judged at tt only and meets the 6 mW stretch row. The comparator rows and the
+converter with the encoder, without noise. Its rows without mismatch are held at tt and slow_cold, and the
+fast_hot figures come from `signoff sim signoff/quefold.toml sndr --corner fast_hot` on the cells of 3821314,
+the same as a5338ef's, and are recorded, not held. The rows over mismatch hold four fixed seeds at slow_cold,
+where the ring's slope is flattest. Eight seeds (`make sndr-draws` on 3821314, the record "Transistor SNDR
+over mismatch at slow_cold") read a mean of 35.58 dB, a spread of 0.64 dB and a lowest draw of 34.52 dB,
+where the model's 200 draws read 35.83 dB, 0.24 dB and 35.25 dB. Before the two-stage comparator, six seeds
+of the same record read 33.75 to 35.56 dB and the record without mismatch 36.47, 35.75 and 36.28 dB. Stretch
+rows missed in this run: power at 6 mW (7.03 mW), the transistors' SFDR at slow_cold, the draws at 35 dB on
+seeds 1 and 4, and the comparators' offset goal of 1.17 mV at slow_cold; `signoff/pending` lists them with
+the other open goals. Power is judged at tt only. The comparator, hysteresis, after-the-amplifiers,
 transistor, draws, delay spread and bandwidth rows are the project's own. The model's figures carry noise
 estimated from .noise, since ngspice has no periodic noise analysis. The three drawn blocks have no DRC
 error in KLayout or Magic and match their schematics in LVS.
@@ -127,6 +141,7 @@ Longer runs stay outside CI and write their records under `doc/records/`, met or
 | `make model-sine CORNER=tt` | `model` and `sine` at one corner, and the model's codes for the sine bench's own 100 samples against the transistors' |
 | `make model-sndr CORNER=tt` | `model` and `sndr` at one corner, and the model's SNDR, SFDR, HD3 and error map on the sndr bench's own record beside the transistors' |
 | `make sndr-record ATTEMPT=name` | `sndr` at the three corners, kept as a named attempt at the near-Nyquist figures |
+| `make sndr-draws` | `sndr` at slow_cold on eight fixed seeds with the model bench beside it, and the model's 200 draws against the seeds (`quefold.draws`) |
 | `make layout-plot` | the PNGs of the drawn array, folder and ring in `doc/` |
 | `make plots` | the datasheet's other PNGs in `doc/`, from the tables of the last `signoff run` of `quefold.toml` |
 
@@ -143,8 +158,8 @@ failure on the pending list, `signoff/pending`, which states the reason for each
 | `cells/` | one block a file, hand-written SPICE on nfet_01v8, pfet_01v8 and res_high_po; `quefold.spice` is the top and holds the index maps |
 | `layout/` | one Magic script for each drawn block (preamp array, folder, interpolation ring), the drawing primitives that they share, and the script of their PNGs |
 | `rtl/` | the encoder, its d_cosim wrapper and its two Icarus testbenches |
-| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, `sndr`, `latch_offset`, `array`, `transfer` (the .dc chain of the drawn blocks' configurations), `ring_delay`, `folder_bw`, the shared supply and clock lines, and the d_cosim fragment; `benches/model/` holds the error model's block decks |
-| `quefold/` | the measurements: transitions to DNL, INL, code widths and slopes, the array's crossings, code error with one fitted delay, the spectrum of a code record, ramp against .dc agreement, power, and the record writer; the error model (`model.py`, with the interpolation ring's equations and its regrading), its fits (`fit.py`), its bench (`model_bench.py`) and deck runner (`spice.py`); the ring's grading sweep (`grading.py`); the reader of the flow's reports |
+| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, `sndr`, `hysteresis`, `latch_offset`, `array`, `transfer` (the .dc chain of the drawn blocks' configurations), `ring_delay`, `folder_bw`, the shared supply and clock lines, and the d_cosim fragment; `benches/model/` holds the error model's block decks, and `benches/diagnosis/` the decks of the seed-4 mismatch diagnosis |
+| `quefold/` | the measurements: transitions to DNL, INL, code widths and slopes, the array's crossings, code error with one fitted delay, the spectrum of a code record, ramp against .dc agreement, power, and the record writer; the error model (`model.py`, with the interpolation ring's equations and its regrading), its fits (`fit.py`), its bench (`model_bench.py`) and deck runner (`spice.py`); the ring's grading sweep (`grading.py`); the model's draws against transistor seeds (`draws.py`), the model fed with measured comparator offsets (`model_offsets.py`) and the diagnosis's transition shifts (`diagnosis.py`); the reader of the flow's reports |
 | `flow/` | the encoder's OpenROAD flow: its configuration, constraints, a per-corner report hook and the make fragment with `flow` and `flow-check` |
 | `tests/` | pytest tests of the measurements and the model, the inputs that they read (`tests/cases/`), and the planted faults (`tests/faults/`) |
 | `signoff/` | the four configurations, the copies of the locked limits, the crossing corners, and the pending list |

@@ -3,8 +3,10 @@
 quefold is a 6-bit, 50 MS/s folding-interpolation ADC for SKY130 at 1.8 V. Sixteen quad-input preamps and one
 dummy are averaged by a resistor ring closed with a crossed pair of resistors (Moebius-band averaging), four
 folders of rate 4 feed a corrected resistive interpolation ring of rate 4 (the unit beside each folder output
-1.25 times the two between), 16 fine amplifiers drive 16 fine StrongARM latches, 3 coarse latches read the input through an RC delay that matches the fine path, and the latches drive
-a synthesisable encoder. The ladder's even taps, which carry the preamps' references, are decoupled by about
+1.25 times the two between), and each of the 16 fine signals passes two amplifier stages into a StrongARM
+latch. The first stages' outputs are averaged by a second resistor ring, closed with a crossed pair as the
+array's is, so that their offsets spread over their neighbours. Three coarse latches read the input through
+an RC delay that matches the fine path, and the latches drive a synthesisable encoder. The ladder's even taps, which carry the preamps' references, are decoupled by about
 10.8 pF of mim capacitance each. The converter has no sample-and-hold and no trim.
 
 ## Operating conditions
@@ -49,19 +51,19 @@ reset, rst_n, that clears every register.
 | parameter | value |
 |---|---|
 | sampling instant | rising edge of CLK at the fine and coarse latches; the converter has no sample-and-hold |
-| front-end delay, input to the fine amplifier outputs | 2.34 ns mean at tt (2.56 ns at slow_cold, 2.14 ns at fast_hot), spread over the transitions by 48, 59 and 38 ps rms |
-| coarse input delay | an RC of 16 kohm into about 150 fF of gate, to follow the fine path |
-| F valid after CLK rises | 0.54 ns at tt, 0.88 ns at slow_cold, 0.60 ns at fast_hot, with the input less than 0.2 mV above the comparator's threshold; a smaller input takes longer |
+| front-end delay, input to the latch drivers' outputs | 2.70 ns mean at tt (2.97 ns at slow_cold, 2.46 ns at fast_hot), spread over the transitions by 42, 53 and 32 ps rms |
+| coarse input delay | an RC of 18.7 kohm into about 150 fF of gate, to follow the fine path |
+| F valid after CLK rises | 0.57 ns at tt, 0.84 ns at slow_cold, 0.50 ns at fast_hot, with the input less than 0.2 mV above the comparator's threshold; a smaller input takes longer |
 | F, C held | by each latch's SR stage until its next decision, after the next rising edge of CLK |
 | encoder capture | F and C on the falling edge of CLK |
 | latency | DOUT changes one clock period after the sampling edge |
 | reset | rst_n low clears every encoder register, so DOUT reads 0; the first code after release is registered on the first rising edge that follows a falling edge with rst_n high |
 
 The front-end delays are the model bench's delay deck: the mean of the rising and the falling input's delay at
-each transition, at the record's amplitude, read at the fine amplifier outputs in the 5 ns before a rising
+each transition, at the record's amplitude, read at the latch drivers' outputs in the 5 ns before a rising
 clock edge. The decision times are the latch offset bench's `decision_ns`, from the start of a 100 ps clock
 edge driven through 50 ohm to the fine latch's output at half the supply. Both come from the `signoff run` on
-8a96c6b named under Characteristics.
+a5338ef named under Characteristics.
 
 ## Transfer function
 
@@ -75,7 +77,7 @@ tolerates a coarse error of up to 7 LSB, and is carried as a signed value until 
 ## Characteristics
 
 Every figure below comes from one `signoff run` of the four configurations (`make signoff`, as `.ci/run` runs
-it) on commit 8a96c6b in a fresh clone with an empty HOME, on 2026-12-23, unless its row names a record. Every
+it) on commit a5338ef in a fresh clone with an empty HOME, on 2026-12-23, unless its row names a record. Every
 configuration ended SIGNOFF PASS, and the six planted faults were caught. The corners are tt (1.80 V, 27 C),
 slow_cold (ss, 1.71 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.89 V, 125 C, low resistance
 and capacitance).
@@ -101,46 +103,51 @@ The column "from" says what was simulated:
 | code 1 and code 62 width error (LSB) | extracted blocks | 0.2 | 0.015 | 0.031 | 0.048 |
 | largest transition error, absolute (LSB) | extracted blocks | | 0.28 | 0.39 | 0.19 |
 | gain error (%) | extracted blocks | | -0.89 | -1.27 | -0.00 |
+| DNL after the amplifiers' averaging (LSB) | extracted blocks | 0.5 | 0.039 | 0.077 | 0.123 |
+| INL after the amplifiers' averaging (LSB) | extracted blocks | 0.75 | 0.077 | 0.217 | 0.201 |
+| code 1 and code 62 width error after the amplifiers (LSB) | extracted blocks | 0.2 | 0.039 | 0.009 | 0.123 |
 | transition shift at +20 mV common mode (LSB) | extracted blocks | | 0.054 | 0.070 | 0.048 |
 | slope at the fine crossings (V/V at the ring) | extracted blocks | | 0.89 to 1.07 | 0.75 to 0.98 | 1.02 to 1.25 |
 | worst transition sigma, 20 draws (LSB) | extracted blocks | 0.167 | 0.091 (t44) | | |
 | array alone, INL of its 17 crossings (LSB) | drawn array | 0.75 | 0.044 | 0.162 | 0.274 |
 | ring drawn, DNL of the .dc chain (LSB) | drawn ring | 0.5 | 0.050 | 0.054 | 0.081 |
-| ring delay spread between 1.53 and 153 MHz, 16 amplifiers as load (ps) | drawn ring | 59.3, 65.0, 54.4 | 55.2 | 61.2 | 50.2 |
-| ring mean delay, same bench (ps) | drawn ring | | 499 | 553 | 448 |
+| ring delay spread between 1.53 and 153 MHz, amplifier array as load (ps) | drawn ring | 59.3, 65.0, 54.4 | 54.3 | 60.4 | 49.0 |
+| ring mean delay, same bench (ps) | drawn ring | | 488 | 543 | 436 |
 | folders drawn, INL of the .dc chain (LSB) | drawn folder | 0.75 | 0.147 | 0.214 | 0.185 |
-| folder output -3 dB bandwidth with the converter's load (MHz) | drawn folder | 208 | 229.8 | 212.5 | 246.8 |
-| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 2.29 | | |
+| folder output -3 dB bandwidth with the converter's load (MHz) | drawn folder | 208 | 231.8 | 213.9 | 249.5 |
+| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.06 | | |
+| hysteresis, clocked ramp up and down across t35 and t36 (LSB) | extracted blocks | 0.1 | 0.050 | 0.000 | 0.000 |
 | fine comparator offset without mismatch (mV) | schematic | 0.5 | 0.1 | 0.1 | 0.1 |
-| fine comparator offset sigma, 200 draws (mV), record of an earlier latch | schematic | | 2.02 | | |
+| fine comparator offset sigma, 200 draws (mV), record of the single-stage comparator | schematic | | 2.02 | | |
 | worst transition sigma, 200 draws (LSB), record of earlier folders | schematic | | 0.085 (t63) | | |
 | ramp, largest code error (LSB) | extracted blocks | 1 | 1 | | |
 | ramp, over-range samples not clamped | extracted blocks | | 0 | | |
 | ramp, codes not seen at 0.88 LSB a clock | extracted blocks | | 0 | | |
 | near-Nyquist sine, largest code error (LSB) | extracted blocks | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.50 | 0.50 | 0.41 |
-| near-Nyquist sine, SNDR of its 100 codes, ideal quantizer's (dB) | extracted blocks | | 36.6, 38.9 | 35.6, 37.7 | 37.0, 38.9 |
-| transistor SNDR, 24.80 MHz, 256 clocks at -0.03 dBFS (dB) | extracted blocks | 35 | 36.47 | 35.75 | 36.28 (recorded) |
-| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 46.10 | 43.79 | 45.06 (recorded) |
-| transistor third harmonic, same record (dBc) | extracted blocks | | -46.1 | -43.8 | -45.1 (recorded) |
-| power, VDD x (supply + ladder current) (mW) | extracted blocks | 10 (stretch 6) | 5.97 | 4.23 | 9.13 |
+| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.51 | 0.44 | 0.40 |
+| near-Nyquist sine, SNDR of its 100 codes, ideal quantizer's (dB) | extracted blocks | | 37.0, 38.5 | 37.3, 37.7 | 37.7, 37.7 |
+| transistor SNDR, 24.80 MHz, 256 clocks at -0.03 dBFS (dB) | extracted blocks | 35 | 36.54 | 36.01 | 36.28 (recorded) |
+| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 44.72 | 42.39 | 43.30 (recorded) |
+| transistor third harmonic, same record (dBc) | extracted blocks | | -44.7 | -42.4 | -43.3 (recorded) |
+| transistor SNDR over mismatch, seeds 1 to 4 (dB) | extracted blocks | 34 (stretch 35) | | 34.52, 35.87, 35.38, 35.00 | |
+| power, VDD x (supply + ladder current) (mW) | extracted blocks | 10 (stretch 6) | 7.03 | 4.94 | 10.82 |
 | reference current into VREFP, mean over the sine record (uA) | extracted blocks | | 133 | 120 | 148 |
 | bias start-up, settling (us) | schematic | 10 | 0.90 | 1.22 | 0.69 |
 | bias current, final (uA) | schematic | | 41.7 | 29.5 | 63.3 |
-| SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 36.2 | 35.6 | 36.4 |
-| SFDR, same record (dB) | model | stretch 44 | 49.5 | 47.0 | 48.4 |
-| SNDR, worst and median of 200 draws (dB) | model | 34 (worst) | 35.1, 35.8 | 34.5, 35.3 | 35.2, 35.9 |
-| SNDR, worst of the same draws with every sigma one standard error higher (dB) | model | | 34.7 | 34.0 | 34.9 |
-| ENOB, (SNDR - 1.76) / 6.02 (bits) | model | | 5.72 | 5.63 | 5.75 |
-| Walden figure of merit, P / (2^ENOB fs) (fJ/step) | model | | 2262 | 1712 | 3397 |
+| SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 36.7 | 36.2 | 36.3 |
+| SFDR, same record (dB) | model | stretch 44 | 46.6 | 44.4 | 44.5 |
+| SNDR, worst and median of 200 draws (dB) | model | 34 (worst) | 35.8, 36.4 | 35.2, 35.8 | 35.4, 36.1 |
+| SNDR, worst of the same draws with every sigma one standard error higher (dB) | model | | 35.6 | 35.0 | 35.2 |
+| ENOB, (SNDR - 1.76) / 6.02 (bits) | model | | 5.80 | 5.72 | 5.73 |
+| Walden figure of merit, P / (2^ENOB fs) (fJ/step) | model | | 2532 | 1874 | 4073 |
 | agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.049 | 0.050 | 0.040 |
 | same, largest (LSB) | model | | 0.110 | 0.107 | 0.086 |
 | preamp offset sigma, 17 preamps of one drawn array (mV) | model | | 1.11 | 1.11 | 1.12 |
 | folder pair sigma, 20 pairs of one drawn run (mV) | model | | 2.84 | 2.84 | 2.84 |
 | ladder unit sigma, 32 units of one drawn ladder (%) | model | | 0.52 | 0.52 | 0.51 |
-| fine comparator offset sigma, 16 comparators, one draw (mV) | model | | 2.44 | 2.43 | 2.49 |
-| fine amplifier gain (V/V) | model | | 2.82 | 2.58 | 3.01 |
-| input-referred noise, estimate (mV rms) | model | | 0.64 | 0.67 | 0.60 |
+| fine comparator offset sigma, 16 comparators, one draw (mV) | model | goal 1.17 at slow_cold | 1.38 | 1.46 | 1.36 |
+| gain of both amplifier stages on the cyclic pattern (V/V) | model | | 9.41 | 8.11 | 10.52 |
+| input-referred noise, estimate (mV rms) | model | | 0.33 | 0.35 | 0.32 |
 | encoder testbench mismatches | RTL | 0 | 0 | | |
 | encoder outputs unknown after reset | RTL | 0 | 0 | | |
 | encoder flow, routing and DRC violations | routed | 0 | 0 | | |
@@ -148,9 +155,14 @@ The column "from" says what was simulated:
 | encoder worst slack, fast corner, 20 ns, 5% derate (ns) | routed | 0 | 0.31 | | |
 
 The static figures come from .dc zero-crossings of the 16 interpolated fine signals at the ring, so they
-exclude the comparator offset, and are measured against the endpoint line. The mismatch figures carry
-transistor and resistor mismatch, over 20 fixed-seed draws at tt. The comparator offset is that of a fine
-amplifier and its latch, driven through 2 kohm at the ring's common mode. The ramp runs over 110% of full
+exclude the comparator offset, and are measured against the endpoint line. The same sweep also gives the
+crossings at the second amplifier stages' outputs, after the averaging, which the "after the amplifiers"
+rows judge. The mismatch figures carry transistor and resistor mismatch, over 20 fixed-seed draws at tt.
+The comparator offset is that of comparator 8 of the amplifier array with its latch, the 16 first stages
+driven through 2 kohm each with the cyclic pattern that the ring gives them (neighbours 11.7 mV apart, the
+flattest crossing at slow_cold), so that the averaging acts as it does in the converter. The hysteresis is
+the largest distance between a transition's places on a clocked ramp of 0.05 LSB a clock up across t35 and
+t36 (fine signals 15 and 0, which meet at the averaging ring's crossed closure) and back down. The ramp runs over 110% of full
 scale at 0.88 LSB a clock, so a narrow code can be stepped over without being missing. The sine is 49 cycles
 in 100 clocks (24.5 MHz), full scale through 50 ohm, judged against an ideal quantizer of the input delayed
 by one fitted time. The code is read 5 ns after each clock edge and was sampled at the edge before, so the
@@ -160,7 +172,7 @@ its 100 codes beside that of the ideal quantizer of the same samples.
 The transistor SNDR record (`sndr`) is 127 cycles in 256 clocks (24.80 MHz) at -0.03 dBFS through 50 ohm on
 the whole converter with the encoder, without mismatch or noise, and its SNDR counts every bin but DC. Its
 rows are held at tt and slow_cold; the fast_hot figures come from `signoff sim signoff/quefold.toml sndr
---corner fast_hot` on the cells of 8a96c6b. With the plain ring and the folders and ring from their
+--corner fast_hot` on the cells of 3821314, which a5338ef keeps. With the plain ring and the folders and ring from their
 schematics, the same record read 36.14, 35.79 and 36.16 dB of SNDR (the record "Corrected interpolation ring
 against the plain one"). On that earlier circuit the error model read 36.27 dB of SNDR and 46.85 dB of SFDR
 at tt, and 36.00 and 44.49 dB at slow_cold, on the transistors' own record (the records "Model against the
@@ -196,20 +208,49 @@ held to the plain ring's figure there on its schematic. The folder's bandwidth (
 frequency of folder 0's output with pair 0 driven through 3 kohm a side and the ring, the other folders and
 the 16 amplifiers as load, held to 90% of the schematic folder's 231.0 MHz at slow_cold.
 
+## SNDR over mismatch
+
+The converter has no trim, so the SNDR over the kit's mismatch is that of the transistors' own draws. The
+`sndr` record was run at slow_cold on eight fixed seeds (`make sndr-draws` on 3821314, the record
+"Transistor SNDR over mismatch at slow_cold"), where the slope at the flattest crossing is lowest. The
+first four seeds are held in CI at 34 dB each, the specification's limit, and at 35 dB as a stretch row.
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| SNDR (dB) | 34.52 | 35.87 | 35.38 | 35.00 | 35.49 | 35.97 | 36.61 | 35.78 |
+| SFDR (dB) | 39.86 | 44.79 | 40.83 | 40.30 | 43.41 | 45.66 | 46.06 | 44.00 |
+
+| figure at slow_cold | transistors, 8 seeds | model, 200 draws |
+|---|---|---|
+| mean SNDR (dB) | 35.58 | 35.83 |
+| spread, one standard deviation (dB) | 0.64 | 0.24 |
+| lowest SNDR (dB) | 34.52 | 35.25 (34.95 with every sigma one standard error higher) |
+
+Welch's test does not separate the two means (p = 0.30), and eight seeds can show a difference of 0.53 dB
+at 5%. The model's spread is less than half the transistors' (F test, p = 2e-7), so the model's lowest draw
+reads high. Without mismatch the same record reads 36.01 dB at slow_cold. Before the two-stage comparator six seeds of the same record read 33.75 to 35.56 dB (mean 34.35),
+and the comparator's offset was 2.43 mV at the ring, where it is now 1.46 mV (the model's comparator deck in
+the same run, 16 comparators, 0.46 mV of it the latch's).
+
 ## Not met and open
 
 From `signoff/pending`, which CI prints:
 
 | item | figure | reason |
 |---|---|---|
-| near-Nyquist goal, 36 dB SNDR and 44 dB SFDR at every corner | 35.75 and 43.79 dB at slow_cold | met at tt and fast_hot; the transistor SFDR stretch row holds the same 44 dB and gates nothing |
-| model SNDR, worst of 200 draws, with the sigmas' uncertainty as margin | 34.46 dB at slow_cold, 33.97 dB with every sigma one standard error higher | the row holds at 34 dB, but not with that margin |
-| folder bandwidth against the architecture's 500 MHz budget | 229.8, 212.5 and 246.8 MHz drawn | the folder output with the converter's load; the near-Nyquist figures that it sets are judged on the sndr bench |
-| CI wall time | 75 minutes on 8a96c6b | against the 30 minutes that the specification aims at |
+| near-Nyquist goal, 36 dB SNDR and 44 dB SFDR at every corner | SFDR 42.39 dB at slow_cold and 43.30 dB at fast_hot | the SNDR goal is met at every corner; the transistor SFDR stretch row holds the same 44 dB and gates nothing |
+| fine comparators' offset, goal 1.17 mV at the ring at slow_cold | 1.46 mV (16 comparators, model deck) | five attempts recorded; more gain or area costs bandwidth at the averaging node or current |
+| every transistor draw of the eight-seed record at 35 dB or more | lowest 34.52 dB (seed 1), seed 4 at 35.00 dB | the stretch row on seeds 1 to 4 misses on the same two seeds |
+| model's draws against the transistors' | spread 0.24 dB against 0.64 dB | the means agree; the mismatch terms that the model lacks were not found |
+| each block's share of the cost of mismatch | | the seed-4 diagnosis did not finish |
+| power stretch row, 6 mW at tt | 7.03 mW | the two-stage comparator's current |
+| 200-draw records | | not made again since the 8/0.5 pairs, the corrected ring and the two-stage comparator |
+| folder bandwidth against the architecture's 500 MHz budget | 231.8, 213.9 and 249.5 MHz drawn | the folder output with the converter's load; the near-Nyquist figures that it sets are judged on the sndr bench |
+| CI wall time | 45 minutes on a5338ef | against the 30 minutes that the specification aims at |
 | label of the rows that hold the extracted blocks | | tool: signoff labels the rows of static, ramp, sine, sndr and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array, the folders and the ring from their Magic extractions, as each run's netlist states in its first lines; this datasheet names them extracted-block figures on that evidence |
 
 Every row of the specification was met at every corner that it names. The preamp array, the folders and
-the interpolation ring are drawn; the ladder, bias, fine amplifiers and latches have no layout, and every
+the interpolation ring are drawn; the ladder, bias, amplifier stages with their averaging ring and the latches have no layout, and every
 net between blocks carries an estimated wire load until a top cell wires them.
 
 ## Curves

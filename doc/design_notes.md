@@ -480,27 +480,94 @@ once it had failed) timed out the model bench at slow_cold after 20 minutes, and
 record took about 38 minutes against a time-out of 38, so the model bench now allows 45 minutes and `sndr`
 60.
 
+## Two-stage comparator with offset averaging
+With the kit's mismatch the fine comparators cost the transistor record about 1.4 dB at slow_cold, because
+their 2.43 mV at the ring is 0.21 LSB at the flattest crossing there. Trim is ruled out, so each comparator
+is now two amplifier stages with offset averaging between them (`fine_amp_array`). The first stage
+(`fine_amp`, 12/0.66 at 36 uA, 15.3 kohm) sits on the ring. Its outputs are joined to their neighbours by
+32 units of 1.7 kohm, and because f16 = -f0 the two closing units cross, as the preamp array's closure
+does. The second stage (`latch_driver`, the latch's own 8/0.5 pair at 18 uA) drives the latch, so no
+latch loads the averaging node. The model's comparator deck at slow_cold now reads 1.46 mV at the ring,
+0.46 mV of it the latch's (`make sndr-draws` on 3821314), and the goal of 1.17 mV is not met. Power at tt
+rose from 5.97 to 7.03 mW. The five attempts are in the record "Fine comparator offset without trim:
+attempts", and the failures met on the way are below.
+
+### Second stage on the averaging node
+The first attempt used the same 16/0.5 amplifier as the second stage. Its gates load the averaging node
+with about 36 fF more than a latch did, so the first stage's pole fell from 489 to 181 MHz and the whole
+comparator's to 163 MHz (a scratch .ac deck of the slice at tt). A linear pole after the fold still acts on
+the input's amplitude, since each fine signal is linear in the input across its crossing, and the sine's
+peak codes read one code towards mid-scale. The record without mismatch fell to 34.89 and 33.98 dB at tt and
+slow_cold. The second stage now carries the latch's 8/0.5 pair, which put the node back near the load that it
+had before.
+
+### Gain at the averaging node
+With the 8/0.5 second stage at 18 uA the first stage's gain on the cyclic pattern was only 2.12 at
+slow_cold, because the averaging takes some of the signal where neighbours differ, and the chain's gain was
+5.1 to 5.4. The second stage's and the latch's offsets then reached the ring nearly whole (2.2 mV sigma over
+six samples). A larger load would have slowed the averaging node again, so the first stage's current doubled
+to 36 uA, which doubled its gain at the same pole. At 9 uA the second stage gave a gain of only 1.33 and
+passed the latch's offset through, so it stayed at 18 uA.
+
+### Signal current in the averaging units
+Between neighbours one LSB apart the first stage's outputs differ by about 47 mV at slow_cold, so every
+averaging unit carries the signal's own current along the ring, about 28 uA at 1.7 kohm. A unit's mismatch
+then turns that current into an offset at its nodes. The units are 2.85/13.7, whose area holds that share
+well under the first stage's own.
+
+### Folder bandwidth with the faster first stage
+At 36 uA the first stage's gain of about 4 multiplied its 16/0.5 pair's gate-drain overlap onto the ring,
+and the folder's bandwidth row read 206.6 MHz at slow_cold against its 208 MHz. The pair is now 12/0.66,
+with the same gate area and three quarters of the overlap, and reads 213.9 MHz. Its gain at tt fell by
+about 9%.
+
+### Offset common to every comparator
+Every one of eight slow_cold samples of the third attempt put a positive offset on the second stage (0.02 to
+1.90 mV at the ring, mean 0.53), while the run without mismatch reads zero. The cause was not found. An offset
+that every comparator shares moves every transition alike and costs no SNDR, and the sigma rows take it out.
+
+### Diagnosis runs ended from outside
+The seed-4 diagnosis of the circuit before this change (the record "SNDR cost of mismatch at slow_cold,
+seed 4") ran beside the attempts. Its first runs were ended by a kill by process name meant for other runs
+on the machine, and the restarted ones had not finished when their session stopped. A kill on this machine
+must name the run folder.
+
+### Comparator deck sigma between two CI runs
+The comparator deck's pooled sigma read 2.01 mV in the signoff run of 40eb309 and 2.43 mV in that of
+8a96c6b with no change to the comparators. The folder that the deck placed ahead of them had moved from its
+schematic to its extraction, 62 devices in place of 32, so the kit's per-instance draws of one fixed seed
+reached the comparators shifted. The same deck read 2.0101 mV with the schematic folder spliced in and
+2.4288 mV with the extracted one, and the 16 offsets of the two runs are uncorrelated (r = -0.20). Both are
+ordinary draws, since a sigma pooled over 16 comparators has an 18% standard error. The comparators now come
+first in the deck.
+
+### Model's draws against the transistors'
+The eight-seed record at slow_cold reads a mean of 35.58 dB and a spread of 0.64 dB, the model's 200 draws
+35.83 and 0.24 dB (`make sndr-draws` on 3821314). Welch's test does not separate the means (p = 0.30), and
+eight seeds could show a difference of 0.53 dB. The spreads differ (F test, p = 2e-7). The model's draws on
+the 256-clock record spread 0.27 dB, so the record's length is not the cause. The model draws the preamps,
+folder pairs, ladder units and comparators, and the mismatch terms that it lacks have not been found.
+
 ## Open items
 - The front end's delay spread over the 63 transitions is 48 ps rms at tt, 59 ps at slow_cold and
   38 ps at fast_hot, read at the fine amplifier outputs (the model bench's delay deck in the CI run of
   8a96c6b), against the 20 ps that the plan gave the ring. It is a fixed pattern, which the error model
   carries as each transition's own delay.
-- The near-Nyquist goal of 36 dB SNDR and 44 dB SFDR holds at tt (36.47 and 46.10 dB) and at
-  fast_hot (36.28 and 45.06 dB, recorded) but not at slow_cold (35.75 and 43.79 dB), in the CI run
-  of 8a96c6b and the fast_hot record named in the README. What is left is mostly the peak codes that the
-  front end swallows, and the next step would be a faster preamp output, which costs preamp current.
+- The near-Nyquist goal of 36 dB SNDR holds at every corner (36.54, 36.01 and 36.28 dB at tt, slow_cold and
+  fast_hot, the CI run of a5338ef and the fast_hot figure of 3821314), and the 44 dB SFDR at tt only (44.72,
+  42.39 and 43.30 dB). The two-stage comparator lowered the SFDR at every corner (46.10, 43.79 and 45.06 dB
+  before). What is left is mostly the peak codes that the front end swallows.
 - At slow_cold every .dc point of `static`, `array` and the drawn blocks' `transfer` chains still needs gmin
   stepping and many Newton iterations, while the same sweep with NB held by a fixed source converges in a
-  few. The bias loop is the cause. With the 25 to 38 minute sndr records and the closing-resistor fault's
-  model runs, CI on 8a96c6b took 75 minutes against the 30 that it aims at.
+  few. The bias loop is the cause. With six sndr records and the closing-resistor fault's model runs, CI on
+  a5338ef took 45 minutes against the 30 that it aims at.
 - The 200-draw records (`make mismatch200` and `make mismatch200-comparator`) were made before the folder
-  pairs and the latch pair went to 8/0.5 and the ring to its corrected units, and have not been run again.
+  pairs and the latch pair went to 8/0.5, the ring to its corrected units and the comparator to two stages,
+  and have not been run again.
 - The folder output's bandwidth with the converter's load misses the architecture's 500 MHz budget (the
   section on the folder drawn), and `signoff/pending` lists it.
-- The model's worst of 200 draws reads 34.46 dB at slow_cold, and 33.97 dB with every sigma one standard
-  error higher, against the 34 dB row (CI run of 8a96c6b). With the plain ring it read 34.81 and 34.42 dB
-  (CI run of 40eb309). The row holds, but no longer with the sigmas' uncertainty as margin. The slope at
-  the flattest crossing fell by 16% with the 1.5 kohm steps, and the comparator deck's pooled sigma reads
-  2.43 mV against 2.01 mV in the earlier run, a change whose cause was not looked into.
+- The model's worst of 200 draws reads 35.25 dB at slow_cold, and 34.95 dB with every sigma one standard
+  error higher (`make sndr-draws` on 3821314), so the row holds with the sigmas' uncertainty as margin. The
+  model's draws spread less than the transistors' (the section above).
 - The amplifier row follows the ring's folded column order, so the fine latches' outputs reach the encoder
   in that order, which the top cell will have to wire.
