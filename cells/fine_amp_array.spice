@@ -25,8 +25,8 @@ xfirst15 FP15 FN15 mp15 mn15 NB VDD VSS fine_amp
 * neighbours differ by one fine phase, so the averaging current flows only for the offsets and the
 * fold's curvature. mp16 would be mn0 (f16 = -f0), so the two closing resistors cross. 1.7 kohm, a ninth
 * of the first stage's load, spreads each amplifier's offset over about seven nodes. The signal's own
-* current runs through every unit, about 28 uA at slow_cold, so a unit's mismatch becomes an offset: the
-* units are 2.85 wide to hold that under a tenth of an LSB. No latch sits on these nodes, because a latch
+* current runs through every unit, about 28 uA at slow_cold, so a unit's mismatch becomes an offset, and
+* the units are 2.85 wide for the area that keeps it small. No latch sits on these nodes, because a latch
 * here would kick its neighbours
 xrp0 mp0 mp1 VSS sky130_fd_pr__res_high_po w=2.85 l=13.7
 xrp1 mp1 mp2 VSS sky130_fd_pr__res_high_po w=2.85 l=13.7
