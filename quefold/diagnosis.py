@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import LSB, MeasurementError, transitions
+from . import LSB, MeasurementError, model_offsets, transitions
 from .post import fine_table, show
 
 
@@ -47,25 +47,10 @@ def comparator_shifts_lsb(vd, fine, levels, offsets):
 
 
 def read_offsets(path):
-    """The offsets table in volts, one row a comparator from 0 (total, amplifier and latch share). Every
-    comparator must appear exactly once."""
-    found = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        try:
-            comparator, values = int(words[0]), [float(word) for word in words[1:]]
-            if len(values) != 3:
-                raise ValueError
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: expected comparator, total, amplifier and latch") from None
-        if comparator in found or not 0 <= comparator < transitions.FINE_SIGNALS:
-            raise MeasurementError(f"{path}:{number}: comparator {comparator} is unknown or repeated")
-        found[comparator] = np.array(values) * 1e-3
-    if len(found) != transitions.FINE_SIGNALS:
-        raise MeasurementError(f"{path}: {len(found)} comparators, where the converter has {transitions.FINE_SIGNALS}")
-    return np.array([found[j] for j in range(transitions.FINE_SIGNALS)])
+    """The offsets table in volts, one row a comparator from 0 (total, amplifier and latch share), as
+    quefold.model_offsets reads and checks it."""
+    found = model_offsets.read_offsets(path)
+    return np.column_stack([found[name] for name in ("total", "amplifier", "latch")]) * 1e-3
 
 
 def rms(values):
