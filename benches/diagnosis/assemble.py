@@ -1,7 +1,8 @@
 """Writes a run folder for a diagnostic deck at one seed, as signoff's own sample runs are written, so that
 a single draw can be run by hand: python3 benches/diagnosis/assemble.py DECK FOLDER SEED [--quiet CELL ...]
-[--cancel FILE]. Seed 0 is the nominal run. Devices of the quiet cells get mult=1e12, which takes their
-mismatch away while every instance still draws its numbers, so the other blocks keep their own draws."""
+[--cancel FILE]. Seed 0 is the nominal run. Devices of the quiet cells get mult=1e4, which scales their
+mismatch by 1/100 while every instance still draws its numbers, so the other blocks keep their own draws.
+mult=1e12 stopped the converter's transient with a time step too small."""
 import argparse
 import re
 import shutil
