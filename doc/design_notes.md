@@ -526,6 +526,11 @@ Every one of eight slow_cold samples of the third attempt put a positive offset 
 1.90 mV at the ring, mean 0.53), while the run without mismatch reads zero. The cause was not found. An offset
 that every comparator shares moves every transition alike and costs no SNDR, and the sigma rows take it out.
 
+### Offset bench time-out
+With the amplifier array in it, the comparator offset bench takes about 2.7 minutes at tt and 4.5 at
+slow_cold, and three of ten slow_cold samples of the first attempt ran past its 3-minute limit and gave no
+figure. The bench's limit is now 10 minutes.
+
 ### Diagnosis runs ended from outside
 The seed-4 diagnosis of the circuit before this change (the record "SNDR cost of mismatch at slow_cold,
 seed 4") ran beside the attempts. Its first runs were ended by a kill by process name meant for other runs
