@@ -246,7 +246,7 @@ From `signoff/pending`, which CI prints:
 | power stretch row, 6 mW at tt | 7.03 mW | the two-stage comparator's current |
 | 200-draw records | | not made again since the 8/0.5 pairs, the corrected ring and the two-stage comparator |
 | folder bandwidth against the architecture's 500 MHz budget | 231.8, 213.9 and 249.5 MHz drawn | the folder output with the converter's load; the near-Nyquist figures that it sets are judged on the sndr bench |
-| CI wall time | 45 minutes on a5338ef | against the 30 minutes that the specification aims at |
+| CI wall time | 45 minutes on a5338ef, 55 minutes on 58afca4 | against the 30 minutes that the specification aims at |
 | label of the rows that hold the extracted blocks | | tool: signoff labels the rows of static, ramp, sine, sndr and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array, the folders and the ring from their Magic extractions, as each run's netlist states in its first lines; this datasheet names them extracted-block figures on that evidence |
 
 Every row of the specification was met at every corner that it names. The preamp array, the folders and
