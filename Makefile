@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/encoder_cosim.vvp
 
-.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 mismatch200-comparator ramp-agreement model-sine model-sndr sndr-record sndr-draws clean
+.PHONY: all setup test pytest signoff sine encoder-check plots crossings mismatch200 ramp-agreement model-sine model-sndr sndr-record sndr-draws clean
 
 all: $(VVP) layout
 
@@ -86,10 +86,6 @@ mismatch200: all
 	-signoff sim signoff/quefold.toml static latch_offset --corner tt --schematic --samples 200 -j $(RECORD_CORES) --out build/mismatch200
 	$(call record,mismatch200,Mismatch$(comma) 200 draws at tt,make mismatch200)
 
-mismatch200-comparator: all
-	-signoff sim signoff/quefold.toml latch_offset --corner tt --schematic --samples 200 -j $(RECORD_CORES) --out build/mismatch200_comparator
-	$(call record,mismatch200_comparator,Comparator mismatch$(comma) 200 draws at tt,make mismatch200-comparator)
-
 # ramp codes against the codes that the same corner's .dc transitions predict
 CORNER ?= tt
 AGREEMENT ?= build/agreement/$(CORNER)
@@ -119,19 +115,26 @@ sndr-record: all
 	-signoff sim signoff/quefold.toml sndr --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/sndr_$(ATTEMPT)
 	$(call record,sndr_$(ATTEMPT),Transistor SNDR$(comma) $(ATTEMPT),make sndr-record ATTEMPT=$(ATTEMPT))
 
-# the transistor SNDR record over mismatch at slow_cold on fixed seeds, with the model's draws of the same
-# corner beside it, recorded whether the goal is met or not
+# the transistor SNDR records over mismatch at slow_cold on fixed seeds, near Nyquist and on the slow record,
+# with the model bench of the same corner beside them and the model's own draws on each record, recorded whether
+# the goal is met or not
 DRAW_SEEDS ?= 8
 DRAW_CORES ?= 8
 sndr-draws: all
-	-signoff sim signoff/quefold.toml sndr model --corner slow_cold --samples $(DRAW_SEEDS) -j $(DRAW_CORES) --out build/sndr_draws
+	-signoff sim signoff/records/slow_record.toml sndr sndr_slow model --corner slow_cold --samples $(DRAW_SEEDS) -j $(DRAW_CORES) --out build/sndr_draws
 	$(call record,sndr_draws,Transistor SNDR over mismatch at slow_cold,make sndr-draws)
-	seeds=""; for seed in $$(seq 1 $(DRAW_SEEDS)); do \
-		value=$$(sed -n 's/^sndr_db = //p' build/sndr_draws/spec/sndr/slow_cold_sample_$$seed/post.log 2>/dev/null); \
-		[ -n "$$value" ] || { echo "sndr-draws: seed $$seed gave no SNDR" >&2; exit 1; }; seeds="$$seeds $$value"; \
-	done; \
-	{ echo; echo "## Against the model's draws"; echo; echo '```'; \
-	  $(PYTHON) -m quefold.draws build/sndr_draws/spec/model/slow_cold/draws.txt $$seeds; echo '```'; } > build/sndr_draws.tail
+	{ echo; echo "## Against the model's draws"; echo; \
+	  echo "The model draws 200 times (seed 5) from the model bench's nominal parameters, crossing delays and pooled"; \
+	  echo "sigmas, without noise, on each record's own 256 clocks."; \
+	  for bench in sndr:127 sndr_slow:13; do \
+		name=$${bench%:*}; cycles=$${bench#*:}; seeds=""; \
+		for seed in $$(seq 1 $(DRAW_SEEDS)); do \
+			value=$$(sed -n 's/^sndr_db = //p' build/sndr_draws/spec/$$name/slow_cold_sample_$$seed/post.log 2>/dev/null); \
+			[ -n "$$value" ] || { echo "sndr-draws: $$name seed $$seed gave no SNDR" >&2; exit 1; }; seeds="$$seeds $$value"; \
+		done; \
+		echo; echo "### $$name, $$cycles cycles in 256 clocks"; echo; echo '```'; \
+		$(PYTHON) -m quefold.draws build/sndr_draws/spec/model/slow_cold $$cycles $$seeds || exit 1; echo '```'; \
+	  done; } > build/sndr_draws.tail
 	cat build/sndr_draws.tail >> doc/records/sndr_draws.md
 
 plots:

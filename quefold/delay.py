@@ -152,3 +152,26 @@ def measure(path, levels, vdd, settle=SETTLE):
                               settle)
     figures["power_mw"] = power_mw(data["time"], data["ivdd"], data["iref"], vdd, settle)
     return figures
+
+
+def peak_overdrive(path, vd, static, k, settle=SETTLE, window=(-4e-9, 8e-9)):
+    """How far the fine signal of an end transition gets past its crossing at the input's peaks beyond it (V),
+    as the mean over the peaks after `settle` of its extremum within `window` of each peak, beside the static
+    sweep's value at the same inputs. `vd` and `static` are the .dc sweep and that fine signal along it.
+    Positive values pass the transition, so a dynamic figure below zero means that the front end swallows the
+    peaks there."""
+    data = waveforms.read_table(path, ["time", "vin", *FINE])
+    time, vin = data["time"], data["vin"]
+    signal, rises = transitions.crossing_of(k)
+    top = k > CODES // 2
+    sign = 1.0 if rises == top else -1.0
+    outward = vin if top else -vin
+    inside = np.nonzero(time > settle)[0]
+    inside = inside[(inside > 0) & (inside < len(time) - 1)]
+    peaks = inside[(outward[inside] >= outward[inside - 1]) & (outward[inside] > outward[inside + 1])
+                   & (outward[inside] > 0.9 * np.max(outward))]
+    if not len(peaks):
+        raise MeasurementError(f"the input never turns beyond t{k:02d} after {settle * 1e9:.1f} ns")
+    fine = sign * data[FINE[signal]]
+    dynamic = [np.max(fine[(time >= time[i] + window[0]) & (time <= time[i] + window[1])]) for i in peaks]
+    return float(np.mean(dynamic)), float(np.mean(sign * np.interp(vin[peaks], vd, static)))

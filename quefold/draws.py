@@ -1,22 +1,30 @@
 """The model's SNDR draws against transistor draws on fixed seeds: means, spreads and two tests.
 
     python3 -m quefold.draws DRAWS_TXT SNDR [SNDR ...]
+    python3 -m quefold.draws MODEL_FOLDER CYCLES SNDR [SNDR ...]
 
 DRAWS_TXT is the draws.txt that the model bench writes, the SNDRs (dB) are the transistor runs' own, one a seed.
+In the second form the model draws again from a model bench's run (its parameters, crossing delays and pooled
+sigmas), on the sndr benches' 256-clock record of CYCLES cycles and without noise, as the transistor runs are.
 The t and F tails come from the regularized incomplete beta function, evaluated by its continued fraction
 (exact to about 1e-12), not from a normal approximation.
 """
 
 import math
 import sys
+from dataclasses import fields
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, post
+from . import MeasurementError, model, post
+from .model_sndr import dynamic_parameters
 
 LEVEL = 0.05
 SEEDS = 8
+DRAWS = 200
+DRAW_SEED = 5
+RECORD_SAMPLES = 256
 ITERATIONS = 300
 EPSILON = 1e-15
 TINY = 1e-300
@@ -156,16 +164,56 @@ def read_draws(path):
     return _sample(values, str(path))
 
 
+def read_sigmas(path):
+    """The pooled sigmas of a model bench's sigmas.txt; a missing, garbled or incomplete file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 4 or words[0] in found:
+            raise MeasurementError(f"{path}:{number}: '{line.strip()}' is not one sigma's row")
+        try:
+            found[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: '{words[1]}' is not a sigma") from None
+    names = {item.name for item in fields(model.Sigmas)}
+    if set(found) != names:
+        raise MeasurementError(f"{path}: sigmas of {', '.join(sorted(found)) or 'nothing'}, not of "
+                               f"{', '.join(sorted(names))}")
+    return model.Sigmas(**found)
+
+
+def record_draws(model_folder, cycles, count=DRAWS, seed=DRAW_SEED):
+    """SNDR (dB) of the model's draws on the 256-clock record of `cycles` cycles, without noise."""
+    p = dynamic_parameters(model_folder)
+    sigmas = read_sigmas(Path(model_folder) / "sigmas.txt")
+    return model.draws_sndr(p, sigmas, count, seed, samples=RECORD_SAMPLES, cycles=cycles)
+
+
 def main(argv):
     if len(argv) < 3:
         print(__doc__, file=sys.stderr)
         return 2
     try:
+        own = Path(argv[1]).is_dir()
+        given = argv[3:] if own else argv[2:]
         try:
-            transistors = [float(value) for value in argv[2:]]
+            transistors = [float(value) for value in given]
         except ValueError:
-            raise MeasurementError(f"transistor SNDRs {' '.join(argv[2:])} are not all numbers") from None
-        figures = compare(read_draws(argv[1]), transistors)
+            raise MeasurementError(f"transistor SNDRs {' '.join(given)} are not all numbers") from None
+        if own:
+            try:
+                cycles = int(argv[2])
+            except ValueError:
+                raise MeasurementError(f"{argv[2]} is not a whole number of cycles") from None
+            drawn = record_draws(argv[1], cycles)
+        else:
+            drawn = read_draws(argv[1])
+        figures = compare(drawn, transistors)
     except MeasurementError as error:
         print(f"error: draws: {error}", file=sys.stderr)
         return 1

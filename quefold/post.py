@@ -1,7 +1,9 @@
 """Figures of the static, transfer, ramp, sine, sndr and hysteresis benches from the tables that their decks write in
 $SIGNOFF_DIR.
 
-    python3 -m quefold.post static|transfer|ramp|sine|sndr|hysteresis [FOLDER]
+    python3 -m quefold.post static|transfer|ramp|sine|sndr|sndr_slow|hysteresis [FOLDER]
+
+sndr_slow reads the same tables as sndr, from the slow record of 13 cycles in 256 clocks.
 """
 
 import os
@@ -21,6 +23,7 @@ DELAYS = np.arange(15e-9, 35e-9, 10e-12)
 FILL_CLOCKS = 4
 SINE_RECORD = (100, 49)
 SNDR_RECORD = (256, 127)
+SLOW_RECORD = (256, 13)
 BANDS = 8
 SLOPE_STEP = 1e-9
 HYSTERESIS_MARKER = 2 * LSB
@@ -58,6 +61,7 @@ def static(folder):
     figures |= transitions.errors_lsb(levels)
     amplified = transitions.transitions(*fine_table(folder / "static_amp.txt", AMPLIFIED))
     figures |= {f"amp_{name}": value for name, value in transitions.linearity(amplified).items()}
+    figures |= {f"amp_{name}": value for name, value in transitions.errors_lsb(amplified).items()}
     return figures
 
 
@@ -156,8 +160,8 @@ def power(data, at, vdd):
     return {"power_mw": vdd * (current + ladder) * 1e3, "ladder_ua": ladder * 1e6}
 
 
-def sndr(folder, vdd):
-    samples, cycles = SNDR_RECORD
+def sndr(folder, vdd, record_length=SNDR_RECORD):
+    samples, cycles = record_length
     data, at, output = converted(folder, "sndr", ["ivdd", "iref"], vdd)
     delay = codes.fitted_error(at[:samples], output[:samples], data["time"], data["vd"], DELAYS)["delay_ns"] * 1e-9
     at, output = record(data, at, output, delay, samples, cycles)
@@ -186,7 +190,7 @@ def sine(folder, vdd):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("static", "transfer", "ramp", "sine", "sndr", "hysteresis"):
+    if len(argv) not in (2, 3) or argv[1] not in ("static", "transfer", "ramp", "sine", "sndr", "sndr_slow", "hysteresis"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
@@ -198,7 +202,8 @@ def main(argv):
         else:
             if "SIGNOFF_VDD" not in os.environ:
                 raise MeasurementError("SIGNOFF_VDD is not set, so the logic levels are unknown")
-            bench = {"ramp": ramp, "sine": sine, "sndr": sndr, "hysteresis": hysteresis}[argv[1]]
+            bench = {"ramp": ramp, "sine": sine, "sndr": sndr, "hysteresis": hysteresis,
+                     "sndr_slow": lambda folder, vdd: sndr(folder, vdd, SLOW_RECORD)}[argv[1]]
             figures = bench(folder, float(os.environ["SIGNOFF_VDD"]))
     except MeasurementError as error:
         print(f"error: {argv[1]}: {error}", file=sys.stderr)

@@ -9,6 +9,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
+SHOWN = 10
+
 
 def commit():
     described = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
@@ -34,22 +38,35 @@ def pivot(values):
     return lines
 
 
-def printed(folder):
-    """The 'name = value' lines of every post script's log under spec/BENCH/CORNER, a table for each bench."""
+def printed(folder, shown=SHOWN):
+    """The 'name = value' lines of every post script's log under spec/BENCH/CORNER, a table for each bench. A
+    bench with more than `shown` mismatch samples gets the mean and the sigma over its samples in their place."""
     lines = []
     for bench in sorted(path for path in (folder / "spec").iterdir() if path.is_dir()):
         logs = {corner.name: corner / "post.log" for corner in sorted(bench.iterdir()) if (corner / "post.log").is_file()}
         if not logs:
             continue
-        values, corners = {}, list(logs)
+        values = {}
         for corner, log in logs.items():
             for line in log.read_text().splitlines():
                 name, equals, value = line.partition(" = ")
                 if equals and name.isidentifier():
                     values.setdefault(name, {})[corner] = value.strip()
-        lines += [f"\n### {bench.name}\n", "| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-        lines += [f"| {name} | " + " | ".join(found.get(corner, "") for corner in corners) + " |"
-                  for name, found in values.items()]
+        samples = [corner for corner in logs if "_sample_" in corner]
+        if len(samples) > shown:
+            corners = [corner for corner in logs if corner not in samples]
+            heads = corners + [f"mean of {len(samples)} samples", f"sigma of {len(samples)} samples"]
+            rows = []
+            for name, found in values.items():
+                drawn = np.array([float(found[corner]) for corner in samples if corner in found])
+                summary = [f"{np.mean(drawn):.6g}", f"{np.std(drawn, ddof=1):.6g}"] if len(drawn) > 1 else ["", ""]
+                rows.append(f"| {name} | " + " | ".join([found.get(corner, "") for corner in corners] + summary) + " |")
+        else:
+            heads = list(logs)
+            rows = [f"| {name} | " + " | ".join(found.get(corner, "") for corner in heads) + " |"
+                    for name, found in values.items()]
+        lines += [f"\n### {bench.name}\n", "| figure | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
+        lines += rows
     return lines
 
 

@@ -210,3 +210,40 @@ def test_clock_edges_one_a_period(columns):
     edges = rising_edges(columns["time"], columns["clk"], VDD / 2)
     assert len(edges) == 44
     assert edges - 5e-9 - delay.CLOCK_PERIOD * np.arange(44) == pytest.approx(np.zeros(44), abs=STEP)
+
+
+def peak_table(path, loss, level=0.479, gain=0.1, late=1e-9):
+    """The delay deck's table with fine signals 11 and 13, which fall through t63 and t1, the static lines
+    -gain (v -+ level) of the input `late` ago, scaled by `loss`, and the other signals flat."""
+    time = np.arange(0, STOP + STEP / 2, STEP)
+    vin = sine(time)
+    ivdd, iref = currents(time)
+    columns = {"time": time, "vin": vin, "clk": clock(time), "ivdd": ivdd, "iref": iref}
+    columns |= {name: np.zeros_like(time) for name in delay.FINE}
+    columns["f11"] = -loss * gain * (sine(time - late) - level)
+    columns["f13"] = -loss * gain * (sine(time - late) + level)
+    return write_table(path, columns)
+
+
+@pytest.mark.parametrize("loss", [1.0, 0.8])
+def test_peak_overdrive_of_both_ends(tmp_path, loss):
+    path = peak_table(tmp_path / "delay.txt", loss)
+    vd = np.linspace(-0.6, 0.6, 241)
+    # t63 falls on fine signal 11, t1 on fine signal 13, so past either end the signal's own sign flips
+    dynamic, static = delay.peak_overdrive(path, vd, -0.1 * (vd - 0.479), 63)
+    assert static == pytest.approx(0.1 * (AMPLITUDE - 0.479), abs=2e-5)
+    assert dynamic == pytest.approx(loss * 0.1 * (AMPLITUDE - 0.479), abs=2e-5)
+    dynamic, static = delay.peak_overdrive(path, vd, -0.1 * (vd + 0.479), 1)
+    assert static == pytest.approx(0.1 * (AMPLITUDE - 0.479), abs=2e-5)
+    assert dynamic == pytest.approx(loss * 0.1 * (AMPLITUDE - 0.479), abs=2e-5)
+
+
+def test_peak_overdrive_without_peaks_or_signal_fails(tmp_path):
+    path = peak_table(tmp_path / "delay.txt", 1.0)
+    vd = np.linspace(-0.6, 0.6, 241)
+    with pytest.raises(MeasurementError, match="never turns"):
+        delay.peak_overdrive(path, vd, vd, 63, settle=STOP)
+    text = path.read_text().replace(" f11 ", " f99 ", 1)
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match="no column"):
+        delay.peak_overdrive(path, vd, vd, 63)

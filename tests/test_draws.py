@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from quefold import MeasurementError, draws
+from quefold import LSB, MeasurementError, codes, draws, model, spectrum
 
 OLD_SLOW_COLD = [34.14, 34.10, 34.30, 33.75, 35.24, 35.56]
 
@@ -116,3 +116,59 @@ def test_missing_draws_or_bad_seeds_fail(tmp_path, capsys):
     assert draws.main(["draws", str(path), "34.1"]) == 1
     with pytest.raises(MeasurementError, match="constant"):
         draws.compare([35.0, 35.0], [34.0, 34.0])
+
+
+SIGMAS = "# sigma (V, relative for the ladder), degrees of freedom, standard error\n" \
+         "preamp 0.0011 17 0.171\npair 0.0028 20 0.158\nladder 0.0052 31 0.127\ncomparator 0.0015 15 0.183\n"
+
+
+def test_sigmas_file_reads_each_sigma(tmp_path):
+    path = tmp_path / "sigmas.txt"
+    path.write_text(SIGMAS)
+    found = draws.read_sigmas(path)
+    assert (found.preamp, found.pair, found.ladder, found.comparator) == pytest.approx((0.0011, 0.0028, 0.0052, 0.0015))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("pair 0.0028 20 0.158\n", ""), "not of"),
+    (lambda text: text + "comparator 0.0015 15 0.183\n", "not one sigma's row"),
+    (lambda text: text.replace("0.0052", "x"), "not a sigma"),
+    (lambda text: text.replace("ladder 0.0052 31 0.127", "ladder 0.0052"), "not one sigma's row"),
+    (lambda text: text.replace("0.0015", "-0.0015"), "zero or more"),
+])
+def test_garbled_sigmas_fail(tmp_path, change, message):
+    path = tmp_path / "sigmas.txt"
+    path.write_text(change(SIGMAS))
+    with pytest.raises(MeasurementError, match=message):
+        draws.read_sigmas(path)
+    with pytest.raises(MeasurementError, match="no such file"):
+        draws.read_sigmas(tmp_path / "absent.txt")
+
+
+def model_folder(tmp_path, comparator):
+    ideal = model.ideal_parameters()
+    noisy = model.with_changes(ideal, noise_input=3e-3, noise_comparator=3e-3)
+    model.save(ideal, tmp_path / "parameters.json")
+    model.save(noisy, tmp_path / "parameters_drawn.json")
+    (tmp_path / "sigmas.txt").write_text(f"preamp 0 17 0.1\npair 0 20 0.1\nladder 0 31 0.1\ncomparator {comparator} 15 0.1\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("cycles", [127, 13])
+def test_record_draws_without_mismatch_or_noise_are_the_ideal_quantizer(tmp_path, cycles):
+    signal, instants = model.sine(samples=256, cycles=cycles)
+    ideal = spectrum.spectrum(codes.quantize(signal(instants)), cycles)["sndr_db"]
+    found = draws.record_draws(model_folder(tmp_path, 0), cycles, count=3)
+    assert found == pytest.approx([ideal] * 3, abs=1e-9)
+
+
+def test_record_draws_with_comparator_offsets_spread_below_the_ideal(tmp_path, capsys):
+    folder = model_folder(tmp_path, 0.2 * LSB)
+    found = draws.record_draws(folder, 127, count=40)
+    signal, instants = model.sine(samples=256, cycles=127)
+    ideal = spectrum.spectrum(codes.quantize(signal(instants)), 127)["sndr_db"]
+    assert np.mean(found) < ideal - 0.2 and np.std(found) > 0.05
+    assert draws.main(["draws", str(folder), "127", "35.0", "35.5", "36.0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["model_draws"]) == 200
+    assert draws.main(["draws", str(folder), "many", "35.0", "35.5"]) == 1

@@ -2,13 +2,7 @@ import numpy as np
 import pytest
 
 from quefold import LSB, codes, post, spectrum
-from synthetic import fine_signals, sweep
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+from synthetic import converter_table, fine_signals, sweep, write_table
 
 
 def write_static(folder, shifts, moved, amplified=None):
@@ -37,6 +31,9 @@ def test_static_after_the_amplifiers(tmp_path, capsys):
     assert float(printed["amp_first_width_err_lsb"]) == pytest.approx(0.12, abs=2e-3)
     assert float(printed["amp_last_width_err_lsb"]) == pytest.approx(0.12, abs=2e-3)
     assert float(printed["dnl_max_lsb"]) == pytest.approx(0, abs=1e-3)
+    assert float(printed["amp_t63_lsb"]) == pytest.approx(0.12, abs=1e-4)
+    assert float(printed["amp_t02_lsb"]) == pytest.approx(-0.06, abs=1e-4)
+    assert float(printed["t63_lsb"]) == pytest.approx(0, abs=1e-4)
 
 
 def test_static_without_its_amplified_sweep_fails(tmp_path, capsys):
@@ -73,24 +70,6 @@ def test_transfer_with_a_garbled_row_fails(tmp_path, capsys):
     (tmp_path / "transfer.txt").write_text("\n".join(text) + "\n")
     assert post.main(["post", "transfer", str(tmp_path)]) == 1
     assert "error: transfer" in capsys.readouterr().err
-
-
-def converter_table(path, vd_of_time, delay, extra=None, clocks=90, spoil=None):
-    time = np.arange(0, clocks * 20e-9, 50e-12)
-    edges = np.arange(0, clocks) * 20e-9
-    corners = np.sort(np.concatenate([edges - 50e-12, edges + 50e-12, edges + 10e-9 - 50e-12, edges + 10e-9 + 50e-12]))
-    clock = np.interp(time, corners, np.tile([0.0, 1.8, 1.8, 0.0], clocks))
-    code = codes.quantize(vd_of_time(edges - delay + post.SAMPLE_AFTER_EDGE))
-    if spoil:
-        code = spoil(edges, code)
-    columns = {"time": time, "vd": vd_of_time(time), "clk": clock}
-    write_table(path, columns | (extra(time) if extra else {}))
-    lines = ["$timescale 1 fs $end"] + [f"$var wire 1 {chr(33 + bit)} encoder_d{bit} $end" for bit in range(6)]
-    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{chr(33 + bit)}" for bit in range(6)] + ["$end"]
-    for edge, value in zip(edges, code):
-        lines.append(f"#{round((edge + 1e-9) * 1e15)}")
-        lines += [f"{(value >> bit) & 1}{chr(33 + bit)}" for bit in range(6)]
-    path.with_suffix(".vcd").write_text("\n".join(lines) + "\n")
 
 
 def ramp_input(time):

@@ -1,16 +1,19 @@
-"""Writes a run folder for a diagnostic deck at one seed, as signoff's own sample runs are written, so that
-a single draw can be run by hand: python3 benches/diagnosis/assemble.py DECK FOLDER SEED [--quiet CELL ...]
-[--cancel FILE]. Seed 0 is the nominal run. Devices of the quiet cells get mult=1e4, which scales their
-mismatch by 1/100 while every instance still draws its numbers, so the other blocks keep their own draws.
-mult=1e12 stopped the converter's transient with a time step too small."""
+"""Writes a run folder for a deck at one seed, as signoff's own sample runs are written, so that a single draw
+can be run by hand: python3 benches/diagnosis/assemble.py DECK FOLDER SEED [--quiet CELL ...]. Seed 0 is the
+nominal run. The header and the leaf cells come from a run folder of the sndr bench at slow_cold, which
+`signoff sim signoff/quefold.toml sndr --corner slow_cold --samples 0 --out build/diag/gen` writes. Devices of
+the quiet cells get mult=1e4, which the kit's models use only to scale mismatch, by 1/100 here, while every
+instance still draws its numbers, so the other blocks keep their own draws. mult=1e12 stopped the converter's
+transient with a time step too small. A deck that places quefold as the sndr bench does draws the same
+numbers at the same seed."""
 import argparse
 import re
-import shutil
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HEADER = ROOT / "build/diag/gen/spec/sndr/slow_cold"
-LEAF_CELLS = {"preamp_array", "preamp", "folder", "interp_ring", "ladder", "bias", "fine_amp", "latch", "latch4"}
+LEAF_CELLS = {"preamp_array", "preamp", "folder", "interp_ring", "ladder", "bias", "fine_amp", "latch_driver", "latch",
+              "latch4"}
 QUIET = " mult=1e4"
 
 
@@ -33,7 +36,7 @@ def inline(path, seen):
     out = []
     for line in path.read_text().splitlines():
         found = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if found and found.group(1) != "cancel.inc":
+        if found:
             target = (path.parent / found.group(1)).resolve()
             if target.stem in LEAF_CELLS or target in seen:
                 continue
@@ -50,7 +53,6 @@ def main():
     parser.add_argument("folder", type=Path)
     parser.add_argument("seed", type=int)
     parser.add_argument("--quiet", nargs="*", default=[])
-    parser.add_argument("--cancel", type=Path)
     args = parser.parse_args()
     args.folder.mkdir(parents=True, exist_ok=True)
 
@@ -69,12 +71,6 @@ def main():
     title, body = deck[0], inline(args.deck.resolve(), set()).split("\n", 1)[1]
     text = "\n".join(header[1:]) + "\n.include cells.spice\n" + quieten(body, quiet)
     (args.folder / "run.sp").write_text(f"* {title}\n" + text)
-
-    if args.cancel:
-        shutil.copy(args.cancel, args.folder / "cancel.inc")
-    else:
-        zeros = " ".join(f"cancel{j}=0" for j in range(16))
-        (args.folder / "cancel.inc").write_text(f".param {zeros}\n")
 
 
 if __name__ == "__main__":
