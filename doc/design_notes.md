@@ -532,8 +532,7 @@ slow_cold, and three of ten slow_cold samples of the first attempt ran past its 
 figure. The bench's limit is now 10 minutes.
 
 ### Diagnosis runs ended from outside
-The seed-4 diagnosis of the circuit before this change (the record "SNDR cost of mismatch at slow_cold,
-seed 4") ran beside the attempts. Its first runs were ended by a kill by process name meant for other runs
+A first seed-4 diagnosis of the circuit before this change ran beside the attempts. Its first runs were ended by a kill by process name meant for other runs
 on the machine, and the restarted ones had not finished when their session stopped. A kill on this machine
 must name the run folder.
 
@@ -549,9 +548,45 @@ first in the deck.
 ### Model's draws against the transistors'
 The eight-seed record at slow_cold reads a mean of 35.58 dB and a spread of 0.64 dB, the model's 200 draws
 35.83 and 0.24 dB (`make sndr-draws` on 3821314). Welch's test does not separate the means (p = 0.30), and
-eight seeds could show a difference of 0.53 dB. The spreads differ (F test, p = 2e-7). The model's draws on
-the 256-clock record spread 0.27 dB, so the record's length is not the cause. The model draws the preamps,
-folder pairs, ladder units and comparators, and the mismatch terms that it lacks have not been found.
+eight seeds could show a difference of 0.53 dB. The spreads differ (F test, p = 2e-7), and the next section
+finds why.
+
+## SNDR over mismatch: where the transistors lose it
+The runs are in the record "SNDR cost of mismatch at slow_cold" (seeds 1, 4 and 7, with block groups
+quietened by `mult=1e4`, and the .dc transitions of seeds 1 to 8 in the converter's own netlist).
+
+On the slow record (13 cycles in 256 clocks, 2.54 MHz) mismatch adds 0.16 to 0.43 of 1e-4 of the signal's
+power, the front end and the comparators about equally, and the model's draws spread as the transistors'
+do (0.23 and 0.23 dB). Near Nyquist the same seeds add -0.32 to 1.02 of 1e-4, the block shares no longer
+add up, and seed 7 reads above the run without mismatch. The comparators carry most of seed 1's cost and
+the latches' own draws little of any seed's.
+
+The spread near Nyquist comes from t1 and t63. At -0.03 dBFS the input turns about 1.2 LSB beyond them, and
+after the front end's loss at the peaks the fine signal after the amplifiers gets past its crossing by only
+13 to 35 mV where its .dc sweep gives about 105 mV, about 0.15 to 0.4 LSB (seed 4's t63, moved 0.39 LSB out,
+is not passed at all). A draw of t1 or t63 therefore decides whether whole groups of peak samples read the
+end codes, and those two transitions carry more mismatch than the rest: 0.17 LSB rms after the amplifiers at
+t1, t2, t62 and t63 against 0.11 in t5 .. t59 (seeds 1 to 8), in both the front end and the stages. Near the
+ends a first stage's neighbours on one side lie beyond full scale, where their fine signals no longer fold,
+so the averaging there spreads its offset over fewer stages.
+
+The model misses both. It represents the loss at the peaks by each transition's rising and falling crossing
+delays, which the delay deck cannot time where the input turns within an LSB of a transition, and which leave
+the model's record passing t1 and t63 by about 0.8 LSB. It draws the comparators' offsets from the cyclic
+pattern of mid-range, equal at every transition. Fed with a seed's own transitions after the amplifiers, it
+misses seed 1 by 1.2 dB near Nyquist with the nominal delays, and seed 4 by 0.9 dB with the seed's own
+delays, so the 0.3 dB that it should hold for a diagnosed seed is not met. The remedy is a term for the end
+transitions: their loss at the peaks measured from the delay deck's fine signals at the input's peaks, as
+`quefold.delay.peak_overdrive` reads it, in place of their two delays, and their offsets from a comparator
+pattern of the ends of the range. Neither is built, and `signoff/pending` lists the difference.
+
+### Offset deck in the converter
+The first diagnosis measured the 16 comparators' offsets in the converter with ideal sources at their
+inputs and a clocked ramp through all of them at once. Its 52 clocks ran for more than 1 h 45 min without
+finishing, since the ramp held all 16 latches near balance on every clock and each decision forced tiny time
+steps. The offsets are not needed on their own: the .dc transitions after the amplifiers hold every offset but
+the latch's, so the diagnosis now reads them from a .dc sweep of the converter's own netlist (about 10
+minutes at slow_cold) and quietens the latches in the transient runs that it compares with.
 
 ## Open items
 - The front end's delay spread over the 63 transitions is 48 ps rms at tt, 59 ps at slow_cold and

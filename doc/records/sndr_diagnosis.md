@@ -1,62 +1,134 @@
-# SNDR cost of mismatch at slow_cold, seed 4 (incomplete)
+# SNDR cost of mismatch at slow_cold
 
-Runs of 2026-12-23 on commit 7bf5944 at slow_cold (ss, 1.71 V, -40 C, res and cap high), seed 4 with
-`MC_MM_SWITCH=1`, as signoff's sample 4. Only the amplifier offsets have been measured so far. No SNDR figure
-of this diagnosis has been read yet.
+Runs of 2026-12-23 at slow_cold (ss, 1.71 V, -40 C, res and cap high) on the cells of 5705691, which dd0aca8
+leaves unchanged, and the diagnosis code of dd0aca8. Seeds 1, 4 and 7 were diagnosed: seed 1 is the lowest of
+the eight-seed record, seed 7 the highest (above the run without mismatch) and seed 4 the one that missed 34 dB
+before the two-stage comparator. Every run was made by hand and ended by itself. No noise, as in the sndr bench.
 
 ## Method
 
-The decks are in `benches/diagnosis/`. `quefold_probe.sp` is quefold with an ideal voltage source and an ideal
-VCVS in series with each fine amplifier input, so a seeded run draws the transistors' mismatch exactly as the
-plain converter does. `assemble.py` writes a run folder with the header and leaf netlists that
-`signoff sim signoff/quefold.toml sndr --corner slow_cold --samples 0 --out build/diag/gen -j 1` wrote
-(stopped once its run folder existed), with the seed changed. `--quiet CELL ...` appends `mult=1e4` to the
-kit devices of those cells. That scales their mismatch by 1/100 while every instance still draws its numbers,
-so the other blocks keep their own draws (checked on a small deck, where a later instance's values did not
-move). With `mult=1e12` the folders' transient stopped at 3e-14 s with "Timestep too small", so 1e4 is used.
+Every deck places `quefold` exactly as the sndr bench does, so that a seed draws the same numbers in each of
+them: a run of `levels.sp` at seed N reads the ring nodes at mid-scale within 0.01 mV (the printing
+resolution) of the sndr run's initial solution at seed N, while the seeds differ by millivolts.
+`benches/diagnosis/assemble.py` writes a run folder from the header and leaf cells of
+`signoff sim signoff/quefold.toml sndr --corner slow_cold --samples 0 --out build/diag/gen`, with the seed
+set as signoff sets a sample's. `--quiet CELL ...` appends `mult=1e4` to the kit devices of those cells, which
+the kit's models use only in the mismatch terms, so their draws shrink by 100 while every instance still
+draws its numbers and the other blocks keep theirs.
 
-    python3 benches/diagnosis/assemble.py benches/diagnosis/offsets.sp build/diag/runs/offsets_s4 4
-    python3 benches/diagnosis/assemble.py benches/diagnosis/sndr_probe.sp build/diag/runs/zero_s4 4
-    python3 benches/diagnosis/assemble.py benches/diagnosis/sndr_probe.sp build/diag/runs/only_comparators_s4 4 \
-        --quiet preamp_array preamp folder interp_ring ladder bias latch4 latch_array
-    benches/diagnosis/start.sh build/diag/runs/NAME
-    SIGNOFF_VDD=1.71 python3 -m quefold.post sndr build/diag/runs/NAME
+| deck | what it gives |
+|---|---|
+| `benches/sndr.sp`, `benches/sndr_slow.sp` | the 256-clock records at 24.80 MHz (127 cycles) and 2.54 MHz (13 cycles) |
+| `benches/diagnosis/levels.sp` | a .dc sweep of the whole netlist, latches in reset, transitions at the ring and after both amplifier stages |
+| `benches/model/delay.sp` | the model bench's crossing delays, and the fine signals at the input's peaks |
 
-A cancelled run is assembled from `sndr_probe.sp` with `--cancel build/diag/runs/offsets_s4/cancel_measured.inc`.
-`python3 -m quefold.diagnosis REFERENCE FOLDER OFFSETS` turns two `transfer.sp` sweeps and the offsets table
-into transition shifts in LSB. It has not been run on real sweeps yet.
+The block groups that were quietened:
 
-## Results
+| group | cells |
+|---|---|
+| front end | ladder, preamp_array, folder, interp_ring |
+| comparators | fine_amp, latch_driver, fine_amp_array (with its averaging units), latch |
+| the rest | bias, latch4, latch_array (clock driver and coarse input RC) |
 
-The ring's fine differentials at mid-scale (`offsets_s4`, .op) lie between -60.2 and +31.9 mV. The amplifier
-offsets come from a .dc sweep of the probe ramp with the ring differentials cancelled and the latches in
-reset. Their gains read 2.56 to 2.70.
+A run named "front end" keeps the front end's draws and quietens the comparators and the rest; "comparators"
+keeps the comparators' draws; "no latch" quietens the fine latches alone. The levels and delay runs of the
+comparators group also quieten the latch, whose draw a .dc sweep cannot see.
 
-| comparator | amplifier offset at the ring (mV) | amplifier gain |
+    python3 benches/diagnosis/assemble.py benches/sndr.sp build/diag/runs/nolatch_s1 1 --quiet latch
+    benches/diagnosis/start.sh build/diag/runs/nolatch_s1
+    SIGNOFF_VDD=1.71 python3 -m quefold.post sndr build/diag/runs/nolatch_s1
+    python3 -m quefold.diagnosis build/diag/runs/levels_s0 build/diag/runs/levels_s1 ... levels_s8
+    SIGNOFF_VDD=1.71 python3 -m quefold.model_levels MODEL build/diag/seeds/s0 build/diag/seeds/s1 ...
+
+MODEL is the model bench's run of `make model-sndr CORNER=slow_cold` of the same day, and each folder under
+`build/diag/seeds` gathers one draw's levels, delay, sndr and sndr_slow runs. The eight seeds on the slow
+record come from `signoff sim signoff/records/slow_record.toml sndr_slow --corner slow_cold --samples 8`.
+
+## Each block's share
+
+SNDR (dB) and the error power that mismatch adds to the run without mismatch, in 1e-4 of the signal. Without
+mismatch the records read 36.01 dB (24.80 MHz) and 37.21 dB (2.54 MHz).
+
+| run | 24.80 MHz, seeds 1, 4, 7 | added | 2.54 MHz, seeds 1, 4, 7 | added |
+|---|---|---|---|---|
+| every block drawn | 34.52, 35.00, 36.61 | 1.02, 0.66, -0.32 | 36.87, 36.55, 36.33 | 0.16, 0.31, 0.43 |
+| no latch | 34.67, 35.24, 36.60 | 0.91, 0.49, -0.32 | 36.85, 36.44, 36.42 | 0.17, 0.37, 0.38 |
+| front end alone | 35.90, 35.15, 36.31 | 0.06, 0.55, -0.17 | 37.07, 36.89, 36.68 | 0.06, 0.15, 0.25 |
+| comparators alone | 34.87, 35.29, 36.06 | 0.75, 0.45, -0.03 | 36.69, 36.84, 36.45 | 0.24, 0.17, 0.36 |
+
+On the slow record the shares add up roughly and stay positive. Near Nyquist they do not add, and they take
+either sign: seed 7 reads better with mismatch than without. The latches' own draws cost little (0.11 and
+0.17 of 1e-4 at seeds 1 and 4 near Nyquist, nothing on the slow record). The comparators carry most of seed
+1's cost, the front end and the comparators share seed 4's.
+
+## Where the transitions move
+
+The .dc transitions of seeds 1 to 8 against the run without mismatch, rms in LSB, at the ends (t1, t2, t62,
+t63) and in the middle (t5 .. t59). "Stages" is the shift after the amplifiers less the shift at the ring.
+
+| where | ends | middle |
 |---|---|---|
-| 0 | 2.586 | 2.631 |
-| 1 | 1.636 | 2.596 |
-| 2 | -2.467 | 2.577 |
-| 3 | -1.773 | 2.670 |
-| 4 | -0.867 | 2.594 |
-| 5 | -2.582 | 2.559 |
-| 6 | 1.687 | 2.668 |
-| 7 | 1.647 | 2.620 |
-| 8 | 0.044 | 2.645 |
-| 9 | -1.828 | 2.672 |
-| 10 | 2.687 | 2.651 |
-| 11 | -2.169 | 2.704 |
-| 12 | -1.680 | 2.623 |
-| 13 | -1.098 | 2.700 |
-| 14 | -1.635 | 2.622 |
-| 15 | -2.544 | 2.595 |
+| ring | 0.100 | 0.077 |
+| after the amplifiers | 0.173 | 0.110 |
+| stages | 0.107 | 0.092 |
 
-## Not run or not finished
+Seeds 1, 4 and 7 alone with the front end drawn read 0.091 and 0.074 after the amplifiers, and with the
+comparators drawn 0.115 and 0.089. The model's 200 draws at the same corner (preamps, folder pairs, ladder and
+comparators from the pooled sigmas) move the same transitions by 0.133 LSB at the ends and 0.131 in the
+middle, comparators' offsets included.
 
-- The clocked ramp of `offsets_s4` (1045 ns, 200 ps step) had not ended after 1 h 45 min, so the comparators'
-  total offsets, the latch shares and the cancelled SNDR run are missing.
-- `zero_s4` (the check that the probes keep seed 4 at 33.75 dB) and `only_comparators_s4` had not ended either.
-  The load average stayed near 9 on 8 cores. A first start of all three was ended at about 09:40 by a kill by
-  process name aimed at other runs on the machine, and was restarted at 09:58. The restarted runs were ended at
-  about 11:50 with the session that ran them, before any of them had finished, so their folders hold no figure.
-- No run of the preamp array, folders, ring, ladder or bias alone, no nominal run, and nothing on seeds 1 and 2.
+## The model fed with each draw
+
+`quefold.model_levels` converts each record's own input at the latches' decision instants with the draw's own
+transitions after the amplifiers and either the nominal crossing delays or the draw's own, and compares with
+the transistors' codes of the no-latch runs. One time offset (430 ps), fitted to the run without mismatch,
+leaves 3 of its 256 near-Nyquist codes different.
+
+| seed | transistors | model, nominal delays | model, own delays | slow: transistors | slow: model |
+|---|---|---|---|---|---|
+| none | 36.01 | 36.12 (3 codes differ) | | 37.21 | 37.39 |
+| 1 | 34.67 | 35.91 (20) | 35.05 (9) | 36.85 | 37.11 |
+| 4 | 35.24 | 35.69 (16) | 36.12 (19) | 36.44 | 36.93 |
+| 7 | 36.60 | 36.44 (17) | 36.72 (4) | 36.42 | 36.61 |
+
+Near Nyquist the model misses seed 1 by 1.2 dB with the nominal delays and seed 4 by 0.9 dB with its own, so
+the 0.3 dB that the model should hold for a diagnosed seed is not met. The draws' own delays change by
+40, 64 and 37 ps rms, but mostly at t1 and t63 (hundreds of picoseconds, rising and falling in opposite
+directions); in t5 .. t59 they change by 10 to 15 ps. On the slow record the model reads 0.2 to 0.5 dB
+high at every seed and without mismatch alike.
+
+Most of the codes that differ near Nyquist are peak codes: at seed 1 the transistors hold code 1 at the
+bottom peaks where the model reads 0, at seed 4 they never reach 63 where the model does. The delay runs show
+why. At the input's peaks the fine signal of t63 or t1 gets past its crossing by only a fraction of what
+its .dc sweep gives there, and the model's record passes the same transitions by much more:
+
+| seed | t1: past the crossing at the peaks, .dc / transient (mV) | t63: .dc / transient (mV) | model's record past t1, t63 (LSB) |
+|---|---|---|---|
+| none | 106 / 18 | 106 / 23 | 0.78, 0.78 |
+| 1 | 100 / 13 | 118 / 21 | 0.64, 0.82 |
+| 4 | 113 / 33 | 72 / -7 | 0.91, 0.39 |
+| 7 | 104 / 32 | 110 / 35 | 0.97, 0.98 |
+
+The .dc sweep gains about 87 mV a LSB there, so the transistors pass t1 and t63 by 0.15 to 0.4 LSB at the
+peaks, and not at all at seed 4's t63, where the model still has 0.39 LSB.
+
+## The draws on both records
+
+| record | transistors, seeds 1 to 8 | mean, spread | model, 200 draws without noise | Welch p, F p |
+|---|---|---|---|---|
+| 24.80 MHz | 34.52, 35.87, 35.38, 35.00, 35.49, 35.97, 36.61, 35.78 | 35.58, 0.64 | 35.88, 0.26 | 0.22, 3e-6 |
+| 2.54 MHz | 36.87, 36.43, 36.73, 36.55, 36.32, 36.89, 36.33, 36.71 | 36.60, 0.23 | 36.87, 0.23 | 0.014, 0.87 |
+
+The 24.80 MHz seeds are those of the record "Transistor SNDR over mismatch at slow_cold" on 3821314, whose
+cells are these. The model draws with `python3 -m quefold.draws MODEL CYCLES SEEDS`.
+
+## Result
+
+On the slow record the model's draws spread as the transistors' do, and their mean sits 0.26 dB high, as the
+model's run without mismatch does. Near Nyquist the transistors spread 2.5 times as much, because the input
+passes t1 and t63 at its peaks by only 0.15 to 0.4 LSB after the front end's loss, so the draw of those two
+transitions decides whether whole groups of peak samples read the end codes. Their draws are also larger than
+the middle's (0.17 against 0.11 LSB rms after the amplifiers). The model takes each transition's loss at the
+peaks from two crossing delays, which passes t1 and t63 by about 0.8 LSB, and draws every transition alike,
+so its draws hardly move the end codes: 0.2 LSB more at its four end transitions moved its near-Nyquist
+spread only from 0.25 to 0.29 dB (a scratch run of the draws, not kept).
