@@ -217,8 +217,13 @@ its own short decks.
      - serious
      - Two amplifier stages with Moebius offset averaging between them (``fine_amp_array``). The eight-seed
        record on 3821314 reads 34.52 to 36.61 dB (mean 35.58), and the model's draws agree with its mean but
-       not its spread, which stays open in ``signoff/pending``.
-     - ``transistor_sndr_draws`` on four seeds at slow_cold; ``make sndr-draws`` beside the model's draws
+       not its spread. The diagnosis found the cause: near Nyquist the input passes t1 and t63 at its peaks by
+       only 0.15 to 0.4 LSB after the front end's loss, and the transistors draw those transitions wider
+       than the middle ones, while the model passes them by about 0.8 LSB and draws every transition alike.
+       On the slow record the spreads agree. No model term that closes it has been found, and it stays open
+       in ``signoff/pending``.
+     - ``transistor_sndr_draws`` on four seeds at slow_cold; ``make sndr-draws`` on both records beside the
+       model's draws; the record "SNDR cost of mismatch at slow_cold"
    * - 26
      - Averaging resistors at the fine amplifiers' outputs join every latch input to its neighbours again,
        each latch on 3.7 to 6.8 kohm, so 0.4 to 0.6 of a decided latch's kick reaches the next latch, and

@@ -134,14 +134,13 @@ Longer runs stay outside CI and write their records under `doc/records/`, met or
 
 | target | what it runs |
 |---|---|
-| `make mismatch200` | `static` and `latch_offset` over 200 draws at tt |
-| `make mismatch200-comparator` | `latch_offset` alone over 200 draws at tt |
+| `make mismatch200` | `static` and `latch_offset` over 200 draws at tt, with the mean and sigma over the draws of every figure that `static` prints, after the amplifiers too |
 | `make crossings` | `static`, `startup` and `latch_offset` at the corners between the extremes (`signoff/crossings/crossings.toml`, read by `signoff sim` only) |
 | `make ramp-agreement CORNER=fast_hot` | `static` and `ramp` at one corner, and the ramp's codes against those that its .dc transitions predict |
 | `make model-sine CORNER=tt` | `model` and `sine` at one corner, and the model's codes for the sine bench's own 100 samples against the transistors' |
 | `make model-sndr CORNER=tt` | `model` and `sndr` at one corner, and the model's SNDR, SFDR, HD3 and error map on the sndr bench's own record beside the transistors' |
 | `make sndr-record ATTEMPT=name` | `sndr` at the three corners, kept as a named attempt at the near-Nyquist figures |
-| `make sndr-draws` | `sndr` at slow_cold on eight fixed seeds with the model bench beside it, and the model's 200 draws against the seeds (`quefold.draws`) |
+| `make sndr-draws` | `sndr` and the slow record `sndr_slow` (13 cycles in 256 clocks) at slow_cold on eight fixed seeds with the model bench beside them (`signoff/records/slow_record.toml`, read by `signoff sim` only), and the model's 200 draws on each record against the seeds (`quefold.draws`) |
 | `make layout-plot` | the PNGs of the drawn array, folder and ring in `doc/` |
 | `make plots` | the datasheet's other PNGs in `doc/`, from the tables of the last `signoff run` of `quefold.toml` |
 
@@ -158,9 +157,9 @@ failure on the pending list, `signoff/pending`, which states the reason for each
 | `cells/` | one block a file, hand-written SPICE on nfet_01v8, pfet_01v8 and res_high_po; `quefold.spice` is the top and holds the index maps |
 | `layout/` | one Magic script for each drawn block (preamp array, folder, interpolation ring), the drawing primitives that they share, and the script of their PNGs |
 | `rtl/` | the encoder, its d_cosim wrapper and its two Icarus testbenches |
-| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, `sndr`, `hysteresis`, `latch_offset`, `array`, `transfer` (the .dc chain of the drawn blocks' configurations), `ring_delay`, `folder_bw`, the shared supply and clock lines, and the d_cosim fragment; `benches/model/` holds the error model's block decks, and `benches/diagnosis/` the decks of the seed-4 mismatch diagnosis |
-| `quefold/` | the measurements: transitions to DNL, INL, code widths and slopes, the array's crossings, code error with one fitted delay, the spectrum of a code record, ramp against .dc agreement, power, and the record writer; the error model (`model.py`, with the interpolation ring's equations and its regrading), its fits (`fit.py`), its bench (`model_bench.py`) and deck runner (`spice.py`); the ring's grading sweep (`grading.py`); the model's draws against transistor seeds (`draws.py`), the model fed with measured comparator offsets (`model_offsets.py`) and the diagnosis's transition shifts (`diagnosis.py`); the reader of the flow's reports |
+| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, `sndr`, `hysteresis`, `latch_offset`, `array`, `transfer` (the .dc chain of the drawn blocks' configurations), `ring_delay`, `folder_bw`, `sndr_slow`, the shared supply and clock lines, and the d_cosim fragment; `benches/model/` holds the error model's block decks, and `benches/diagnosis/` the mismatch diagnosis's .dc deck of the converter's own netlist and the scripts that write and start one seed's run folder |
+| `quefold/` | the measurements: transitions to DNL, INL, code widths and slopes, the array's crossings, code error with one fitted delay, the spectrum of a code record, ramp against .dc agreement, power, and the record writer; the error model (`model.py`, with the interpolation ring's equations and its regrading), its fits (`fit.py`), its bench (`model_bench.py`) and deck runner (`spice.py`); the ring's grading sweep (`grading.py`); the model's draws against transistor seeds (`draws.py`), the model fed with one draw's own transitions and delays on the transistor records' own samples (`model_levels.py`) and the diagnosis's transition shifts at the ends of the range and in its middle (`diagnosis.py`); the reader of the flow's reports |
 | `flow/` | the encoder's OpenROAD flow: its configuration, constraints, a per-corner report hook and the make fragment with `flow` and `flow-check` |
 | `tests/` | pytest tests of the measurements and the model, the inputs that they read (`tests/cases/`), and the planted faults (`tests/faults/`) |
-| `signoff/` | the four configurations, the copies of the locked limits, the crossing corners, and the pending list |
+| `signoff/` | the four configurations, the copies of the locked limits (also those of the fine amplifier array and the latch, not drawn yet), the crossing corners, the slow record's configuration, and the pending list |
 | `doc/` | datasheet, design notes, design review, plots, and the records of runs made outside CI (`doc/records/`) |

@@ -118,8 +118,9 @@ The column "from" says what was simulated:
 | fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.06 | | |
 | hysteresis, clocked ramp up and down across t35 and t36 (LSB) | extracted blocks | 0.1 | 0.050 | 0.000 | 0.000 |
 | fine comparator offset without mismatch (mV) | schematic | 0.5 | 0.1 | 0.1 | 0.1 |
-| fine comparator offset sigma, 200 draws (mV), record of the single-stage comparator | schematic | | 2.02 | | |
-| worst transition sigma, 200 draws (LSB), record of earlier folders | schematic | | 0.085 (t63) | | |
+| fine comparator offset sigma, 200 draws (mV) | schematic | | 1.11 | | |
+| worst transition sigma, 200 draws (LSB) | schematic | | 0.084 (t36) | | |
+| worst transition sigma after the amplifiers, 200 draws (LSB) | schematic | | 0.125 (t63) | | |
 | ramp, largest code error (LSB) | extracted blocks | 1 | 1 | | |
 | ramp, over-range samples not clamped | extracted blocks | | 0 | | |
 | ramp, codes not seen at 0.88 LSB a clock | extracted blocks | | 0 | | |
@@ -174,16 +175,17 @@ the whole converter with the encoder, without mismatch or noise, and its SNDR co
 rows are held at tt and slow_cold; the fast_hot figures come from `signoff sim signoff/quefold.toml sndr
 --corner fast_hot` on the cells of 3821314, which a5338ef keeps. With the plain ring and the folders and ring from their
 schematics, the same record read 36.14, 35.79 and 36.16 dB of SNDR (the record "Corrected interpolation ring
-against the plain one"). On that earlier circuit the error model read 36.27 dB of SNDR and 46.85 dB of SFDR
-at tt, and 36.00 and 44.49 dB at slow_cold, on the transistors' own record (the records "Model against the
-transistor SNDR record", `make model-sndr` on c679b23); those records were not made again with the corrected
-ring.
+against the plain one"). On this circuit the error model reads 37.03 dB of SNDR and 47.11 dB of SFDR at tt,
+and 36.26 and 42.37 dB at slow_cold, on the transistors' own record, against their 36.54 and 44.72 dB and
+36.01 and 42.39 dB (the records "Model against the transistor SNDR record", `make model-sndr` of 2026-12-23
+on the cells of 5705691).
 
 The model's record is 1021 cycles in 2048 samples (24.93 MHz) at -0.03 dBFS, where an ideal 6-bit quantizer
 reads 37.9 dB. It carries the ladder's mismatch (one draw, seed 11), the 16 comparator offsets (one draw,
 seed 7), each transition's crossing delay with the input rising and falling, and noise. A transition flips
 only when the input's excursion beyond it outlasts the difference of its two delays, so the peak codes that
-the front end swallows are swallowed in the model too. The 200 draws take fresh preamp offsets, folder pair
+the front end swallows are swallowed in the model too, though at t1 and t63 less than on transistors
+(the section on SNDR over mismatch). The 200 draws take fresh preamp offsets, folder pair
 phases, ladder units and comparator offsets from sigmas pooled over one drawn run of each block deck at that
 corner; each sigma is uncertain by 13 to 18% at one standard error, and the draws are repeated with every
 sigma one standard error higher. The noise is an estimate: ngspice has no periodic noise analysis, so the
@@ -194,10 +196,10 @@ model's codes for the sine bench's own 100 samples at tt are compared with the t
 "Model against the near-Nyquist sine" (`make model-sine CORNER=tt`, doc/records), made on an earlier circuit
 (88ff492).
 
-The two 200-draw figures come from `make mismatch200` (commit 9617704) and `make mismatch200-comparator`
-(commit e0c771f), recorded in doc/records, with the array simulated from its schematic, since the
-extraction adds capacitance only and no .dc figure sees it. Both were made before the folder pairs went to
-8/0.5, the latch pair to 8/0.5 and the ring to its corrected units, and were not run again.
+The 200-draw figures come from `make mismatch200` on dd0aca8 (the record "Mismatch, 200 draws at tt"), with
+the array simulated from its schematic, since the extraction adds capacitance only and no .dc figure sees
+it. After the amplifiers the transitions draw 0.107 LSB rms in t5 .. t59 and 0.106 to 0.125 LSB at t1, t2, t62
+and t63 there.
 
 The drawn blocks' rows come from their own configurations, `interp_ring.toml` and `folder.toml`, each a .dc
 run of the converter's chain (`transfer`) with that block extracted and every other block from its
@@ -211,26 +213,39 @@ the 16 amplifiers as load, held to 90% of the schematic folder's 231.0 MHz at sl
 ## SNDR over mismatch
 
 The converter has no trim, so the SNDR over the kit's mismatch is that of the transistors' own draws. The
-`sndr` record was run at slow_cold on eight fixed seeds (`make sndr-draws` on 3821314, the record
-"Transistor SNDR over mismatch at slow_cold"), where the slope at the flattest crossing is lowest. The
-first four seeds are held in CI at 34 dB each, the specification's limit, and at 35 dB as a stretch row.
+`sndr` record and the slow record `sndr_slow` (13 cycles in 256 clocks, 2.54 MHz, the same amplitude) were run
+at slow_cold, where the slope at the flattest crossing is lowest, on eight fixed seeds (`make sndr-draws` on 2eed37e,
+the record "Transistor SNDR over mismatch at slow_cold"). The first four seeds of the near-Nyquist record are held
+in CI at 34 dB each, the specification's limit, and at 35 dB as a stretch row.
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | 34.52 | 35.87 | 35.38 | 35.00 | 35.49 | 35.97 | 36.61 | 35.78 |
-| SFDR (dB) | 39.86 | 44.79 | 40.83 | 40.30 | 43.41 | 45.66 | 46.06 | 44.00 |
+| SNDR at 24.80 MHz (dB) | 34.52 | 35.87 | 35.38 | 35.00 | 35.49 | 35.97 | 36.61 | 35.78 |
+| SFDR at 24.80 MHz (dB) | 39.86 | 44.79 | 40.83 | 40.30 | 43.41 | 45.66 | 46.06 | 44.00 |
+| SNDR at 2.54 MHz (dB) | 36.87 | 36.43 | 36.73 | 36.55 | 36.32 | 36.89 | 36.33 | 36.71 |
 
-| figure at slow_cold | transistors, 8 seeds | model, 200 draws |
+| figure at slow_cold | transistors, 8 seeds | model, 200 draws without noise |
 |---|---|---|
-| mean SNDR (dB) | 35.58 | 35.83 |
-| spread, one standard deviation (dB) | 0.64 | 0.24 |
-| lowest SNDR (dB) | 34.52 | 35.25 (34.95 with every sigma one standard error higher) |
+| 24.80 MHz: mean SNDR (dB) | 35.58 | 35.88 |
+| 24.80 MHz: spread, one standard deviation (dB) | 0.64 | 0.26 |
+| 2.54 MHz: mean SNDR (dB) | 36.60 | 36.87 |
+| 2.54 MHz: spread (dB) | 0.23 | 0.23 |
 
-Welch's test does not separate the two means (p = 0.30), and eight seeds can show a difference of 0.53 dB
-at 5%. The model's spread is less than half the transistors' (F test, p = 2e-7), so the model's lowest draw
-reads high. Without mismatch the same record reads 36.01 dB at slow_cold. Before the two-stage comparator six seeds of the same record read 33.75 to 35.56 dB (mean 34.35),
-and the comparator's offset was 2.43 mV at the ring, where it is now 1.46 mV (the model's comparator deck in
-the same run, 16 comparators, 0.46 mV of it the latch's).
+Without mismatch the records read 36.01 and 37.21 dB. On the slow record the model's draws spread as the
+transistors' do, and their mean sits 0.26 dB high, as the model's run without mismatch does. Near Nyquist the
+transistors spread 2.5 times as much (F test, p = 3e-6), while Welch's test does not separate the means
+(p = 0.22). The cause is in the record "SNDR cost of mismatch at slow_cold": at -0.03 dBFS the input passes t1
+and t63 at its peaks by only 0.15 to 0.4 LSB after the front end's loss, and the transistors draw those two
+transitions wider than the others (0.17 against 0.11 LSB rms after the amplifiers, seeds 1 to 8), so their
+draw decides whether whole groups of peak samples read the end codes. The model passes t1 and t63 by about
+0.8 LSB and draws every transition alike, so its lowest draw reads high. On seeds 1, 4 and 7 the comparators'
+mismatch costs about as much as the front end's, and the latches' own little. The model's row over 200
+draws with noise (`model_draws_sndr`, 35.25 dB at slow_cold) is therefore optimistic near Nyquist; the
+transistor rows on fixed seeds are the ones that hold the specification's 34 dB over mismatch.
+
+Before the two-stage comparator six seeds of the near-Nyquist record read 33.75 to 35.56 dB (mean 34.35),
+and the comparator's offset was 2.43 mV at the ring, where it is now 1.46 mV (the model's comparator deck,
+16 comparators, 0.46 mV of it the latch's).
 
 ## Not met and open
 
@@ -241,10 +256,9 @@ From `signoff/pending`, which CI prints:
 | near-Nyquist goal, 36 dB SNDR and 44 dB SFDR at every corner | SFDR 42.39 dB at slow_cold and 43.30 dB at fast_hot | the SNDR goal is met at every corner; the transistor SFDR stretch row holds the same 44 dB and gates nothing |
 | fine comparators' offset, goal 1.17 mV at the ring at slow_cold | 1.46 mV (16 comparators, model deck) | five attempts recorded; more gain or area costs bandwidth at the averaging node or current |
 | every transistor draw of the eight-seed record at 35 dB or more | lowest 34.52 dB (seed 1), seed 4 at 35.00 dB | the stretch row on seeds 1 to 4 misses on the same two seeds |
-| model's draws against the transistors' | spread 0.24 dB against 0.64 dB | the means agree; the mismatch terms that the model lacks were not found |
-| each block's share of the cost of mismatch | | the seed-4 diagnosis did not finish |
+| model's draws against the transistors' near Nyquist | spread 0.26 dB against 0.64 dB | cause found: the end transitions' small margin at the input's peaks and their wider draws, which the model lacks; no model term that closes it has been found |
+| fine amplifier array and latch drawn | | not built; the lock's limits for both are copied |
 | power stretch row, 6 mW at tt | 7.03 mW | the two-stage comparator's current |
-| 200-draw records | | not made again since the 8/0.5 pairs, the corrected ring and the two-stage comparator |
 | folder bandwidth against the architecture's 500 MHz budget | 231.8, 213.9 and 249.5 MHz drawn | the folder output with the converter's load; the near-Nyquist figures that it sets are judged on the sndr bench |
 | CI wall time | 45 minutes on a5338ef, 55 minutes on 58afca4 | against the 30 minutes that the specification aims at |
 | label of the rows that hold the extracted blocks | | tool: signoff labels the rows of static, ramp, sine, sndr and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array, the folders and the ring from their Magic extractions, as each run's netlist states in its first lines; this datasheet names them extracted-block figures on that evidence |

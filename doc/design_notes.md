@@ -182,8 +182,11 @@ Over 200 draws at tt (`make mismatch200` at 9617704, schematic array) the 63 tra
 specification's 0.5. That run was also the first 200-draw run of the comparator bench, and it read two draws
 at -10.5 mV, because those latches powered up with their output high and the bench took the power-up edge
 as the first decision. The bench now searches for the rise after the first clock, and gives the coarse latch
-a range of 80 mV, since its 200-draw sigma is 10 mV (`make mismatch200-comparator` at e0c771f). The record
-of that first run is kept beside the corrected comparator run.
+a range of 80 mV, since its 200-draw sigma is 10 mV (`make mismatch200-comparator` at e0c771f, whose record
+is kept). On the present circuit (`make mismatch200` on dd0aca8, whose record replaces that of 9617704) the
+63 sigmas at the ring lie between 0.068 and 0.084 LSB (t36), 0.107 LSB rms after the amplifiers with 0.125 at
+t63, and the two-stage comparator's offset reads 1.11 mV over the 200 draws. `make mismatch200` now holds
+the comparator's 200 draws too, so the separate comparator target is gone.
 
 ## Drawn array and .dc convergence
 The first layout drew each 32/1 input device as one two-finger device. Magic extracted half of those fingers
@@ -548,8 +551,9 @@ first in the deck.
 ### Model's draws against the transistors'
 The eight-seed record at slow_cold reads a mean of 35.58 dB and a spread of 0.64 dB, the model's 200 draws
 35.83 and 0.24 dB (`make sndr-draws` on 3821314). Welch's test does not separate the means (p = 0.30), and
-eight seeds could show a difference of 0.53 dB. The spreads differ (F test, p = 2e-7), and the next section
-finds why.
+eight seeds could show a difference of 0.53 dB. The spreads differ (F test, p = 2e-7). Drawn on the sndr
+bench's own 256 clocks and without noise, as `make sndr-draws` now draws them (2eed37e), the model reads 35.88
+and 0.26 dB (F test, p = 3e-6), and the next section finds why.
 
 ## SNDR over mismatch: where the transistors lose it
 The runs are in the record "SNDR cost of mismatch at slow_cold" (seeds 1, 4 and 7, with block groups
@@ -563,22 +567,28 @@ the latches' own draws little of any seed's.
 
 The spread near Nyquist comes from t1 and t63. At -0.03 dBFS the input turns about 1.2 LSB beyond them, and
 after the front end's loss at the peaks the fine signal after the amplifiers gets past its crossing by only
-13 to 35 mV where its .dc sweep gives about 105 mV, about 0.15 to 0.4 LSB (seed 4's t63, moved 0.39 LSB out,
-is not passed at all). A draw of t1 or t63 therefore decides whether whole groups of peak samples read the
+13 to 35 mV where its .dc sweep gives 100 to 118 mV at about 87 mV a LSB, so by 0.15 to 0.4 LSB (seed 4's
+t63, moved 0.39 LSB out, is not passed at all). A draw of t1 or t63 therefore decides whether whole groups of peak samples read the
 end codes, and those two transitions carry more mismatch than the rest: 0.17 LSB rms after the amplifiers at
-t1, t2, t62 and t63 against 0.11 in t5 .. t59 (seeds 1 to 8), in both the front end and the stages. Near the
-ends a first stage's neighbours on one side lie beyond full scale, where their fine signals no longer fold,
-so the averaging there spreads its offset over fewer stages.
+t1, t2, t62 and t63 against 0.11 in t5 .. t59 (seeds 1 to 8), in both the front end and the stages. At tt
+the 200 draws of `make mismatch200` (dd0aca8) read 0.106 to 0.125 LSB at the same four and 0.107 in the
+middle, so the ends draw wider at slow_cold, or the 32 end values of eight seeds (an rms uncertain by about
+a quarter) read high. Why the ends draw wider was not isolated. One candidate for the stages is that a first stage near an end has
+neighbours beyond full scale, whose fine signals no longer fold, so the averaging there has fewer stages to
+spread its offset over.
 
 The model misses both. It represents the loss at the peaks by each transition's rising and falling crossing
-delays, which the delay deck cannot time where the input turns within an LSB of a transition, and which leave
-the model's record passing t1 and t63 by about 0.8 LSB. It draws the comparators' offsets from the cyclic
+delays, and at t1 and t63, where the input turns within about an LSB, the two delays leave the model's record
+passing them by about 0.8 LSB. It draws the comparators' offsets from the cyclic
 pattern of mid-range, equal at every transition. Fed with a seed's own transitions after the amplifiers, it
 misses seed 1 by 1.2 dB near Nyquist with the nominal delays, and seed 4 by 0.9 dB with the seed's own
-delays, so the 0.3 dB that it should hold for a diagnosed seed is not met. The remedy is a term for the end
-transitions: their loss at the peaks measured from the delay deck's fine signals at the input's peaks, as
-`quefold.delay.peak_overdrive` reads it, in place of their two delays, and their offsets from a comparator
-pattern of the ends of the range. Neither is built, and `signoff/pending` lists the difference.
+delays, so the 0.3 dB that it should hold for a diagnosed seed is not met. Two terms for the end transitions were
+tried on the draws in scratch runs that were not kept: t1 and t63 passed only beyond their loss at the
+peaks (0.96 LSB, from the delay deck's fine signals as `quefold.delay.peak_overdrive` reads them, scaled to
+each record's frequency as one pole would), and 0.157 LSB more sigma at the four end transitions. Together
+they raised the near-Nyquist spread from 0.26 to 0.41 dB but the slow record's from 0.23 to 0.32 dB, so they
+do not reproduce the transistors, and neither was built into the model. `signoff/pending` lists the
+difference.
 
 ### Offset deck in the converter
 The first diagnosis measured the 16 comparators' offsets in the converter with ideal sources at their
@@ -601,9 +611,6 @@ minutes at slow_cold) and quietens the latches in the transient runs that it com
   stepping and many Newton iterations, while the same sweep with NB held by a fixed source converges in a
   few. The bias loop is the cause. With six sndr records and the closing-resistor fault's model runs, CI on
   a5338ef took 45 minutes against the 30 that it aims at.
-- The 200-draw records (`make mismatch200` and `make mismatch200-comparator`) were made before the folder
-  pairs and the latch pair went to 8/0.5, the ring to its corrected units and the comparator to two stages,
-  and have not been run again.
 - The folder output's bandwidth with the converter's load misses the architecture's 500 MHz budget (the
   section on the folder drawn), and `signoff/pending` lists it.
 - The model's worst of 200 draws reads 35.25 dB at slow_cold, and 34.95 dB with every sigma one standard

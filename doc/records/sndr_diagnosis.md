@@ -75,7 +75,9 @@ t63) and in the middle (t5 .. t59). "Stages" is the shift after the amplifiers l
 Seeds 1, 4 and 7 alone with the front end drawn read 0.091 and 0.074 after the amplifiers, and with the
 comparators drawn 0.115 and 0.089. The model's 200 draws at the same corner (preamps, folder pairs, ladder and
 comparators from the pooled sigmas) move the same transitions by 0.133 LSB at the ends and 0.131 in the
-middle, comparators' offsets included.
+middle, comparators' offsets included. At tt the 200 draws of `make mismatch200` on dd0aca8 read 0.106 to
+0.125 LSB at the four end transitions after the amplifiers and 0.107 LSB rms in the middle, so the wider ends
+belong to slow_cold or to the eight seeds' chance (32 end values hold an rms to about a quarter).
 
 ## The model fed with each draw
 
@@ -119,8 +121,8 @@ peaks, and not at all at seed 4's t63, where the model still has 0.39 LSB.
 | 24.80 MHz | 34.52, 35.87, 35.38, 35.00, 35.49, 35.97, 36.61, 35.78 | 35.58, 0.64 | 35.88, 0.26 | 0.22, 3e-6 |
 | 2.54 MHz | 36.87, 36.43, 36.73, 36.55, 36.32, 36.89, 36.33, 36.71 | 36.60, 0.23 | 36.87, 0.23 | 0.014, 0.87 |
 
-The 24.80 MHz seeds are those of the record "Transistor SNDR over mismatch at slow_cold" on 3821314, whose
-cells are these. The model draws with `python3 -m quefold.draws MODEL CYCLES SEEDS`.
+`make sndr-draws` on 2eed37e (the record "Transistor SNDR over mismatch at slow_cold") repeats both rows to
+the digit. The model draws with `python3 -m quefold.draws MODEL CYCLES SEEDS`.
 
 ## Result
 
@@ -130,5 +132,7 @@ passes t1 and t63 at its peaks by only 0.15 to 0.4 LSB after the front end's los
 transitions decides whether whole groups of peak samples read the end codes. Their draws are also larger than
 the middle's (0.17 against 0.11 LSB rms after the amplifiers). The model takes each transition's loss at the
 peaks from two crossing delays, which passes t1 and t63 by about 0.8 LSB, and draws every transition alike,
-so its draws hardly move the end codes: 0.2 LSB more at its four end transitions moved its near-Nyquist
-spread only from 0.25 to 0.29 dB (a scratch run of the draws, not kept).
+so its draws hardly move the end codes. In scratch runs of the draws that were not kept, 0.2 LSB more sigma
+at the four end transitions moved the near-Nyquist spread only from 0.25 to 0.29 dB, and t1 and t63 passed
+only beyond a loss of 0.96 LSB at the peaks together with 0.157 LSB more end sigma raised it to 0.41 dB, but
+the slow record's to 0.32 dB. Neither term reproduces the transistors on both records.
