@@ -44,8 +44,9 @@ binary.
 ## Results
 
 The figures below come from `signoff run` on all four configurations as `.ci/run` runs them (`make signoff`),
-on commit a5338ef in a fresh clone with an empty HOME, on 2026-12-23 (the whole of `.ci/run` took 45
-minutes on 8 cores). Every configuration ended SIGNOFF PASS, and every row of the specification and of the
+on commit 9aadfe5 in a fresh clone with ../shared beside it and an empty HOME, on 2026-12-24 (the whole of
+`.ci/run` took 50 minutes on 8 cores). Every figure is the same as in the run of a5338ef, whose cells these
+are. Every configuration ended SIGNOFF PASS, and every row of the specification and of the
 project was met at its corners; the stretch rows that missed are named below. The six planted faults were
 caught: the bias without its start-up branch, an averaging resistor wired to the wrong neighbour in the
 array's layout, a fold index that wraps in the encoder, a closing resistor equal to the averaging one (which
@@ -102,10 +103,16 @@ fitted from block decks of the same run, or the encoder's RTL and routed netlist
 The transistor SNDR and SFDR come from the `sndr` bench, 127 cycles in 256 clocks at -0.03 dBFS on the whole
 converter with the encoder, without noise. Its rows without mismatch are held at tt and slow_cold, and the
 fast_hot figures come from `signoff sim signoff/quefold.toml sndr --corner fast_hot` on the cells of 3821314,
-the same as a5338ef's, and are recorded, not held. The rows over mismatch hold four fixed seeds at slow_cold,
-where the ring's slope is flattest. Eight seeds (`make sndr-draws` on 3821314, the record "Transistor SNDR
-over mismatch at slow_cold") read a mean of 35.58 dB, a spread of 0.64 dB and a lowest draw of 34.52 dB,
-where the model's 200 draws read 35.83 dB, 0.24 dB and 35.25 dB. Before the two-stage comparator, six seeds
+the same as 9aadfe5's, and are recorded, not held. The rows over mismatch hold four fixed seeds at slow_cold,
+where the ring's slope is flattest. Eight seeds (`make sndr-draws` on 2eed37e, the record "Transistor SNDR
+over mismatch at slow_cold") read a mean of 35.58 dB, a spread of 0.64 dB and a lowest draw of 34.52 dB near
+Nyquist, and 36.60 and 0.23 dB on a slow record of 13 cycles (2.54 MHz). The model's 200 draws on the same
+256 clocks without noise read 35.88 and 0.26 dB near Nyquist and 36.87 and 0.23 dB on the slow record, so the
+model reproduces the transistors' spread on the slow record but not near Nyquist. The record "SNDR cost of
+mismatch at slow_cold" finds the cause: near Nyquist the input passes the end transitions t1 and t63 at its
+peaks by only 0.15 to 0.4 LSB after the front end's loss, so their draw decides whole groups of peak codes,
+while the model passes them by about 0.8 LSB. The same record splits the cost between the front end and the
+comparators, which share it, and the latches, which take little. Before the two-stage comparator, six seeds
 of the same record read 33.75 to 35.56 dB and the record without mismatch 36.47, 35.75 and 36.28 dB. Stretch
 rows missed in this run: power at 6 mW (7.03 mW), the transistors' SFDR at slow_cold, the draws at 35 dB on
 seeds 1 and 4, and the comparators' offset goal of 1.17 mV at slow_cold; `signoff/pending` lists them with

@@ -63,7 +63,7 @@ The front-end delays are the model bench's delay deck: the mean of the rising an
 each transition, at the record's amplitude, read at the latch drivers' outputs in the 5 ns before a rising
 clock edge. The decision times are the latch offset bench's `decision_ns`, from the start of a 100 ps clock
 edge driven through 50 ohm to the fine latch's output at half the supply. Both come from the `signoff run` on
-a5338ef named under Characteristics.
+9aadfe5 named under Characteristics.
 
 ## Transfer function
 
@@ -77,7 +77,8 @@ tolerates a coarse error of up to 7 LSB, and is carried as a signed value until 
 ## Characteristics
 
 Every figure below comes from one `signoff run` of the four configurations (`make signoff`, as `.ci/run` runs
-it) on commit a5338ef in a fresh clone with an empty HOME, on 2026-12-23, unless its row names a record. Every
+it) on commit 9aadfe5 in a fresh clone with an empty HOME and ../shared beside it, on 2026-12-24, unless its
+row names a record. Every
 configuration ended SIGNOFF PASS, and the six planted faults were caught. The corners are tt (1.80 V, 27 C),
 slow_cold (ss, 1.71 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.89 V, 125 C, low resistance
 and capacitance).
@@ -173,7 +174,7 @@ its 100 codes beside that of the ideal quantizer of the same samples.
 The transistor SNDR record (`sndr`) is 127 cycles in 256 clocks (24.80 MHz) at -0.03 dBFS through 50 ohm on
 the whole converter with the encoder, without mismatch or noise, and its SNDR counts every bin but DC. Its
 rows are held at tt and slow_cold; the fast_hot figures come from `signoff sim signoff/quefold.toml sndr
---corner fast_hot` on the cells of 3821314, which a5338ef keeps. With the plain ring and the folders and ring from their
+--corner fast_hot` on the cells of 3821314, which 9aadfe5 keeps. With the plain ring and the folders and ring from their
 schematics, the same record read 36.14, 35.79 and 36.16 dB of SNDR (the record "Corrected interpolation ring
 against the plain one"). On this circuit the error model reads 37.03 dB of SNDR and 47.11 dB of SFDR at tt,
 and 36.26 and 42.37 dB at slow_cold, on the transistors' own record, against their 36.54 and 44.72 dB and
@@ -260,7 +261,7 @@ From `signoff/pending`, which CI prints:
 | fine amplifier array and latch drawn | | not built; the lock's limits for both are copied |
 | power stretch row, 6 mW at tt | 7.03 mW | the two-stage comparator's current |
 | folder bandwidth against the architecture's 500 MHz budget | 231.8, 213.9 and 249.5 MHz drawn | the folder output with the converter's load; the near-Nyquist figures that it sets are judged on the sndr bench |
-| CI wall time | 45 minutes on a5338ef, 55 minutes on 58afca4 | against the 30 minutes that the specification aims at |
+| CI wall time | 50 minutes on 9aadfe5 | against the 30 minutes that the specification aims at |
 | label of the rows that hold the extracted blocks | | tool: signoff labels the rows of static, ramp, sine, sndr and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array, the folders and the ring from their Magic extractions, as each run's netlist states in its first lines; this datasheet names them extracted-block figures on that evidence |
 
 Every row of the specification was met at every corner that it names. The preamp array, the folders and
