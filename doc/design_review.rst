@@ -140,7 +140,7 @@ its own short decks.
        near-Nyquist fix had slowed the fine path. Without it ``sine`` read codes two folds wrong at tt and
        slow_cold.
      - ``sine`` at every corner; coarse latch offset 10.0 mV sigma over 200 draws at tt against its 20 mV
-       budget (``make mismatch200-comparator``)
+       budget (``make mismatch200-comparator`` at e0c771f, whose record is kept)
    * - 16
      - The amplifier lifts the latch's input common mode from about 1.35 V to 1.59 to 1.68 V, which raises
        the latch's own offset by about 1.35 times.
