@@ -37,9 +37,14 @@ OFFSETS = np.arange(-1e-9, 1e-9 + 1e-12, 10e-12)
 RECORDS = {"nyquist": ("sndr", post.SNDR_RECORD), "slow": ("sndr_slow", post.SLOW_RECORD)}
 
 
+def amplified_sweep(folder):
+    """The levels deck's sweep and its 16 fine signals after the amplifiers."""
+    return post.fine_table(Path(folder) / "static_amp.txt", post.AMPLIFIED)
+
+
 def measured_levels(folder):
     """t_1 .. t_63 (V) after the amplifiers, from one run of the levels deck."""
-    return transitions.transitions(*post.fine_table(Path(folder) / "static_amp.txt", post.AMPLIFIED))
+    return transitions.transitions(*amplified_sweep(folder))
 
 
 def own_delays(folder, levels, vdd):
@@ -105,8 +110,12 @@ def compare(model_folder, nominal, seeds, vdd):
     figures = {"offset_ps": offset * 1e12}
 
     for folder in [nominal, *map(Path, seeds)]:
-        levels = measured_levels(folder / "levels")
-        mine = own_delays(folder / "delay", levels, vdd) if (folder / "delay").is_dir() else None
+        vd, amplified = amplified_sweep(folder / "levels")
+        levels = transitions.transitions(vd, amplified)
+        if folder == nominal:
+            mine = nominal_delays
+        else:
+            mine = own_delays(folder / "delay", levels, vdd) if (folder / "delay").is_dir() else None
         for record, (bench, length) in RECORDS.items():
             if not (folder / bench).is_dir():
                 continue
@@ -122,7 +131,6 @@ def compare(model_folder, nominal, seeds, vdd):
                 figures[f"{name}_model_own_delays_sndr_db"] = spectrum(codes, cycles)["sndr_db"]
                 figures[f"{name}_model_own_delays_differing_samples"] = int(np.count_nonzero(codes != output))
         if mine is not None:
-            vd, amplified = post.fine_table(folder / "levels" / "static_amp.txt", post.AMPLIFIED)
             for k in ENDS:
                 signal_index = transitions.crossing_of(k)[0]
                 dynamic, static = delay.peak_overdrive(folder / "delay" / "delay.txt", vd, amplified[signal_index], k)

@@ -145,3 +145,17 @@ def test_a_nominal_draw_without_its_delays_fails(tmp_path, ideal, delay_columns)
     nominal = write_draw(tmp_path / "nominal", ideal, delay_columns, delay=False)
     with pytest.raises(MeasurementError, match="no such table"):
         model_levels.compare(tmp_path, nominal, [], VDD)
+
+
+@pytest.mark.parametrize("k", [1, 63])
+def test_end_margin_of_equal_and_split_delays(k):
+    levels = IDEAL.copy()
+    same = (np.full(63, 2e-9), np.full(63, 2e-9))
+    assert model_levels.end_margin_lsb(levels, same, k, amplitude=0.5, frequency=25e6) == pytest.approx(
+        (0.5 - abs(levels[k - 1])) / LSB, abs=1e-9)
+    # a gap of a third of the period leaves the input cos(pi / 3) = 0.5 of its amplitude at both delays
+    split = (np.full(63, 2e-9), np.full(63, 2e-9 + 1 / 3 / 25e6))
+    assert model_levels.end_margin_lsb(levels, split, k, amplitude=0.5, frequency=25e6) == pytest.approx(
+        (0.25 - abs(levels[k - 1])) / LSB, abs=1e-9)
+    assert model_levels.end_margin_lsb(levels, split[::-1], k, amplitude=0.5, frequency=25e6) == pytest.approx(
+        (0.25 - abs(levels[k - 1])) / LSB, abs=1e-9)
