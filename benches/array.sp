@@ -14,7 +14,7 @@ rinn inn VINN 50
 
 xladder VREFP VREFN T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23
 + T24 T25 T26 T27 T28 T29 T30 T31 0 ladder
-xbias nb vdd 0 bias
+xbias nb 0 vdd 0 bias
 
 * the folder inputs are gates, so in dc the outputs carry no load
 xdut VINP VINN VREFN T02 T04 T06 T08 T10 T12 T14 T16 T18 T20 T22 T24 T26 T28 T30 VREFP

@@ -8,7 +8,7 @@ quefold folder bandwidth, pair 0 of folder 0 driven, with the ring and the fine 
 .include ../cells/fine_amp_array.spice
 
 vdd vdd 0 {vdd}
-xbias nb vdd 0 bias
+xbias nb 0 vdd 0 bias
 
 * the array's output common mode, from a balanced preamp at the ladder's midpoint. At tt it reads
 * about VDD - 0.33 V, as the model bench's array sweep does (1.472 V, the mean of (OP7 + ON7) / 2).

@@ -17,7 +17,8 @@ vinn inn 0 pwl(0 1.2 95n 1.2 96n 1.18125 105n 1.18125 1065n 1.1625 2025n 1.18125
 rinp inp VINP 50
 rinn inn VINN 50
 
-xdut VINP VINN VREFP VREFN CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 vdd 0 quefold
+vpd PD 0 0
+xdut VINP VINN VREFP VREFN CLK PD F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 vdd 0 quefold
 
 .options klu
 

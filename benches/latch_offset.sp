@@ -3,7 +3,7 @@ quefold comparator offset from a slow ramp at the ring's common mode
 
 * bias, and a folder with balanced inputs that sets the ring's common mode at this corner
 vdd vdd 0 {vdd}
-xbias nb vdd 0 bias
+xbias nb 0 vdd 0 bias
 vgate gate 0 {vdd - 0.3}
 xfolder gate gate gate gate gate gate gate gate gate gate fp fn nb vdd 0 folder
 

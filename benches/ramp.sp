@@ -14,7 +14,8 @@ vinn inn 0 pwl(0 1.475 60n 1.475 1660n 0.925 1760n 0.925)
 rinp inp VINP 50
 rinn inn VINN 50
 
-xdut VINP VINN VREFP VREFN CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 vdd 0 quefold
+vpd PD 0 0
+xdut VINP VINN VREFP VREFN CLK PD F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 vdd 0 quefold
 
 * klu, with the 200 ps step limit below, halves the time against the default solver at 50 ps
 .options klu
@@ -26,7 +27,7 @@ save v(VINP) v(VINN) v(CLK)
 tran 200p 1760n
 let vd = v(VINP) - v(VINN)
 let clk = v(CLK)
-eprvcd encoder_d0 encoder_d1 encoder_d2 encoder_d3 encoder_d4 encoder_d5 > ramp.vcd
+eprvcd encoder_d0 encoder_d1 encoder_d2 encoder_d3 encoder_d4 encoder_d5 encoder_ovr encoder_ready > ramp.vcd
 wrdata ramp.txt vd clk
 .endc
 

@@ -10,7 +10,7 @@ quefold interpolation ring delay spread with the four folders in quadrature and 
 
 * folders with balanced inputs at the array's output common mode. The model bench's array run at tt
 * reads (OP7 + ON7) / 2 = 1.472 V over its whole sweep, 0.33 V under VDD
-xbias nb vdd 0 bias
+xbias nb 0 vdd 0 bias
 vlevel cp 0 {vdd - 0.33}
 xfold0 cp cp cp cp cp cp cp cp cp cp n00 n16 nb vdd 0 folder
 xfold1 cp cp cp cp cp cp cp cp cp cp n04 n20 nb vdd 0 folder

@@ -14,7 +14,8 @@ vinn inn 0 sin(1.2 -0.24913802 2.5390625meg)
 rinp inp VINP 50
 rinn inn VINN 50
 
-xdut VINP VINN VREFP VREFN CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 vdd 0 quefold
+vpd PD 0 0
+xdut VINP VINN VREFP VREFN CLK PD F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 vdd 0 quefold
 
 .options klu
 

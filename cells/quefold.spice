@@ -6,12 +6,12 @@
 *   fine signal j    N(j) against N(j+16), latch output Fj, crossings at t_k with (k - 4) mod 16 = j
 *   coarse latch k   VINP/VINN against T08/T24, T16/T16, T24/T08, outputs C0 C1 C2 at t16, t32, t48
 .subckt quefold_analog VINP VINN VREFP VREFN N00 N01 N02 N03 N04 N05 N06 N07 N08 N09 N10 N11 N12 N13 N14 N15
-+ N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 T08 T16 T24 NB VDD VSS
++ N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 T08 T16 T24 NB PD VDD VSS
 
 * references and bias
 xladder VREFP VREFN T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23
 + T24 T25 T26 T27 T28 T29 T30 T31 VSS ladder
-xbias NB VDD VSS bias
+xbias NB PD VDD VSS bias
 * wires between blocks, 0.15 fF/um as extracted on the array's tap tracks, lengths from the floorplan in
 * the design notes
 * bias to the folders and fine amplifiers, 700 um
@@ -99,10 +99,10 @@ xring N00 N01 N02 N03 N04 N05 N06 N07 N08 N09 N10 N11 N12 N13 N14 N15
 
 .ends
 
-.subckt quefold VINP VINN VREFP VREFN CLK F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 VDD VSS
+.subckt quefold VINP VINN VREFP VREFN CLK PD F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 VDD VSS
 
 xanalog VINP VINN VREFP VREFN N00 N01 N02 N03 N04 N05 N06 N07 N08 N09 N10 N11 N12 N13 N14 N15
-+ N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 T08 T16 T24 NB VDD VSS quefold_analog
++ N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 T08 T16 T24 NB PD VDD VSS quefold_analog
 
 * ring nodes down to the fine amplifiers under them, 20 um each
 cwire_n00 N00 VSS 3f
@@ -142,7 +142,7 @@ cwire_n31 N31 VSS 3f
 xlatches N00 N01 N02 N03 N04 N05 N06 N07 N08 N09 N10 N11 N12 N13 N14 N15
 + N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31
 + VINP VINN T08 T24 T16 T16 T24 T08 CLK
-+ F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 NB VDD VSS latch_array
++ F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 NB PD VDD VSS latch_array
 
 * input from the array's pins on to the coarse latches, 610 um
 cwire_vinp VINP VSS 92f

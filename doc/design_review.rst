@@ -10,7 +10,8 @@ from one reading of the plan for that work and the drawn ring and folders that f
 finding that the transistors' mismatch draws read below the model's and one of them below 34 dB, rows 26 to
 28 come from one reading of the plan for the SNDR over mismatch, and rows 29 to 36 from one review of the
 two-stage comparator, which read its first attempt (second stage the same 16/0.5 amplifier) by hand and in
-its own short decks.
+its own short decks. Rows 37 to 42 cover the modes for the radar monitor path: the first three are the plan
+review's findings on power-down and the start-up bench, the rest the modes' own hazards.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +308,56 @@ its own short decks.
      - None in the benches: four seeds are the fewest that row 28 allows. The wall time is measured in a fresh
        clone on the final commit and listed in ``signoff/pending`` while it is over 30 minutes.
      - CI wall time
+   * - 37
+     - With the bias loop held off in power-down, the start-up branch's 0.2 uA pull-up lifts SU to VDD and
+       its feed device conducts from VDD into the held NG, about three times the 10 uA power-down budget.
+       On release the core climbs from the same pull-up, 0.69 to 1.22 us from a supply ramp, which alone
+       misses the 1 us wake-up at slow_cold.
+     - serious
+     - PD holds SU low with the loop. On release a 10/2 gate capacitor from PD's complement lifts SU at
+       once, and a 1/1 device on SU pulls PG down while SU is high, so every mirror starts at several times
+       its current and charges NB quickly. The ``pd_startup_hold`` fault (SU left free) fails the
+       power-down current row at 316 uA.
+     - ``powerdown_supply``, ``powerdown_supply_fast_hot``; ``bias_release`` and ``wakeup_time`` at every
+       corner; the ``pd_startup_hold`` fault
+   * - 38
+     - The power-down current row cannot see the logic, which runs in d_cosim and draws nothing in the
+       transient, while its clock keeps running for READY. About 35 flops and their clock tree at 50 MHz
+       would draw 10 to 15 uA on their own.
+     - serious
+     - A latch-based clock gate stops every register's clock two clocks after PD rises. Only the two PD
+       synchroniser flops keep the free-running clock, and READY's counter is cleared by PD. The flow
+       prints the logic's power with PD high from its own power report.
+     - ``flow_pd_power``
+   * - 39
+     - The start-up bench loaded NB with 20 folder tails of 16/1 where the folders carry 80 (four a pair),
+       about 5 to 8 pF less than the converter's NB, so a release sized there would pass on the bench and
+       miss on the converter.
+     - serious
+     - The start-up bench carries the 80 folder tail devices in their series-parallel pairs, and the
+       release is sized against that load. The wake-up bench checks it on the whole converter.
+     - ``bias_startup``, ``bias_release``; ``wakeup_time``
+   * - 40
+     - An operating point taken with PD high can leave the SR latches at their balance point, where their
+       output inverters conduct, and a failed operating point falls back to a transient silently. The
+       power-down current would then read the crowbar current of undecided latches.
+     - serious
+     - The power-down bench converts for five clocks with PD low, so that every latch decides, then raises
+       PD and reads the current 2.9 us later from the transient. It prints how many latch outputs sit more
+       than 0.2 V from either rail.
+     - ``powerdown_latches_held`` at every corner
+   * - 41
+     - READY counted from a wake-up measured at tt would rise before the codes are valid at slow_cold, where
+       the bias and the front end take longest.
+     - serious
+     - READY's count is set from the slowest corner's wake-up with a margin of about two, and the wake-up
+       bench counts the samples on which READY is high before the codes stay within 1 LSB.
+     - ``wakeup_ready_early`` and ``wakeup_time`` at every corner
+   * - 42
+     - Beyond full scale the edge fine bit (fine signal 12 at t0 and t64) and, at 150%, fine signals 14 and
+       10 sit near 0 mV and decide at random, so an OVR taken from the fine code alone would flicker.
+     - serious
+     - OVR comes from the signed code before the clamp, whose fold index is signed and corrected by the fine
+       parity, so it reads the same whichever way those bits fall. The testbench applies the edge bit both
+       ways beyond both ends, and the ``ovr_under`` fault (OVR only above full scale) fails it.
+     - ``encoder_bench``; ``overload_flag`` at every corner; ``ramp_flag``; the ``ovr_under`` fault

@@ -70,6 +70,54 @@ def over_range_errors(codes, level):
     return int(np.sum((level >= HALF_RANGE) & (codes != CODES - 1)) + np.sum((level < -HALF_RANGE) & (codes != 0)))
 
 
+def ovr_errors(ovr, level):
+    """Samples whose over-range flag is wrong more than 1 LSB from either end of full scale: beyond +-33 LSB it
+    must read 1, within +-31 LSB it must read 0, and between them either is right."""
+    ovr, level = np.asarray(ovr), np.asarray(level, float)
+    if ovr.shape != level.shape:
+        raise MeasurementError(f"{ovr.size} flags against {level.size} samples")
+    beyond = np.abs(level) > HALF_RANGE + LSB
+    inside = np.abs(level) <= HALF_RANGE - LSB
+    return int(np.sum(beyond & (ovr != 1)) + np.sum(inside & (ovr != 0)))
+
+
+def returns(level):
+    """Returns into range from beyond full scale, as (index of the first sample in range, end), the end being 1
+    from above and -1 from below."""
+    level = np.asarray(level, float)
+    side = np.where(level >= HALF_RANGE, 1, np.where(level <= -HALF_RANGE, -1, 0))
+    found = np.nonzero((side[:-1] != 0) & (side[1:] == 0))[0] + 1
+    return [(int(index), int(side[index - 1])) for index in found]
+
+
+def settled(level, recovering=2):
+    """In-range samples other than the first `recovering` ones after each return into range."""
+    keep = in_range(level)
+    for start, _ in returns(level):
+        keep[start:start + recovering] = False
+    return keep
+
+
+def recovery(level, output):
+    """Worst |code - ideal code| of the first and of the second sample after each return into range, over both
+    ends, and the number of returns at each end. An end without a return fails, as does a record that ends
+    before the second sample after its last return."""
+    level, output = np.asarray(level, float), np.asarray(output, int)
+    if level.shape != output.shape or level.ndim != 1:
+        raise MeasurementError("the levels and codes differ in shape")
+    found = returns(level)
+    counts = {end: sum(1 for _, side in found if side == end) for end in (1, -1)}
+    missing = [name for end, name in ((1, "above"), (-1, "below")) if not counts[end]]
+    if missing:
+        raise MeasurementError(f"no return into range from {' or '.join(missing)} full scale")
+    if found[-1][0] + 1 >= len(level):
+        raise MeasurementError("the record ends before the second sample after its last return")
+    error = np.abs(output - quantize(level))
+    return {"recovery_first_lsb": int(max(error[index] for index, _ in found)),
+            "recovery_second_lsb": int(max(error[index + 1] for index, _ in found)),
+            "returns_upper": counts[1], "returns_lower": counts[-1]}
+
+
 def missing_codes(codes):
     return sorted(set(range(CODES)) - set(int(code) for code in codes))
 

@@ -2,7 +2,8 @@
 
     python3 -m quefold.plots RUN_FOLDER OUTPUT_FOLDER
 
-RUN_FOLDER holds spec/static/CORNER/, spec/sine/tt/ and spec/model/CORNER/ as signoff leaves them.
+RUN_FOLDER holds spec/static/CORNER/, spec/sine/tt/, spec/model/CORNER/ and spec/wakeup/slow_cold/ as signoff leaves
+them.
 """
 
 import sys
@@ -14,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import CODES, LSB, MeasurementError, codes, model, post, spectrum, transitions
+from . import CODES, LSB, MeasurementError, codes, model, post, spectrum, transitions, waveforms, wakeup
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
@@ -83,6 +84,46 @@ def spectrum_plot(run, output):
     figure.savefig(output / "model_spectrum.png", dpi=80)
 
 
+def wakeup_plot(run, output, corner="slow_cold"):
+    """PD, the bias line, the codes against the delayed input, and READY through a release at one corner."""
+    folder = run / "spec" / "wakeup" / corner
+    vdd = post.supply(folder)
+    found = wakeup.figures(folder, vdd)
+    data = waveforms.read_table(folder / "wakeup.txt", ["time", "vd", "clk", "pd", "nb"])
+    vcd = waveforms.read_vcd(folder / "wakeup.vcd", [*post.BITS, wakeup.READY])
+    edges = post.rising_edges(data["time"], data["clk"], vdd / 2)
+    edges = edges[(edges >= post.DELAYS[-1]) & (edges + post.SAMPLE_AFTER_EDGE <= data["time"][-1])]
+    at = edges + post.SAMPLE_AFTER_EDGE
+    output_codes = codes.read_codes([vcd[bit] for bit in post.BITS], at)
+    ready = codes.read_codes([vcd[wakeup.READY]], at)
+    level = codes.sample(data["time"], data["vd"], at - found["delay_ns"] * 1e-9)
+    release = wakeup.falling_edge(data["time"], data["pd"], vdd / 2)
+
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True,
+                                                 gridspec_kw={"height_ratios": [1, 2, 1]})
+    time_us = (data["time"] - release) * 1e6
+    edge_us = (edges - release) * 1e6
+    top.plot(time_us, data["pd"], label="PD")
+    top.plot(time_us, data["nb"], label="NB")
+    top.set_ylabel("V")
+    top.legend(fontsize="small", loc="right")
+    middle.plot(edge_us, output_codes, "o", markersize=3, label="DOUT")
+    middle.plot(edge_us, codes.quantize(level), "x", markersize=3, label="ideal, delayed input")
+    middle.set_ylabel("code")
+    middle.legend(fontsize="small", loc="lower left")
+    bottom.step(edge_us, ready, where="post", label="READY")
+    bottom.set_ylim(-0.2, 1.2)
+    bottom.set_ylabel("READY")
+    bottom.set_xlabel("time from PD falling (us)")
+    for axis in (top, middle, bottom):
+        axis.axvline(found["wakeup_us"], color="grey", linestyle="--", linewidth=0.8)
+        axis.grid(alpha=0.3)
+    top.set_title(f"wake-up at {corner}: codes within 1 LSB after {found['wakeup_us']:.2f} us, "
+                  f"READY at {found['ready_us']:.2f} us", fontsize="medium")
+    figure.tight_layout()
+    figure.savefig(output / "wakeup.png", dpi=80)
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
@@ -92,6 +133,7 @@ def main(argv):
         linearity_plot(run, output)
         sine_plot(run, output)
         spectrum_plot(run, output)
+        wakeup_plot(run, output)
     except MeasurementError as error:
         print(f"error: plots: {error}", file=sys.stderr)
         return 1

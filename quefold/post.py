@@ -1,7 +1,7 @@
-"""Figures of the static, transfer, ramp, sine, sndr and hysteresis benches from the tables that their decks write in
-$SIGNOFF_DIR.
+"""Figures of the static, transfer, ramp, sine, sndr, hysteresis and overload benches from the tables that their
+decks write in $SIGNOFF_DIR.
 
-    python3 -m quefold.post static|transfer|ramp|sine|sndr|sndr_slow|hysteresis [FOLDER]
+    python3 -m quefold.post static|transfer|ramp|sine|sndr|sndr_slow|hysteresis|overload [FOLDER]
 
 sndr_slow reads the same tables as sndr, from the slow record of 13 cycles in 256 clocks.
 """
@@ -18,6 +18,7 @@ from . import FULL_SCALE, LSB, MeasurementError, codes, spectrum, transitions, w
 FINE = [f"f{j}" for j in range(transitions.FINE_SIGNALS)]
 AMPLIFIED = [f"a{j}" for j in range(transitions.FINE_SIGNALS)]
 BITS = [f"encoder_d{bit}" for bit in range(6)]
+FLAG = "encoder_ovr"
 SAMPLE_AFTER_EDGE = 5e-9
 DELAYS = np.arange(15e-9, 35e-9, 10e-12)
 FILL_CLOCKS = 4
@@ -93,12 +94,33 @@ def converted(folder, table, extra, vdd):
     return data, at, output
 
 
+def over_range_flag(folder, table, at):
+    return codes.read_codes([waveforms.read_vcd(folder / f"{table}.vcd", [FLAG])[FLAG]], at)
+
+
 def ramp(folder, vdd):
     data, at, output = converted(folder, "ramp", [], vdd)
     figures = codes.fitted_error(at, output, data["time"], data["vd"], DELAYS, select=codes.in_range)
     level = codes.sample(data["time"], data["vd"], at - figures["delay_ns"] * 1e-9)
     figures["over_range_errors"] = codes.over_range_errors(output, level)
+    figures["ovr_errors"] = codes.ovr_errors(over_range_flag(folder, "ramp", at), level)
     figures["missing_codes"] = len(codes.missing_codes(output))
+    figures["samples"] = len(at)
+    return figures
+
+
+def overload(folder, vdd):
+    """Codes and flag through a 150% sine. The delay is fitted without the first two samples after each return
+    into range, so that a slow recovery cannot pass for latency."""
+    data, at, output = converted(folder, "overload", [], vdd)
+    fit = codes.fitted_error(at, output, data["time"], data["vd"], DELAYS, select=codes.settled)
+    level = codes.sample(data["time"], data["vd"], at - fit["delay_ns"] * 1e-9)
+    inside = codes.in_range(level)
+    figures = {"delay_ns": fit["delay_ns"]}
+    figures["max_code_err_lsb"] = int(np.max(np.abs(output[inside] - codes.quantize(level[inside]))))
+    figures["over_range_errors"] = codes.over_range_errors(output, level)
+    figures["ovr_errors"] = codes.ovr_errors(over_range_flag(folder, "overload", at), level)
+    figures |= codes.recovery(level, output)
     figures["samples"] = len(at)
     return figures
 
@@ -190,7 +212,8 @@ def sine(folder, vdd):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("static", "transfer", "ramp", "sine", "sndr", "sndr_slow", "hysteresis"):
+    if len(argv) not in (2, 3) or argv[1] not in ("static", "transfer", "ramp", "sine", "sndr", "sndr_slow", "hysteresis",
+                                                  "overload"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
@@ -202,7 +225,7 @@ def main(argv):
         else:
             if "SIGNOFF_VDD" not in os.environ:
                 raise MeasurementError("SIGNOFF_VDD is not set, so the logic levels are unknown")
-            bench = {"ramp": ramp, "sine": sine, "sndr": sndr, "hysteresis": hysteresis,
+            bench = {"ramp": ramp, "sine": sine, "sndr": sndr, "hysteresis": hysteresis, "overload": overload,
                      "sndr_slow": lambda folder, vdd: sndr(folder, vdd, SLOW_RECORD)}[argv[1]]
             figures = bench(folder, float(os.environ["SIGNOFF_VDD"]))
     except MeasurementError as error:

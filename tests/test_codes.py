@@ -71,3 +71,90 @@ def test_reading_bits():
         codes.read_codes(unknown, [1.5])
     with pytest.raises(MeasurementError, match="no value"):
         codes.read_codes(bits, [-1.0])
+
+
+def in_lsb(values):
+    return np.array(values, float) * LSB
+
+
+def test_over_range_flag_band():
+    level = in_lsb([34, -34, 32.5, -32.5, 31.5, -31.5, 30.9, -30.9, 0])
+    right = np.array([1, 1, 0, 1, 1, 0, 0, 0, 0])
+    assert codes.ovr_errors(right, level) == 0
+    assert codes.ovr_errors([1, 1, 1, 0, 0, 1, 0, 0, 0], level) == 0
+    assert codes.ovr_errors([0, 1, 0, 0, 0, 0, 0, 0, 0], level) == 1
+    assert codes.ovr_errors([1, 0, 0, 0, 0, 0, 0, 0, 0], level) == 1
+    assert codes.ovr_errors([0, 0, 1, 1, 1, 1, 1, 0, 1], level) == 4
+    assert codes.ovr_errors(np.ones(9), level) == 3
+
+
+def test_over_range_flag_against_too_few_samples_fails():
+    with pytest.raises(MeasurementError, match="8 flags against 9"):
+        codes.ovr_errors(np.zeros(8), in_lsb(range(9)))
+
+
+def test_returns_and_their_ends():
+    level = in_lsb([40, 20, 10, 0, -40, -50, -10, 5, 32, 33, 31, -32, 0, 12, 20])
+    assert codes.returns(level) == [(1, 1), (6, -1), (10, 1), (12, -1)]
+    assert codes.returns(-level) == [(1, -1), (6, 1), (10, -1), (12, 1)]
+    assert list(np.nonzero(codes.settled(level))[0]) == [3, 14]
+    assert codes.returns(in_lsb([10, 20, 31.9, -31.9])) == []
+
+
+RECORD = in_lsb([45, 30.5, 14.5, -2.5, -20.5, -40, -47, -29.5, -13.5, 3.5, 36, 47, 26.5, 10.5, -5.5, -33, -20.5, -6.5])
+
+
+def recovery_of(changes):
+    output = codes.quantize(RECORD)
+    for index, change in changes.items():
+        output[index] += change
+    return codes.recovery(RECORD, output)
+
+
+def test_recovery_of_an_ideal_record():
+    assert recovery_of({}) == {"recovery_first_lsb": 0, "recovery_second_lsb": 0, "returns_upper": 2,
+                               "returns_lower": 2}
+    assert codes.recovery(-RECORD, codes.quantize(-RECORD))["returns_upper"] == 2
+
+
+@pytest.mark.parametrize("changes, first, second", [
+    ({1: -2}, 2, 0),
+    ({1: -1, 12: 3}, 3, 0),
+    ({1: 3, 12: -1}, 3, 0),
+    ({2: -2}, 0, 2),
+    ({3: 5}, 0, 0),
+    ({7: 1, 12: -3}, 3, 0),
+    ({7: -3, 12: 1}, 3, 0),
+    ({8: 1, 13: -4, 17: 2}, 0, 4),
+    ({8: -4, 13: 1}, 0, 4),
+    ({1: 1, 2: 3, 16: -2, 17: 1}, 2, 3),
+])
+def test_recovery_first_and_second_samples(changes, first, second):
+    found = recovery_of(changes)
+    assert (found["recovery_first_lsb"], found["recovery_second_lsb"]) == (first, second)
+
+
+def test_returns_counted_at_their_own_end():
+    level = in_lsb([40, 10, 40, 20, -40, 0, 40, 5, 0])
+    assert codes.recovery(level, codes.quantize(level)) == {
+        "recovery_first_lsb": 0, "recovery_second_lsb": 0, "returns_upper": 3, "returns_lower": 1}
+    found = codes.recovery(-level, codes.quantize(-level))
+    assert (found["returns_upper"], found["returns_lower"]) == (1, 3)
+
+
+def test_recovery_without_a_return_at_one_end_fails():
+    level = in_lsb([40, 10, -20, -10, 40, 5, 0])
+    with pytest.raises(MeasurementError, match="no return into range from below full scale"):
+        codes.recovery(level, codes.quantize(level))
+    with pytest.raises(MeasurementError, match="from above full scale"):
+        codes.recovery(-level, codes.quantize(-level))
+    with pytest.raises(MeasurementError, match="from above or below"):
+        codes.recovery(in_lsb([1, 2, 3]), [33, 34, 35])
+
+
+def test_recovery_record_cut_short_fails():
+    level = in_lsb([40, 10, 0, -40, -20])
+    with pytest.raises(MeasurementError, match="ends before the second sample"):
+        codes.recovery(level, codes.quantize(level))
+    with pytest.raises(MeasurementError, match="differ in shape"):
+        codes.recovery(RECORD, codes.quantize(RECORD)[:-1])

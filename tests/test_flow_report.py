@@ -30,7 +30,7 @@ def work_tree(folder, **files):
     logs = folder / "logs" / flow_report.RUN
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
-    places = {"5_route_drc.rpt": reports, "6_finish_corners.rpt": reports,
+    places = {"5_route_drc.rpt": reports, "6_finish_corners.rpt": reports, "6_pd_power.rpt": reports,
               "5_2_route.json": logs, "6_report.json": logs}
     for name, place in places.items():
         source = files.get(name, CASES / name)
@@ -69,7 +69,8 @@ def timed(folder, slacks):
 def test_known_answer_of_a_clean_run(tmp_path, capsys):
     assert flow_report.main(["flow_report", str(work_tree(tmp_path))]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out == ["violations = 0", "worst_slack_slow_ns = 0.3885", "worst_slack_fast_ns = 0.3277"]
+    assert out == ["violations = 0", "worst_slack_slow_ns = 0.3885", "worst_slack_fast_ns = 0.3277",
+                   "pd_power_uw = 5.45"]
 
 
 def test_drc_and_antenna_violations_add_up(tmp_path):
@@ -97,7 +98,8 @@ def test_each_corner_keeps_its_own_slack(tmp_path, slow, fast):
     assert figures["worst_slack_fast_ns"] == pytest.approx(fast, abs=1e-9)
 
 
-@pytest.mark.parametrize("missing", ["5_route_drc.rpt", "6_finish_corners.rpt", "5_2_route.json", "6_report.json"])
+@pytest.mark.parametrize("missing", ["5_route_drc.rpt", "6_finish_corners.rpt", "6_pd_power.rpt", "5_2_route.json",
+                                     "6_report.json"])
 def test_missing_report_fails(tmp_path, capsys, missing):
     assert flow_report.main(["flow_report", str(work_tree(tmp_path, **{missing: None}))]) == 1
     assert missing in capsys.readouterr().err
@@ -131,3 +133,85 @@ ROUTE_TEXT = (CASES / "5_2_route.json").read_text()
 def test_garbled_or_disagreeing_reports_fail(tmp_path, files):
     with pytest.raises(MeasurementError):
         flow_report.figures(work_tree(tmp_path, **files))
+
+
+def power_row(name, internal, switching, leakage, share):
+    total = internal + switching + leakage
+    return f"{name:<20} {internal:.4e} {switching:.4e} {leakage:.4e} {total:.4e} {share:5.1f}%\n"
+
+
+def power_report(groups, gated, corner="typical", period="20"):
+    """A power-down report from (internal, switching, leakage) in W for each group and for each gated cell."""
+    total = [sum(group[k] for group in groups.values()) for k in range(3)]
+    text = (f"Power in power-down at the {corner} corner, clk period {period} ns: "
+            "pd and rst_n high, data inputs static\n"
+            "Group                  Internal  Switching    Leakage      Total\n"
+            "                          Power      Power      Power      Power (Watts)\n"
+            + "-" * 64 + "\n")
+    for name, powers in groups.items():
+        text += power_row(name, *powers, 100 * sum(powers) / sum(total))
+    text += "-" * 64 + "\n" + power_row("Total", *total, 100.0)
+    text += "".join(f"{100 * part / sum(total):10.1f}%" for part in total) + "\n\n"
+    text += (f"Cells clocked through the clock gate gate.latch_and: {len(gated)}\n"
+             "   Internal  Switching    Leakage      Total\n"
+             "      Power      Power      Power      Power (Watts)\n"
+             + "-" * 44 + "\n")
+    for name, (internal, switching, leakage) in gated.items():
+        text += f" {internal:.4e} {switching:.4e} {leakage:.4e} {internal + switching + leakage:.4e} {name}\n"
+    return text
+
+
+GROUPS = {"Sequential": (4.0e-6, 0.0, 3.0e-10), "Combinational": (0.0, 0.0, 7.0e-10), "Clock": (3.5e-6, 0.0, 0.0),
+          "Macro": (0.0, 0.0, 0.0), "Pad": (0.0, 0.0, 0.0)}
+GATED = {"dout\\[0\\]$_DFF_PN0_": (0.0, 0.0, 1.1e-11), "clkbuf_0_gate.gclk": (0.0, 0.0, 4.9e-12)}
+
+
+def test_pd_power_known_answer(tmp_path):
+    path = tmp_path / "6_pd_power.rpt"
+    path.write_text(power_report(GROUPS, GATED))
+    assert flow_report.pd_power(path) == pytest.approx(7.501, abs=1e-4)
+
+
+def test_pd_power_of_the_captured_run():
+    # 6_pd_power.rpt is captured from make flow, where the free-running clock's three sinks draw nearly all of it
+    assert flow_report.pd_power(CASES / "6_pd_power.rpt") == pytest.approx(5.45, abs=1e-4)
+
+
+POWER_TEXT = (CASES / "6_pd_power.rpt").read_text()
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    POWER_TEXT.split("\n", 1)[1],
+    corrupted(POWER_TEXT, "typical corner", "slow corner"),
+    corrupted(POWER_TEXT, "clk period 20 ns", "clk period 10 ns"),
+    corrupted(POWER_TEXT, "clk period 20 ns", "clk period 2o ns"),
+    corrupted(POWER_TEXT, "Total                5.4489e-06 0.0000e+00 1.1311e-09 5.4500e-06",
+              "Total                1.0898e-05 0.0000e+00 2.2622e-09 1.0900e-05"),
+    corrupted(POWER_TEXT, "1.3250e-06 0.0000e+00 3.6817e-11 1.3250e-06",
+              "1.3250e-06 0.0000e+00 3.6817e-11 2.6500e-06"),
+    corrupted(POWER_TEXT, "Sequential           4.1239e-06 0.0000e+00 3.3358e-10 4.1242e-06",
+              "Sequential          -4.1239e-06 0.0000e+00 3.3358e-10 -4.1242e-06"),
+    corrupted(POWER_TEXT, "4.1239e-06", "4.12x9e-06"),
+    corrupted(POWER_TEXT, "Clock ", "Clocks "),
+    POWER_TEXT.replace("Clock                1.3250e-06 0.0000e+00 3.6817e-11 1.3250e-06  24.3%\n", ""),
+    POWER_TEXT.split("\nCells clocked")[0],
+    corrupted(POWER_TEXT, "gate.latch_and: 41", "gate.latch_and: 42"),
+    corrupted(POWER_TEXT, "gate.latch_and: 41", "gate.latch_and: 40"),
+    corrupted(POWER_TEXT, "gate.latch_and: 41", "gate.latch_and: 0"),
+    corrupted(POWER_TEXT, " 0.0000e+00 0.0000e+00 1.3225e-11 1.3225e-11 ovr$_DFF_PN0_",
+              " 2.0300e-06 0.0000e+00 1.3225e-11 2.0300e-06 ovr$_DFF_PN0_"),
+    POWER_TEXT + "[ERROR STA-2204] get_property NULL is not an object.\n",
+])
+def test_garbled_power_report_fails(tmp_path, text):
+    path = tmp_path / "6_pd_power.rpt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        flow_report.pd_power(path)
+
+
+def test_gated_cells_that_toggle_fail(tmp_path):
+    path = tmp_path / "6_pd_power.rpt"
+    path.write_text(power_report(GROUPS, {**GATED, "ready$_DFF_PN0_": (2.0e-8, 0.0, 1.4e-12)}))
+    with pytest.raises(MeasurementError, match="cells behind the clock gate draw"):
+        flow_report.pd_power(path)

@@ -72,17 +72,45 @@ def test_transfer_with_a_garbled_row_fails(tmp_path, capsys):
     assert "error: transfer" in capsys.readouterr().err
 
 
+def flagged_table(path, vd_of_time, delay, clocks=90, spoil=None, spoil_flag=None, wires=(*post.BITS, post.FLAG)):
+    """converter_table's table, and a VCD that holds the over-range flag beside the code bits, both registered on
+    the same edge."""
+    converter_table(path, vd_of_time, delay, clocks=clocks)
+    edges = np.arange(0, clocks) * 20e-9
+    level = vd_of_time(edges - delay + post.SAMPLE_AFTER_EDGE)
+    code = codes.quantize(level)
+    flag = ((level >= 0.5) | (level < -0.5)).astype(int)
+    if spoil:
+        code = spoil(edges, code)
+    if spoil_flag:
+        flag = spoil_flag(edges, flag)
+    values = {name: (code >> bit) & 1 for bit, name in enumerate(post.BITS)} | {post.FLAG: flag}
+    symbols = {name: chr(33 + number) for number, name in enumerate(wires)}
+    lines = ["$timescale 1 fs $end"] + [f"$var wire 1 {symbols[name]} {name} $end" for name in wires]
+    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{symbols[name]}" for name in wires] + ["$end"]
+    for number, edge in enumerate(edges):
+        lines.append(f"#{round((edge + 1e-9) * 1e15)}")
+        lines += [f"{values[name][number]}{symbols[name]}" for name in wires]
+    path.with_suffix(".vcd").write_text("\n".join(lines) + "\n")
+
+
 def ramp_input(time):
     return -0.55 + 1.1 * time / 1.7e-6
 
 
+def bench_ramp(time):
+    """The ramp bench's input: -0.55 V held for 60 ns, up to +0.55 V at 0.88 LSB a clock, and held."""
+    return np.interp(time, [0, 60e-9, 1660e-9, 1760e-9], [-0.55, -0.55, 0.55, 0.55])
+
+
 def test_ramp_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    converter_table(tmp_path / "ramp.txt", ramp_input, 25e-9)
+    flagged_table(tmp_path / "ramp.txt", ramp_input, 25e-9)
     assert post.main(["post", "ramp", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["max_code_err_lsb"]) == 0
     assert float(printed["over_range_errors"]) == 0
+    assert float(printed["ovr_errors"]) == 0
     assert float(printed["missing_codes"]) == 0
 
 
@@ -92,11 +120,48 @@ def test_ramp_that_wraps_at_over_range(tmp_path, capsys, monkeypatch):
         beyond = ramp_input(edges - 25e-9) > 0.5 + 2 * LSB
         return np.where(beyond, 0, code)
 
-    converter_table(tmp_path / "ramp.txt", ramp_input, 25e-9, spoil=wrap)
+    flagged_table(tmp_path / "ramp.txt", ramp_input, 25e-9, spoil=wrap)
     assert post.main(["post", "ramp", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["over_range_errors"]) >= 3
     assert float(printed["max_code_err_lsb"]) == 0
+    assert float(printed["ovr_errors"]) == 0
+
+
+def ramp_flag(tmp_path, capsys, monkeypatch, spoil_flag):
+    """ovr_errors of the bench's ramp, judged from edge 4 to 87 at -35.2 + 0.88 (k - 4) LSB, up to +35.2 LSB:
+    edges 4 to 6 lie below -33 LSB, 82 to 87 above +33 LSB, and 9 to 79 within +-31 LSB."""
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    flagged_table(tmp_path / "ramp.txt", bench_ramp, 25e-9, clocks=88, spoil_flag=spoil_flag)
+    result, printed, _ = run_post(tmp_path, capsys, "ramp")
+    assert result == 0 and printed["max_code_err_lsb"] == 0
+    return printed["ovr_errors"]
+
+
+def level_of(edges):
+    return bench_ramp(edges - 25e-9 + post.SAMPLE_AFTER_EDGE) / LSB
+
+
+@pytest.mark.parametrize("spoil_flag, errors", [
+    (lambda edges, flag: flag, 0),
+    (lambda edges, flag: np.zeros_like(flag), 9),
+    (lambda edges, flag: np.ones_like(flag), 71),
+    (lambda edges, flag: (level_of(edges) > 32).astype(int), 3),
+    (lambda edges, flag: (level_of(edges) < -32).astype(int), 6),
+    (lambda edges, flag: (np.abs(level_of(edges)) > 31.2).astype(int), 0),
+    (lambda edges, flag: (np.abs(level_of(edges)) > 32.9).astype(int), 0),
+    (lambda edges, flag: (np.abs(level_of(edges)) > 30.5).astype(int), 2),
+])
+def test_ramp_over_range_flag(tmp_path, capsys, monkeypatch, spoil_flag, errors):
+    assert ramp_flag(tmp_path, capsys, monkeypatch, spoil_flag) == errors
+
+
+def test_ramp_without_its_flag_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    flagged_table(tmp_path / "ramp.txt", bench_ramp, 25e-9, clocks=88, wires=post.BITS)
+    result, printed, error = run_post(tmp_path, capsys, "ramp")
+    assert result == 1 and not printed
+    assert "no wire encoder_ovr" in error
 
 
 def test_sine_power(tmp_path, capsys, monkeypatch):
@@ -121,7 +186,7 @@ def test_unknown_bench_is_refused():
 
 def test_converter_bench_without_its_supply_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    converter_table(tmp_path / "ramp.txt", ramp_input, 25e-9)
+    flagged_table(tmp_path / "ramp.txt", ramp_input, 25e-9)
     assert post.main(["post", "ramp", str(tmp_path)]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
 

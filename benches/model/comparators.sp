@@ -35,7 +35,7 @@ xfine15 lp15 ln15 CLK f15 fineb15 vdd 0 latch
 * loop in the circuit every .dc point at slow_cold needs gmin stepping, which took the sweep to 4 minutes.
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
-xbias bias supply 0 bias
+xbias bias 0 supply 0 bias
 vgate gate 0 {vdd - 0.3}
 xfolder gate gate gate gate gate gate gate gate gate gate fp fn bias supply 0 folder
 vnb nb 0 0.7

@@ -2,7 +2,7 @@ quefold model block: pairs of four folders one at a time, and the folder's outpu
 .include ../supplies.sp
 
 * the array's output common mode at this corner, from the array block
-xbias nb vdd 0 bias
+xbias nb 0 vdd 0 bias
 vlevel level 0 {common}
 
 * each pair's differential input about that common mode, shared by the four folders, each of which takes

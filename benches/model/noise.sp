@@ -22,7 +22,7 @@ rinp inp VINP 50 noisy=0
 rinn inn VINN 50 noisy=0
 
 xchain VINP VINN VREFP VREFN n00 n01 n02 n03 n04 n05 n06 n07 n08 n09 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31
-+ t08 t16 t24 nb vdd 0 quefold_analog
++ t08 t16 t24 nb 0 vdd 0 quefold_analog
 
 * both fine amplifier stages with the averaging between them, as in the latch array
 xamps n00 n01 n02 n03 n04 n05 n06 n07 n08 n09 n10 n11 n12 n13 n14 n15

@@ -3,7 +3,7 @@ quefold model block: interpolation ring weights with its four folders and the fi
 .include ../supplies.sp
 
 * folders with balanced inputs at the array's output common mode, from the array block
-xbias nb vdd 0 bias
+xbias nb 0 vdd 0 bias
 vlevel level 0 {common}
 rlevel level cp 3k
 xfold0 cp cp cp cp cp cp cp cp cp cp n00 n16 nb vdd 0 folder

@@ -598,6 +598,44 @@ steps. The offsets are not needed on their own: the .dc transitions after the am
 the latch's, so the diagnosis now reads them from a .dc sweep of the converter's own netlist (about 10
 minutes at slow_cold) and quietens the latches in the transient runs that it compares with.
 
+## Power-down and wake-up
+PD gates the bias: it holds NG low and PG high, pulls NB to VSS so that every tail turns off, and holds the
+start-up node SU low with the loop, since the 0.2 uA pull-up would otherwise lift SU and the feed device would
+conduct from VDD into the held NG (the `pd_startup_hold` fault reads 316 uA at tt). The clock driver's first
+stage is a NAND with PD's complement, so the latches stay in reset with their SR stages holding F and C.
+The ladder stays on, because its taps carry about 10.8 pF each and would take about 0.45 us to charge again;
+its current comes from VREFP, not VDD, and the user can remove it there.
+
+With every tail off, the VDD current that remains is leakage and the start-up pull-up. FIGURES_PD
+
+On release, a 10/2 gate capacitor from PD's complement lifts SU above 1 V at once, where the pull-up alone
+took a microsecond. While SU is high, the feed device lifts NG and a 1/1 device pulls PG down, so that every
+mirror starts at several times its current and charges the tails on NB (80 folder tail devices among them)
+within about 0.1 us. The loop takes over as NG rises, and the enlarged 2/1 device on NG pulls SU down.
+FIGURES_RELEASE
+
+The encoder synchronises PD with two flops on the free-running clock and then stops every other register's
+clock with a latch-based gate, clearing DOUT, OVR, READY and the wake-up count. READY rises 38 gated clocks
+after PD's synchronised fall, about 0.8 us after PD falls, which is about twice the slowest corner's
+wake-up. FIGURES_WAKE
+
+### NB boost on a detector
+The first release kept the core's start from SU and added a boost on NB: four more mirror units from PG into
+NB through a switch that a detector opened while NB lay below a quarter of its current. The boost units
+doubled PG's capacitance, while the core, with NG held at the feed device's level of about 0.58 V, pulled PG
+down slowly, and the node between the boost units and their switch then drew a current that decayed over
+microseconds after the boost ended. The release settled in 4.4 us at tt (a scratch run of the start-up bench,
+not kept). The boost and its detector were removed, and the 1/1 device on SU that pulls PG down directly
+starts every mirror at once instead.
+
+### Block currents in power-down
+`benches/diagnosis/pd_blocks.py` reruns a power-down run with each block's VDD pin on a 0 V source of its
+own. At fast_hot it reads the leakage by block (the record "Power-down current by block"). At tt and
+slow_cold the same netlist, whose only change is those sources, ran for more than 12 minutes without
+finishing, where the bench itself takes about 95 s, and it stopped with a time step too small at fast_hot
+until a 1 Tohm shunt was put on every node. The cause was not found. At those corners the bias's own
+power-down current comes from the start-up bench's power-down copy instead.
+
 ## Open items
 - The front end's delay spread over the 63 transitions is 48 ps rms at tt, 59 ps at slow_cold and
   38 ps at fast_hot, read at the fine amplifier outputs (the model bench's delay deck in the CI run of
