@@ -314,10 +314,10 @@ review's findings on power-down and the start-up bench, the rest the modes' own 
        On release the core climbs from the same pull-up, 0.69 to 1.22 us from a supply ramp, which alone
        misses the 1 us wake-up at slow_cold.
      - serious
-     - PD holds SU low with the loop. On release a 10/2 gate capacitor from PD's complement lifts SU at
-       once, and a 1/1 device on SU pulls PG down while SU is high, so every mirror starts at several times
-       its current and charges NB quickly. The ``pd_startup_hold`` fault (SU left free) fails the
-       power-down current row at 316 uA.
+     - PD holds SU low with the loop. On release three capacitors kick the loop: a 10/2 gate from PD's
+       complement lifts SU, and two 20/20 pmos in their own wells lift NG and pull PG down, so the core
+       and every mirror start at once. The ``pd_startup_hold`` fault (SU left free) fails the power-down
+       current row at 33 uA at tt.
      - ``powerdown_supply``, ``powerdown_supply_fast_hot``; ``bias_release`` and ``wakeup_time`` at every
        corner; the ``pd_startup_hold`` fault
    * - 38

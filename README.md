@@ -37,9 +37,15 @@ binary.
  [16 latch drivers]                                     [3 coarse latches]
           v                                                     |
  [16 fine StrongARM latches] --- F[15:0] ---> [encoder] <--- C[2:0]
- CLK -> [clock driver] -> latches              DOUT[5:0], one cycle of latency
- [constant-gm bias with start-up] -> NB (every tail)
+ CLK, PD -> [clock driver] -> latches          DOUT[5:0], OVR, READY, one cycle of latency
+ PD -> [constant-gm bias with start-up] -> NB (every tail)
 ```
+
+For the radar monitor path the converter has three modes. PD high turns off the bias, every tail and the
+latches' clock, and the encoder holds DOUT, OVR and READY low with its registers' clock stopped. After PD
+falls the bias restarts on its own kick, and READY rises a fixed 38 clocks later, about twice the slowest
+corner's wake-up. OVR flags every sample beyond full scale at either end, and the codes are right again on
+the second sample after an overload of 150% of full scale.
 
 ## Results
 
@@ -149,7 +155,7 @@ Longer runs stay outside CI and write their records under `doc/records/`, met or
 | `make sndr-record ATTEMPT=name` | `sndr` at the three corners, kept as a named attempt at the near-Nyquist figures |
 | `make sndr-draws` | `sndr` and the slow record `sndr_slow` (13 cycles in 256 clocks) at slow_cold on eight fixed seeds with the model bench beside them (`signoff/records/slow_record.toml`, read by `signoff sim` only), and the model's 200 draws on each record against the seeds (`quefold.draws`) |
 | `make layout-plot` | the PNGs of the drawn array, folder and ring in `doc/` |
-| `make plots` | the datasheet's other PNGs in `doc/`, from the tables of the last `signoff run` of `quefold.toml` |
+| `make plots` | the datasheet's other PNGs in `doc/` (linearity, the sine at tt, the model's spectrum and the wake-up at slow_cold), from the tables of the last `signoff run` of `quefold.toml` |
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with
 its XSPICE code models, Icarus Verilog (d_cosim runs the encoder on Icarus), Magic with the SKY130 PDK under
@@ -163,10 +169,10 @@ failure on the pending list, `signoff/pending`, which states the reason for each
 |---|---|
 | `cells/` | one block a file, hand-written SPICE on nfet_01v8, pfet_01v8 and res_high_po; `quefold.spice` is the top and holds the index maps |
 | `layout/` | one Magic script for each drawn block (preamp array, folder, interpolation ring), the drawing primitives that they share, and the script of their PNGs |
-| `rtl/` | the encoder, its d_cosim wrapper and its two Icarus testbenches |
-| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, `sndr`, `hysteresis`, `latch_offset`, `array`, `transfer` (the .dc chain of the drawn blocks' configurations), `ring_delay`, `folder_bw`, `sndr_slow`, the shared supply and clock lines, and the d_cosim fragment; `benches/model/` holds the error model's block decks, and `benches/diagnosis/` the mismatch diagnosis's .dc deck of the converter's own netlist and the scripts that write and start one seed's run folder |
-| `quefold/` | the measurements: transitions to DNL, INL, code widths and slopes, the array's crossings, code error with one fitted delay, the spectrum of a code record, ramp against .dc agreement, power, and the record writer; the error model (`model.py`, with the interpolation ring's equations and its regrading), its fits (`fit.py`), its bench (`model_bench.py`) and deck runner (`spice.py`); the ring's grading sweep (`grading.py`); the model's draws against transistor seeds (`draws.py`), the model fed with one draw's own transitions and delays on the transistor records' own samples (`model_levels.py`) and the diagnosis's transition shifts at the ends of the range and in its middle (`diagnosis.py`); the reader of the flow's reports |
-| `flow/` | the encoder's OpenROAD flow: its configuration, constraints, a per-corner report hook and the make fragment with `flow` and `flow-check` |
+| `rtl/` | the encoder with its over-range flag, power-down hold and READY count, its d_cosim wrapper and its two Icarus testbenches |
+| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, `sndr`, `hysteresis`, `powerdown`, `wakeup`, `overload`, `latch_offset`, `array`, `transfer` (the .dc chain of the drawn blocks' configurations), `ring_delay`, `folder_bw`, `sndr_slow`, the shared supply and clock lines, and the d_cosim fragment; `benches/model/` holds the error model's block decks, and `benches/diagnosis/` the mismatch diagnosis's .dc deck of the converter's own netlist, the scripts that write and start one seed's run folder, and the power-down current by block |
+| `quefold/` | the measurements: transitions to DNL, INL, code widths and slopes, the array's crossings, code error with one fitted delay, the over-range flag's errors and the recovery after an overload, the wake-up time and READY's margin (`wakeup.py`), the spectrum of a code record, ramp against .dc agreement, power, and the record writer; the error model (`model.py`, with the interpolation ring's equations and its regrading), its fits (`fit.py`), its bench (`model_bench.py`) and deck runner (`spice.py`); the ring's grading sweep (`grading.py`); the model's draws against transistor seeds (`draws.py`), the model fed with one draw's own transitions and delays on the transistor records' own samples (`model_levels.py`) and the diagnosis's transition shifts at the ends of the range and in its middle (`diagnosis.py`); the reader of the flow's reports |
+| `flow/` | the encoder's OpenROAD flow: its configuration, constraints, a report hook for each corner's slack and the power with PD high, and the make fragment with `flow` and `flow-check` |
 | `tests/` | pytest tests of the measurements and the model, the inputs that they read (`tests/cases/`), and the planted faults (`tests/faults/`) |
 | `signoff/` | the four configurations, the copies of the locked limits (also those of the fine amplifier array and the latch, not drawn yet), the crossing corners, the slow record's configuration, and the pending list |
 | `doc/` | datasheet, design notes, design review, plots, and the records of runs made outside CI (`doc/records/`) |

@@ -31,20 +31,24 @@ every quad preamp and moves the end crossings (the static bench prints the shift
 | VINP, VINN | analog in | differential input |
 | VREFP, VREFN | analog in | ladder ends, 32 equal units |
 | CLK | in | latches evaluate on the rising edge and reset while CLK is low |
+| PD | in, 1.8 V CMOS | high: power-down (Modes) |
 | F0 .. F15 | out | fine latch outputs, valid from under 1 ns after CLK rises until the next rising edge (Timing) |
 | C0 .. C2 | out | coarse latch outputs at t16, t32, t48 |
 | VDD, VSS | supply | |
 
 The encoder (`rtl/encoder.sv`) takes F and C on the falling edge of CLK, decodes them, and registers DOUT[5:0]
-on the next rising edge, so DOUT changes one clock period after the sampling edge. It has an active-low asynchronous
-reset, rst_n, that clears every register.
+and OVR on the next rising edge, so they change one clock period after the sampling edge. It has an active-low
+asynchronous reset, rst_n, that clears every register.
 
 | encoder port | direction | function |
 |---|---|---|
 | clk | in | the converter clock |
 | rst_n | in | asynchronous reset, active low |
+| pd | in | PD, the same signal as the converter's |
 | f[15:0], c[2:0] | in | latch outputs |
 | dout[5:0] | out | binary code, 0 below and 63 above full scale |
+| ovr | out | high when the sample lies beyond full scale at either end, registered with dout |
+| ready | out | low after reset and in power-down, high once the codes are valid (Modes) |
 
 ## Timing
 
@@ -73,6 +77,74 @@ t_(4i+4) and the dummy at t_0, so every transition lies between two real folder 
 in the 32-state cyclic fine code after a three-input majority filter, so a single wrong fine bit moves the
 output by at most 1 LSB. The coarse fold index is moved one step toward the fine code's fold parity, which
 tolerates a coarse error of up to 7 LSB, and is carried as a signed value until the clamp.
+
+## Modes
+
+### Power-down
+PD high turns the bias off, so that NB falls and every tail current stops, holds the bias's start-up branch
+off with it, and holds the latches' clock low, so that every latch stays in reset. The fine and coarse
+latch outputs keep their last decisions. The ladder stays on, because its decoupled taps would take about
+0.45 us to charge again on wake-up, so VREFP still delivers the ladder's current; a user who needs it off
+removes VREFP and VREFN outside the converter and allows for the taps' charge in the wake-up time.
+
+The encoder synchronises PD with two flops on CLK and, two rising edges after PD rises, stops the clock of
+every other register and clears DOUT, OVR and READY to 0, which they hold until PD falls. CLK may keep
+running in power-down, and then only the two synchroniser flops and the clock gate switch.
+
+| figure in power-down | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| VDD current, PD high (uA) | PD_TT | PD_SC | PD_FH |
+| VREFP current, the ladder's (uA) | REF_TT | REF_SC | REF_FH |
+| encoder power at 50 MHz, routed netlist (uW) | FLOW_PD | | |
+
+The VDD current is leakage and the start-up pull-up's 0.2 uA. At fast_hot the 19 latches, held in reset,
+leak about 1 uA each and take 19 of the 22 uA (the record "Power-down current by block"). The encoder's
+figure is OpenSTA's power report at the typical Liberty corner with PD high and the data inputs static, and
+the registers behind the clock gate draw no dynamic power in it.
+
+### Wake-up
+When PD falls, a capacitor from PD's complement lifts the bias's start-up node at once, and the start-up
+branch pulls every mirror up to several times its current until the loop takes over, so NB and the tails
+settle within about 0.1 to 0.3 us. The encoder's clock runs again from the third rising edge of CLK after PD
+falls, and READY rises with the 38th edge of the gated clock, the 40th of CLK, 0.78 to 0.80 us after PD falls
+as PD falls nearer to or further from the next edge. After reset is released with PD low, READY rises with
+the 38th rising edge.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bias current within 2% of its final value, after PD falls (us) | REL_TT | REL_SC | REL_FH |
+| codes within 1 LSB of the ideal quantizer, after PD falls (us) | WAKE_TT | WAKE_SC | WAKE_FH |
+| READY high, after PD falls (us) | READY_TT | READY_SC | READY_FH |
+| samples with READY high before the codes are valid | EARLY_TT | EARLY_SC | EARLY_FH |
+
+The wake-up time runs from PD falling to the first sample after which every code of a full-scale 3 MHz sine
+stays within 1 LSB of the ideal quantizer of the input delayed by one fitted time, to the end of the record.
+READY's count is about twice the slowest corner's wake-up.
+
+![wake-up from power-down at slow_cold](wakeup.png)
+
+### Over-range
+OVR is high when the code before the clamp lies below 0 or above 63, that is when the sample lies beyond
+full scale (vd below -32 LSB or above +32 LSB), and DOUT then reads 0 or 63. OVR is right on every sample more
+than 1 LSB beyond either end of full scale and on every sample more than 1 LSB inside it; within 1 LSB of an
+end it may read either way, as the code's own transition may. The flag comes from the signed fold index, so
+the fine bits that decide at random far beyond full scale (fine signal 14 at +150%, fine signal 10 at -150%)
+move neither OVR nor the clamped code.
+
+### Overload recovery
+A sine of 150% of full scale (2.83 MHz, three returns into range at each end) checks the flag, the clamp and
+the recovery. The code error of the first and second samples after each return is against the ideal
+quantizer of the input delayed by the delay fitted on the other in-range samples.
+
+| figure, 150% sine | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| OVR errors outside the 1 LSB bands | OVL_FLAG_TT | OVL_FLAG_SC | OVL_FLAG_FH |
+| codes beyond full scale not at 0 or 63 | OVL_CLAMP_TT | OVL_CLAMP_SC | OVL_CLAMP_FH |
+| first sample after a return, largest code error (LSB) | OVL_FIRST_TT | OVL_FIRST_SC | OVL_FIRST_FH |
+| second sample after a return, largest code error (LSB) | OVL_SECOND_TT | OVL_SECOND_SC | OVL_SECOND_FH |
+
+Every figure in this section comes from the `signoff run` named under Characteristics, except the block
+currents, which name their record.
 
 ## Characteristics
 

@@ -606,18 +606,27 @@ stage is a NAND with PD's complement, so the latches stay in reset with their SR
 The ladder stays on, because its taps carry about 10.8 pF each and would take about 0.45 us to charge again;
 its current comes from VREFP, not VDD, and the user can remove it there.
 
-With every tail off, the VDD current that remains is leakage and the start-up pull-up. FIGURES_PD
+With every tail off, the VDD current that remains is leakage and the start-up pull-up: PD_TT, PD_SC and PD_FH uA at
+tt, slow_cold and fast_hot in the power-down bench (the CI run named in the datasheet). At tt and slow_cold most
+of it is the pull-up's current into the held SU node, since the bias's power-down copy in the start-up bench,
+with every tail on NB, draws PDB_TT and PDB_SC uA there. At fast_hot the 19 latches, held in reset, leak about
+1 uA each (the record "Power-down current by block"): the fine latches 16.3 uA, the coarse ones 3.1 uA, the
+clock driver 2.0 uA, the bias 0.7 uA, and every stage on NB less than 0.1 uA.
 
-On release, a 10/2 gate capacitor from PD's complement lifts SU above 1 V at once, where the pull-up alone
-took a microsecond. While SU is high, the feed device lifts NG and a 1/1 device pulls PG down, so that every
-mirror starts at several times its current and charges the tails on NB (80 folder tail devices among them)
-within about 0.1 us. The loop takes over as NG rises, and the enlarged 2/1 device on NG pulls SU down.
-FIGURES_RELEASE
+On release three capacitors kick the loop. A 10/2 gate from PD's complement lifts SU above 1 V at once,
+where the pull-up alone took a microsecond, so the feed device lifts NG. A 20/20 pmos in its own well on NG,
+driven by the same edge, lifts NG towards its working level, and another on PG, driven by a buffered copy of
+PD, pulls PG down, so the core and every mirror start at once and charge the tails on NB (80 folder tail
+devices among them). The bias current settles within 2% in REL_TT, REL_SC and REL_FH us at tt, slow_cold and
+fast_hot, and the kick on NG also shortens the start from a supply ramp to RAMP_TT, RAMP_SC and RAMP_FH us
+(0.90, 1.22 and 0.69 us before).
 
 The encoder synchronises PD with two flops on the free-running clock and then stops every other register's
 clock with a latch-based gate, clearing DOUT, OVR, READY and the wake-up count. READY rises 38 gated clocks
-after PD's synchronised fall, about 0.8 us after PD falls, which is about twice the slowest corner's
-wake-up. FIGURES_WAKE
+after PD's synchronised fall, about 0.8 us after PD falls, which follows the bias's own settling at the
+slowest corner with a margin. The codes are within 1 LSB WAKE_TT, WAKE_SC and WAKE_FH us after PD falls at
+tt, slow_cold and fast_hot, long before the bias current has settled to 2%, so READY is about four times
+later than the codes need.
 
 ### NB boost on a detector
 The first release kept the core's start from SU and added a boost on NB: four more mirror units from PG into
@@ -635,6 +644,19 @@ slow_cold the same netlist, whose only change is those sources, ran for more tha
 finishing, where the bench itself takes about 95 s, and it stopped with a time step too small at fast_hot
 until a 1 Tohm shunt was put on every node. The cause was not found. At those corners the bias's own
 power-down current comes from the start-up bench's power-down copy instead.
+
+### Start-up devices and the converter's .dc
+The second release held PG high in power-down with a pmos switch, pulled PG down at start-up with a 1/1
+device while SU was high, and fed NG through a 2/1 device. It settled in 0.35 to 0.46 us, but every .dc point
+of `static` then needed gmin stepping at every corner (all 482 points of a run at tt, against 24 before),
+and each static run took 475 to 655 s in the CI run of 39bbeaa, where 80 s had been usual, so that run took
+102 minutes. Devices were taken out and put in again in 90 s trials of that run's static deck at tt: the 1/1
+device from PG to VSS under SU, the pmos from VDD to PG under PD's complement, a 2/1 device from VDD to NB
+under SU and the 2/1 feed device each brought the gmin stepping back on their own, while capacitors, the
+devices gated by PD and a 1/4 device from VDD to NB under SU did not. The bias loop's
+.dc solution is ill-conditioned, which the design notes already record at slow_cold. The release now uses
+capacitors alone, with the first start-up branch unchanged, and PG floats up through its diode in power-down,
+where the power-down current stays at 0.37 uA at tt.
 
 ## Open items
 - The front end's delay spread over the 63 transitions is 48 ps rms at tt, 59 ps at slow_cold and
