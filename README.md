@@ -43,8 +43,8 @@ binary.
 
 For the radar monitor path the converter has three modes. PD high turns off the bias, every tail and the
 latches' clock, and the encoder holds DOUT, OVR and READY low with its registers' clock stopped. After PD
-falls the bias restarts on its own kick, and READY rises a fixed 38 clocks later, about twice the slowest
-corner's wake-up. OVR flags every sample beyond full scale at either end, and the codes are right again on
+falls the bias restarts on its own capacitive kicks, and READY rises a fixed 38 clocks later, after the bias
+current has settled at the slowest corner. OVR flags every sample beyond full scale at either end, and the codes are right again on
 the second sample after an overload of 150% of full scale.
 
 ## Results

@@ -103,9 +103,8 @@ figure is OpenSTA's power report at the typical Liberty corner with PD high and 
 the registers behind the clock gate draw no dynamic power in it.
 
 ### Wake-up
-When PD falls, a capacitor from PD's complement lifts the bias's start-up node at once, and the start-up
-branch pulls every mirror up to several times its current until the loop takes over, so NB and the tails
-settle within about 0.1 to 0.3 us. The encoder's clock runs again from the third rising edge of CLK after PD
+When PD falls, three capacitors kick the bias loop: one lifts the start-up node, one lifts the core's gate
+and one pulls the mirrors' gate down, so the core and every mirror start at once and charge the tails on NB. The encoder's clock runs again from the third rising edge of CLK after PD
 falls, and READY rises with the 38th edge of the gated clock, the 40th of CLK, 0.78 to 0.80 us after PD falls
 as PD falls nearer to or further from the next edge. After reset is released with PD low, READY rises with
 the 38th rising edge.
@@ -119,7 +118,8 @@ the 38th rising edge.
 
 The wake-up time runs from PD falling to the first sample after which every code of a full-scale 3 MHz sine
 stays within 1 LSB of the ideal quantizer of the input delayed by one fitted time, to the end of the record.
-READY's count is about twice the slowest corner's wake-up.
+READY's count follows the bias current's settling to 2% at the slowest corner, with a margin, so READY rises
+several times later than the codes themselves need.
 
 ![wake-up from power-down at slow_cold](wakeup.png)
 
