@@ -319,7 +319,8 @@ review's findings on power-down and the start-up bench, the rest the modes' own 
        and every mirror start at once. The ``pd_startup_hold`` fault (SU left free) fails the power-down
        current row at 33 uA at tt.
      - ``powerdown_supply``, ``powerdown_supply_fast_hot``; ``bias_release`` and ``wakeup_time`` at every
-       corner; the ``pd_startup_hold`` fault
+       corner; the ``pd_startup_hold`` fault; the ``startup_branch`` fault, which leaves out the kicks with
+       the branch, since the kicks start the loop from a supply ramp on their own
    * - 38
      - The power-down current row cannot see the logic, which runs in d_cosim and draws nothing in the
        transient, while its clock keeps running for READY. About 35 flops and their clock tree at 50 MHz
@@ -350,7 +351,8 @@ review's findings on power-down and the start-up bench, the rest the modes' own 
      - READY counted from a wake-up measured at tt would rise before the codes are valid at slow_cold, where
        the bias and the front end take longest.
      - serious
-     - READY's count is set from the slowest corner's wake-up with a margin of about two, and the wake-up
+     - READY's count, 38 clocks or 0.795 us after PD falls, follows the bias current's settling to 2% at
+       the slowest corner (0.71 us), four to five times the codes' own wake-up, and the wake-up
        bench counts the samples on which READY is high before the codes stay within 1 LSB.
      - ``wakeup_ready_early`` and ``wakeup_time`` at every corner
    * - 42

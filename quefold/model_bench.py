@@ -5,6 +5,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,9 @@ DRAWS = 200
 TOP_EIGHTH = np.arange(56, 64)
 BOTTOM_EIGHTH = np.arange(1, 9)
 MIDDLE_HALF = np.arange(17, 48)
+# four decks at a time, one ngspice thread each, longest first; the folders and the ring wait for the
+# array's common mode
+JOBS = 4
 
 
 def deck(name):
@@ -58,25 +62,39 @@ def run(environment=os.environ):
     def simulate(block, **options):
         return spice.run(deck(block), folder, header, netlist, **options)
 
-    # ladder, nominal and with its units drawn
-    where, _ = simulate("ladder")
-    taps = fit.ladder(where / "ladder.txt")
-    where, _ = simulate("ladder", mismatch_seed=LADDER_SEED, name="ladder_drawn")
-    drawn_taps = fit.ladder(where / "ladder.txt")
+    with ThreadPoolExecutor(JOBS) as pool:
+        start = lambda block, **options: pool.submit(simulate, block, **options)
+        runs = {"comparators": start("comparators", mismatch_seed=COMPARATOR_SEED), "delay": start("delay"),
+                "array": start("array"), "chain": start("chain"),
+                "array_drawn": start("array", mismatch_seed=ARRAY_SEED, name="array_drawn"),
+                "noise": start("noise"), "ladder": start("ladder"),
+                "ladder_drawn": start("ladder", mismatch_seed=LADDER_SEED, name="ladder_drawn")}
 
-    # averaged array and its output network, nominal and drawn against the drawn run's own taps
-    where, _ = simulate("array")
-    g = fit.network(where)
-    amplitude, width, offset, common = fit.array(where, taps, g)
-    where, _ = simulate("array", mismatch_seed=ARRAY_SEED, name="array_drawn")
+        # ladder, nominal and with its units drawn
+        where, _ = runs["ladder"].result()
+        taps = fit.ladder(where / "ladder.txt")
+        where, _ = runs["ladder_drawn"].result()
+        drawn_taps = fit.ladder(where / "ladder.txt")
+
+        # averaged array and its output network, nominal and drawn against the drawn run's own taps
+        where, _ = runs["array"].result()
+        g = fit.network(where)
+        amplitude, width, offset, common = fit.array(where, taps, g)
+
+        # four folders' pairs, nominal and drawn, and ring weights, at the array's output common mode
+        runs["folder"] = start("folder", parameters={"common": common})
+        runs["folder_drawn"] = start("folder", mismatch_seed=FOLDER_SEED, name="folder_drawn",
+                                     parameters={"common": common})
+        runs["ring"] = start("ring", parameters={"common": common})
+        results = {name: run.result() for name, run in runs.items()}
+
+    where, _ = results["array_drawn"]
     _, _, drawn_offset, _ = fit.array(where, fit.ladder(where / "taps.txt"), fit.network(where))
-
-    # four folders' pairs, nominal and drawn, and ring weights, at the array's output common mode
-    where, _ = simulate("folder", parameters={"common": common})
+    where, _ = results["folder"]
     pair_amplitude, pair_range, pair_phase = (np.mean(values, axis=0) for values in fit.folder(where))
-    where, _ = simulate("folder", mismatch_seed=FOLDER_SEED, name="folder_drawn", parameters={"common": common})
+    where, _ = results["folder_drawn"]
     drawn_phase = fit.folder(where)[2]
-    where, _ = simulate("ring", parameters={"common": common})
+    where, _ = results["ring"]
     weights = fit.ring(where)
 
     nominal = model.Parameters(taps=taps, amplitude=amplitude, range=width, offset=offset, g_load=g[0],
@@ -84,7 +102,7 @@ def run(environment=os.environ):
                                pair_phase=pair_phase, weights=weights)
 
     # the transistors' own transitions
-    where, _ = simulate("chain")
+    where, _ = results["chain"]
     measured = transitions(*fine_table(where / "chain.txt"))
 
     # agreement without draws
@@ -92,14 +110,14 @@ def run(environment=os.environ):
     agree = model.agreement_lsb(levels, measured)
 
     # comparators, noise and crossing delays
-    _, figures = simulate("comparators", mismatch_seed=COMPARATOR_SEED)
+    _, figures = results["comparators"]
     offsets = comparators.offsets(figures) * 1e-3
     stage_share, latch_share = comparators.shares(figures)
     stage_gain = comparators.stages(figures)[1]
-    _, figures = simulate("noise")
+    _, figures = results["noise"]
     estimates = comparators.noise(figures)
     noise_input, noise_comparator, amplifier = noise_figures(estimates, slopes)
-    where, _ = simulate("delay")
+    where, _ = results["delay"]
     timing = delay.measure(where / "delay.txt", measured, vdd)
     power_mw = timing["power_mw"]
 

@@ -236,7 +236,9 @@ alter vsupply dc = 0
 * chain: each comparator's rising zero crossing within a quarter period of its ideal place, where its
 * input crosses zero at vd = -amplitude pi (8 - j) / 16
 save v(amplitude) v(vd) v(ap0) v(an0) v(ap1) v(an1) v(ap2) v(an2) v(ap3) v(an3) v(ap4) v(an4) v(ap5) v(an5) v(ap6) v(an6) v(ap7) v(an7) v(ap8) v(an8) v(ap9) v(an9) v(ap10) v(an10) v(ap11) v(an11) v(ap12) v(an12) v(ap13) v(an13) v(ap14) v(an14) v(ap15) v(an15)
-dc vd -190m 190m 1m
+* 2 mV steps: every crossing lies near an inflection of the pattern, and against 1 mV steps the stage
+* offsets moved by under 1 uV and the gains by 0.2% at slow_cold, and the sweep took 96 s against 139 s
+dc vd -190m 190m 2m
 let amplitude = v(amplitude)[0]
 if pi * amplitude > 190m
   echo "error: the sweep does not cover a whole period of the pattern"

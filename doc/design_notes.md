@@ -601,15 +601,15 @@ minutes at slow_cold) and quietens the latches in the transient runs that it com
 ## Power-down and wake-up
 PD gates the bias: it holds NG low and PG high, pulls NB to VSS so that every tail turns off, and holds the
 start-up node SU low with the loop, since the 0.2 uA pull-up would otherwise lift SU and the feed device would
-conduct from VDD into the held NG (the `pd_startup_hold` fault reads 316 uA at tt). The clock driver's first
+conduct from VDD into the held NG (the `pd_startup_hold` fault reads 32.9 uA at tt). The clock driver's first
 stage is a NAND with PD's complement, so the latches stay in reset with their SR stages holding F and C.
 The ladder stays on, because its taps carry about 10.8 pF each and would take about 0.45 us to charge again;
 its current comes from VREFP, not VDD, and the user can remove it there.
 
-With every tail off, the VDD current that remains is leakage and the start-up pull-up: PD_TT, PD_SC and PD_FH uA at
+With every tail off, the VDD current that remains is leakage and the start-up pull-up: 0.37, 0.26 and 22.1 uA at
 tt, slow_cold and fast_hot in the power-down bench (the CI run named in the datasheet). At tt and slow_cold most
 of it is the pull-up's current into the held SU node, since the bias's power-down copy in the start-up bench,
-with every tail on NB, draws PDB_TT and PDB_SC uA there. At fast_hot the 19 latches, held in reset, leak about
+with every tail on NB, draws 0.27 and 0.20 uA there. At fast_hot the 19 latches, held in reset, leak about
 1 uA each (the record "Power-down current by block"): the fine latches 16.3 uA, the coarse ones 3.1 uA, the
 clock driver 2.0 uA, the bias 0.7 uA, and every stage on NB less than 0.1 uA.
 
@@ -617,15 +617,15 @@ On release three capacitors kick the loop. A 10/2 gate from PD's complement lift
 where the pull-up alone took a microsecond, so the feed device lifts NG. A 20/20 pmos in its own well on NG,
 driven by the same edge, lifts NG towards its working level, and another on PG, driven by a buffered copy of
 PD, pulls PG down, so the core and every mirror start at once and charge the tails on NB (80 folder tail
-devices among them). The bias current settles within 2% in REL_TT, REL_SC and REL_FH us at tt, slow_cold and
-fast_hot, and the kick on NG also shortens the start from a supply ramp to RAMP_TT, RAMP_SC and RAMP_FH us
+devices among them). The bias current settles within 2% in 0.49, 0.71 and 0.27 us at tt, slow_cold and
+fast_hot, and the kick on NG also shortens the start from a supply ramp to 0.45, 0.46 and 0.46 us
 (0.90, 1.22 and 0.69 us before).
 
 The encoder synchronises PD with two flops on the free-running clock and then stops every other register's
 clock with a latch-based gate, clearing DOUT, OVR, READY and the wake-up count. READY rises 38 gated clocks
 after PD's synchronised fall, about 0.8 us after PD falls, which follows the bias's own settling at the
-slowest corner with a margin. The codes are within 1 LSB WAKE_TT, WAKE_SC and WAKE_FH us after PD falls at
-tt, slow_cold and fast_hot, long before the bias current has settled to 2%, so READY is about four times
+slowest corner with a margin. The codes are within 1 LSB 0.175, 0.155 and 0.155 us after PD falls at
+tt, slow_cold and fast_hot, long before the bias current has settled to 2%, so READY is four to five times
 later than the codes need.
 
 ### NB boost on a detector
@@ -636,6 +636,18 @@ down slowly, and the node between the boost units and their switch then drew a c
 microseconds after the boost ended. The release settled in 4.4 us at tt (a scratch run of the start-up bench,
 not kept). The boost and its detector were removed, and the 1/1 device on SU that pulls PG down directly
 starts every mirror at once instead.
+
+### The start-up fault and the kicks
+In the CI run of 6348847 the `startup_branch` fault, the bias without its start-up branch, was not caught:
+its start-up bench settled in 0.45 to 0.46 us from the 1 us ramp and within the 1 ms ramp at every corner.
+The release kicks are capacitors from PD's complement and its buffered copy, and during a supply ramp with
+PD low the complement rises with VDD, so the 20/20 pmos on NG couples the ramp into the core's gate and the
+one on PG holds the mirrors' gate below VDD, and the loop starts without the branch (as it also did with
+both, 0.45 us against 0.90 us before). With the branch and the NG kick left out the fast ramp still started
+the loop at fast_hot, through the PG kick; with the branch and all three kicks left out it stayed off after
+the 1 us ramp at every corner (scratch runs of the start-up bench at the three corners). The fault now leaves
+out the branch and the kicks, a bias with no start device at all. The branch stays: the kicks act only on
+an edge, and a supply that rises slowly enough gives them too little current to lift NG.
 
 ### Block currents in power-down
 `benches/diagnosis/pd_blocks.py` reruns a power-down run with each block's VDD pin on a 0 V source of its
