@@ -44,26 +44,26 @@ binary.
 For the radar monitor path the converter has three modes. PD high turns off the bias, every tail and the
 latches' clock, and the encoder holds DOUT, OVR and READY low with its registers' clock stopped. After PD
 falls the bias restarts on its own capacitive kicks, and READY rises a fixed 38 clocks later, after the bias
-current has settled at the slowest corner. OVR flags every sample beyond full scale at either end, and the codes are right again on
-the second sample after an overload of 150% of full scale.
+current has settled at the slowest corner. OVR flags every sample beyond full scale at either end, and the
+codes are right again on the second sample after an overload of 150% of full scale.
 
 ## Results
 
 The figures below come from `signoff run` on all four configurations as `.ci/run` runs them (`make signoff`),
-on commit 9aadfe5 in a fresh clone with ../shared beside it and an empty HOME, on 2026-12-24 (the whole of
-`.ci/run` took 50 minutes on 8 cores). Every figure is the same as in the run of a5338ef, whose cells these
-are. Every configuration ended SIGNOFF PASS, and every row of the specification and of the
-project was met at its corners; the stretch rows that missed are named below. The six planted faults were
-caught: the bias without its start-up branch, an averaging resistor wired to the wrong neighbour in the
-array's layout, a fold index that wraps in the encoder, a closing resistor equal to the averaging one (which
-the model's SNDR row catches), two ring units of different grades swapped in the ring's layout, and one
-folder pair's drains crossed in the folder's layout. The column "from" says what was simulated: extracted
-blocks, estimated wiring between blocks (the preamp array, the four folders and the interpolation ring from
-their Magic extractions, every other block from its schematic; the benches static, ramp, sine, sndr and
-hysteresis; signoff labels these rows "met on the schematic", and `signoff/pending` holds that as a tool
-row), a drawn block's own configuration with that block extracted, schematics alone, the error model
-fitted from block decks of the same run, or the encoder's RTL and routed netlist. The datasheet
-(`doc/datasheet.md`) has every figure with its conditions.
+on commit 46c9851 in a fresh clone with ../shared beside it and an empty HOME, on 2026-12-24 (the whole of
+`.ci/run` took 49 minutes on 8 cores). Every configuration ended SIGNOFF PASS, and every row of the
+specification and of the project was met at its corners; the stretch rows that missed are named below. The
+eight planted faults were caught: the bias without its start-up branch and release kicks, an averaging
+resistor wired to the wrong neighbour in the array's layout, a fold index that wraps in the encoder, OVR
+missing the under-range end in the encoder, the bias's start-up node left free in power-down, a closing
+resistor equal to the averaging one (which the model's SNDR row catches), two ring units of different grades
+swapped in the ring's layout, and one folder pair's drains crossed in the folder's layout. The column "from"
+says what was simulated: extracted blocks, estimated wiring between blocks (the preamp array, the four folders
+and the interpolation ring from their Magic extractions, every other block from its schematic; the benches
+static, ramp, sine, sndr, hysteresis, powerdown, wakeup and overload; signoff labels these rows "met on the
+schematic", and `signoff/pending` holds that as a tool row), a drawn block's own configuration with that block
+extracted, schematics alone, the error model fitted from block decks of the same run, or the encoder's RTL and
+routed netlist. The datasheet (`doc/datasheet.md`) has every figure with its conditions.
 
 | figure | from | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -76,56 +76,68 @@ fitted from block decks of the same run, or the encoder's RTL and routed netlist
 | largest transition error, absolute (LSB) | extracted blocks | | 0.28 | 0.39 | 0.19 |
 | transition shift at +20 mV common mode (LSB) | extracted blocks | | 0.054 | 0.070 | 0.048 |
 | slope at the fine crossings (V/V at the ring) | extracted blocks | | 0.89 to 1.07 | 0.75 to 0.98 | 1.02 to 1.25 |
-| worst transition sigma, 20 draws (LSB) | extracted blocks | 0.167 | 0.091 (t44) | | |
+| worst transition sigma, 20 draws (LSB) | extracted blocks | 0.167 | 0.102 (t32) | | |
 | array alone, INL of its 17 crossings (LSB) | drawn array | 0.75 | 0.044 | 0.162 | 0.274 |
 | ring alone drawn, DNL of the .dc chain (LSB) | drawn ring | 0.5 | 0.050 | 0.054 | 0.081 |
 | ring delay spread, amplifier array as load (ps) | drawn ring | plain ring's: 59.3, 65.0, 54.4 | 54.3 | 60.4 | 49.0 |
 | folders alone drawn, INL of the .dc chain (LSB) | drawn folder | 0.75 | 0.147 | 0.214 | 0.185 |
 | folder output bandwidth with the converter's load (MHz) | drawn folder | 208 | 231.8 | 213.9 | 249.5 |
-| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.06 | | |
+| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.15 | | |
 | fine comparator offset sigma, 16 comparators of one draw (mV) | model deck | goal 1.17 at slow_cold | 1.38 | 1.46 | 1.36 |
 | fine comparator offset without mismatch (mV) | schematic | 0.5 | 0.1 | 0.1 | 0.1 |
 | hysteresis, clocked ramp up and down across t35 and t36 (LSB) | extracted blocks | 0.1 | 0.050 | 0.000 | 0.000 |
 | ramp, largest code error (LSB) | extracted blocks | 1 | 1 | | |
 | near-Nyquist sine, largest code error (LSB) | extracted blocks | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.51 | 0.44 | 0.40 |
-| transistor SNDR, 24.80 MHz, 256 clocks (dB) | extracted blocks | 35 | 36.54 | 36.01 | 36.28 (recorded) |
-| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 44.72 | 42.39 | 43.30 (recorded) |
-| transistor SNDR over mismatch, seeds 1 to 4 (dB) | extracted blocks | 34 (stretch 35) | | 34.52, 35.87, 35.38, 35.00 | |
+| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.49 | 0.45 | 0.42 |
+| transistor SNDR, 24.80 MHz, 256 clocks (dB) | extracted blocks | 35 | 36.33 | 36.03 | 36.37 (recorded) |
+| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 44.48 | 42.27 | 43.48 (recorded) |
+| transistor SNDR over mismatch, seeds 1 to 4 (dB) | extracted blocks | 34 (stretch 35) | | 34.71, 34.91, 34.92, 35.92 | |
 | power, VDD x (supply + ladder current) (mW) | extracted blocks | 10 (stretch 6) | 7.03 | 4.94 | 10.82 |
-| bias start-up, settling (us) | schematic | 10 | 0.90 | 1.22 | 0.69 |
+| bias start-up from a supply ramp, settling (us) | schematic | 10 | 0.45 | 0.46 | 0.46 |
+| bias start-up after PD falls, settling (us) | schematic | 1 | 0.49 | 0.71 | 0.27 |
+| VDD current, PD high (uA) | extracted blocks | 10 at tt, 100 at fast_hot | 0.37 | 0.26 | 22.1 |
+| latch outputs undecided in power-down | extracted blocks | 0 | 0 | 0 | 0 |
+| wake-up, codes within 1 LSB after PD falls (us) | extracted blocks | 1 | 0.175 | 0.155 | 0.155 |
+| samples with READY high before the codes are valid | extracted blocks | 0 | 0 | 0 | 0 |
+| OVR errors, 150% sine | extracted blocks | 0 | 0 | 0 | 0 |
+| codes beyond full scale not at 0 or 63, 150% sine | extracted blocks | 0 | 0 | 0 | 0 |
+| second sample after an overload, largest code error (LSB) | extracted blocks | 1 | 1 | 1 | 0 |
+| OVR errors, ramp over 110% of full scale | extracted blocks | 0 | 0 | | |
 | SNDR, 24.93 MHz, 2048 samples (dB) | model | 34 | 36.7 | 36.2 | 36.3 |
-| SFDR, same record (dB) | model | stretch 44 | 46.6 | 44.4 | 44.5 |
+| SFDR, same record (dB) | model | stretch 44 | 46.5 | 44.5 | 44.5 |
 | SNDR, worst of 200 draws (dB) | model | 34 | 35.8 | 35.2 | 35.4 |
 | same, every sigma one standard error higher (dB) | model | | 35.6 | 35.0 | 35.2 |
 | ENOB (bits) | model | | 5.80 | 5.72 | 5.73 |
-| Walden figure of merit (fJ/step) | model | | 2532 | 1874 | 4073 |
+| Walden figure of merit (fJ/step) | model | | 2533 | 1873 | 4075 |
 | agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.049 | 0.050 | 0.040 |
 | encoder testbench mismatches | RTL | 0 | 0 | | |
 | encoder outputs unknown after reset | RTL | 0 | 0 | | |
 | encoder flow violations | routed | 0 | 0 | | |
-| encoder worst slack at the slow and fast corners, 20 ns, 5% derate (ns) | routed | 0 | 0.35, 0.31 | | |
+| encoder worst slack at the slow and fast corners, 20 ns, 5% derate (ns) | routed | 0 | 0.64, 0.12 | | |
+| encoder power at 50 MHz with PD high, typical corner (uW) | routed | 10 | 5.45 | | |
 
 The transistor SNDR and SFDR come from the `sndr` bench, 127 cycles in 256 clocks at -0.03 dBFS on the whole
 converter with the encoder, without noise. Its rows without mismatch are held at tt and slow_cold, and the
-fast_hot figures come from `signoff sim signoff/quefold.toml sndr --corner fast_hot` on the cells of 3821314,
-the same as 9aadfe5's, and are recorded, not held. The rows over mismatch hold four fixed seeds at slow_cold,
-where the ring's slope is flattest. Eight seeds (`make sndr-draws` on 2eed37e, the record "Transistor SNDR
-over mismatch at slow_cold") read a mean of 35.58 dB, a spread of 0.64 dB and a lowest draw of 34.52 dB near
-Nyquist, and 36.60 and 0.23 dB on a slow record of 13 cycles (2.54 MHz). The model's 200 draws on the same
-256 clocks without noise read 35.88 and 0.26 dB near Nyquist and 36.87 and 0.23 dB on the slow record, so the
-model reproduces the transistors' spread on the slow record but not near Nyquist. The record "SNDR cost of
-mismatch at slow_cold" finds the cause: near Nyquist the input passes the end transitions t1 and t63 at its
-peaks by only 0.15 to 0.4 LSB after the front end's loss, so their draw decides whole groups of peak codes,
-while the model passes them by about 0.8 LSB. The same record splits the cost between the front end and the
-comparators, which share it, and the latches, which take little. Before the two-stage comparator, six seeds
-of the same record read 33.75 to 35.56 dB and the record without mismatch 36.47, 35.75 and 36.28 dB. Stretch
-rows missed in this run: power at 6 mW (7.03 mW), the transistors' SFDR at slow_cold, the draws at 35 dB on
-seeds 1 and 4, and the comparators' offset goal of 1.17 mV at slow_cold; `signoff/pending` lists them with
-the other open goals. Power is judged at tt only. The comparator, hysteresis, after-the-amplifiers,
-transistor, draws, delay spread and bandwidth rows are the project's own. The model's figures carry noise
-estimated from .noise, since ngspice has no periodic noise analysis. The three drawn blocks have no DRC
-error in KLayout or Magic and match their schematics in LVS.
+fast_hot figures come from `signoff sim signoff/quefold.toml sndr --corner fast_hot` on 46c9851 (the record
+"Transistor SNDR at fast_hot"), and are recorded, not held. The rows over mismatch hold four fixed seeds at
+slow_cold, where the ring's slope is flattest. A seed's draws depend on the whole netlist, so the modes'
+devices gave each seed new draws: 34.71, 34.91, 34.92 and 35.92 dB in this run. Eight seeds on the earlier
+netlist (`make sndr-draws` on 2eed37e, the record "Transistor SNDR over mismatch at slow_cold") read a mean of
+35.58 dB, a spread of 0.64 dB and a lowest draw of 34.52 dB near Nyquist, and 36.60 and 0.23 dB on a slow
+record of 13 cycles (2.54 MHz). The model's 200 draws on the same 256 clocks without noise read 35.88 and 0.26
+dB near Nyquist and 36.87 and 0.23 dB on the slow record, so the model reproduces the transistors' spread on
+the slow record but not near Nyquist. The record "SNDR cost of mismatch at slow_cold" finds the cause: near
+Nyquist the input passes the end transitions t1 and t63 at its peaks by only 0.15 to 0.4 LSB after the front
+end's loss, so their draw decides whole groups of peak codes, while the model passes them by about 0.8 LSB.
+The same record splits the cost between the front end and the comparators, which share it, and the latches,
+which take little. Before the two-stage comparator, six seeds of the same record read 33.75 to 35.56 dB and
+the record without mismatch 36.47, 35.75 and 36.28 dB. Stretch rows missed in this run: power at 6 mW (7.03
+mW), the transistors' SFDR at slow_cold, the draws at 35 dB on seeds 1, 2 and 3, and the comparators' offset
+goal of 1.17 mV at slow_cold; `signoff/pending` lists them with the other open goals. Power is judged at tt
+only. The comparator, hysteresis, after-the-amplifiers, transistor, draws, delay spread, bandwidth and modes'
+rows are the project's own. The model's figures carry noise estimated from .noise, since ngspice has no
+periodic noise analysis. The three drawn blocks have no DRC error in KLayout or Magic and match their
+schematics in LVS.
 
 ## Use
 

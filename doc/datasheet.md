@@ -67,7 +67,7 @@ The front-end delays are the model bench's delay deck: the mean of the rising an
 each transition, at the record's amplitude, read at the latch drivers' outputs in the 5 ns before a rising
 clock edge. The decision times are the latch offset bench's `decision_ns`, from the start of a 100 ps clock
 edge driven through 50 ohm to the fine latch's output at half the supply. Both come from the `signoff run` on
-9aadfe5 named under Characteristics.
+46c9851 named under Characteristics.
 
 ## Transfer function
 
@@ -93,9 +93,9 @@ running in power-down, and then only the two synchroniser flops and the clock ga
 
 | figure in power-down | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| VDD current, PD high (uA) | PD_TT | PD_SC | PD_FH |
-| VREFP current, the ladder's (uA) | REF_TT | REF_SC | REF_FH |
-| encoder power at 50 MHz, routed netlist (uW) | FLOW_PD | | |
+| VDD current, PD high (uA) | 0.37 | 0.26 | 22.1 |
+| VREFP current, the ladder's (uA) | 133.0 | 120.1 | 147.9 |
+| encoder power at 50 MHz, routed netlist (uW) | 5.45 | | |
 
 The VDD current is leakage and the start-up pull-up's 0.2 uA. At fast_hot the 19 latches, held in reset,
 leak about 1 uA each and take 19 of the 22 uA (the record "Power-down current by block"). The encoder's
@@ -104,20 +104,21 @@ the registers behind the clock gate draw no dynamic power in it.
 
 ### Wake-up
 When PD falls, three capacitors kick the bias loop: one lifts the start-up node, one lifts the core's gate
-and one pulls the mirrors' gate down, so the core and every mirror start at once and charge the tails on NB. The encoder's clock runs again from the third rising edge of CLK after PD
-falls, and READY rises with the 38th edge of the gated clock, the 40th of CLK, 0.78 to 0.80 us after PD falls
-as PD falls nearer to or further from the next edge. After reset is released with PD low, READY rises with
-the 38th rising edge.
+and one pulls the mirrors' gate down, so the core and every mirror start at once and charge the tails on NB.
+The encoder's clock runs again from the third rising edge of CLK after PD falls, and READY rises with the
+38th edge of the gated clock, the 40th of CLK, 0.78 to 0.80 us after PD falls as PD falls nearer to or
+further from the next edge. After reset is released with PD low, READY rises with the 38th rising edge.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| bias current within 2% of its final value, after PD falls (us) | REL_TT | REL_SC | REL_FH |
-| codes within 1 LSB of the ideal quantizer, after PD falls (us) | WAKE_TT | WAKE_SC | WAKE_FH |
-| READY high, after PD falls (us) | READY_TT | READY_SC | READY_FH |
-| samples with READY high before the codes are valid | EARLY_TT | EARLY_SC | EARLY_FH |
+| bias current within 2% of its final value, after PD falls (us) | 0.49 | 0.71 | 0.27 |
+| codes within 1 LSB of the ideal quantizer, after PD falls (us) | 0.175 | 0.155 | 0.155 |
+| READY high, after PD falls (us) | 0.795 | 0.795 | 0.795 |
+| samples with READY high before the codes are valid | 0 | 0 | 0 |
 
 The wake-up time runs from PD falling to the first sample after which every code of a full-scale 3 MHz sine
 stays within 1 LSB of the ideal quantizer of the input delayed by one fitted time, to the end of the record.
+The bias row comes from the start-up bench's power-down copy, with the tails of every block on NB as load.
 READY's count follows the bias current's settling to 2% at the slowest corner, with a margin, so READY rises
 several times later than the codes themselves need.
 
@@ -138,10 +139,10 @@ quantizer of the input delayed by the delay fitted on the other in-range samples
 
 | figure, 150% sine | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| OVR errors outside the 1 LSB bands | OVL_FLAG_TT | OVL_FLAG_SC | OVL_FLAG_FH |
-| codes beyond full scale not at 0 or 63 | OVL_CLAMP_TT | OVL_CLAMP_SC | OVL_CLAMP_FH |
-| first sample after a return, largest code error (LSB) | OVL_FIRST_TT | OVL_FIRST_SC | OVL_FIRST_FH |
-| second sample after a return, largest code error (LSB) | OVL_SECOND_TT | OVL_SECOND_SC | OVL_SECOND_FH |
+| OVR errors outside the 1 LSB bands | 0 | 0 | 0 |
+| codes beyond full scale not at 0 or 63 | 0 | 0 | 0 |
+| first sample after a return, largest code error (LSB) | 1 | 1 | 1 |
+| second sample after a return, largest code error (LSB) | 1 | 1 | 0 |
 
 Every figure in this section comes from the `signoff run` named under Characteristics, except the block
 currents, which name their record.
@@ -149,16 +150,17 @@ currents, which name their record.
 ## Characteristics
 
 Every figure below comes from one `signoff run` of the four configurations (`make signoff`, as `.ci/run` runs
-it) on commit 9aadfe5 in a fresh clone with an empty HOME and ../shared beside it, on 2026-12-24, unless its
+it) on commit 46c9851 in a fresh clone with an empty HOME and ../shared beside it, on 2026-12-24, unless its
 row names a record. Every
-configuration ended SIGNOFF PASS, and the six planted faults were caught. The corners are tt (1.80 V, 27 C),
+configuration ended SIGNOFF PASS, and the eight planted faults were caught. The corners are tt (1.80 V, 27 C),
 slow_cold (ss, 1.71 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.89 V, 125 C, low resistance
 and capacitance).
 
 The column "from" says what was simulated:
 - extracted blocks: the preamp array, the four folders and the interpolation ring from their Magic extractions
   (capacitance only), the other blocks from their schematics with junction areas, and the wires between
-  blocks estimated from the floorplan at 0.15 fF/um (the benches static, ramp, sine and sndr). signoff's own
+  blocks estimated from the floorplan at 0.15 fF/um (the benches static, ramp, sine, sndr, hysteresis,
+  powerdown, wakeup and overload). signoff's own
   table labels these rows "met on the schematic"; the open items below say why they are named here from the
   run's netlist;
 - drawn block: the block's own configuration, with that block extracted and every other block from its
@@ -181,14 +183,14 @@ The column "from" says what was simulated:
 | code 1 and code 62 width error after the amplifiers (LSB) | extracted blocks | 0.2 | 0.039 | 0.009 | 0.123 |
 | transition shift at +20 mV common mode (LSB) | extracted blocks | | 0.054 | 0.070 | 0.048 |
 | slope at the fine crossings (V/V at the ring) | extracted blocks | | 0.89 to 1.07 | 0.75 to 0.98 | 1.02 to 1.25 |
-| worst transition sigma, 20 draws (LSB) | extracted blocks | 0.167 | 0.091 (t44) | | |
+| worst transition sigma, 20 draws (LSB) | extracted blocks | 0.167 | 0.102 (t32) | | |
 | array alone, INL of its 17 crossings (LSB) | drawn array | 0.75 | 0.044 | 0.162 | 0.274 |
 | ring drawn, DNL of the .dc chain (LSB) | drawn ring | 0.5 | 0.050 | 0.054 | 0.081 |
 | ring delay spread between 1.53 and 153 MHz, amplifier array as load (ps) | drawn ring | 59.3, 65.0, 54.4 | 54.3 | 60.4 | 49.0 |
 | ring mean delay, same bench (ps) | drawn ring | | 488 | 543 | 436 |
 | folders drawn, INL of the .dc chain (LSB) | drawn folder | 0.75 | 0.147 | 0.214 | 0.185 |
 | folder output -3 dB bandwidth with the converter's load (MHz) | drawn folder | 208 | 231.8 | 213.9 | 249.5 |
-| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.06 | | |
+| fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.15 | | |
 | hysteresis, clocked ramp up and down across t35 and t36 (LSB) | extracted blocks | 0.1 | 0.050 | 0.000 | 0.000 |
 | fine comparator offset without mismatch (mV) | schematic | 0.5 | 0.1 | 0.1 | 0.1 |
 | fine comparator offset sigma, 200 draws (mV) | schematic | | 1.11 | | |
@@ -198,35 +200,45 @@ The column "from" says what was simulated:
 | ramp, over-range samples not clamped | extracted blocks | | 0 | | |
 | ramp, codes not seen at 0.88 LSB a clock | extracted blocks | | 0 | | |
 | near-Nyquist sine, largest code error (LSB) | extracted blocks | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.51 | 0.44 | 0.40 |
-| near-Nyquist sine, SNDR of its 100 codes, ideal quantizer's (dB) | extracted blocks | | 37.0, 38.5 | 37.3, 37.7 | 37.7, 37.7 |
-| transistor SNDR, 24.80 MHz, 256 clocks at -0.03 dBFS (dB) | extracted blocks | 35 | 36.54 | 36.01 | 36.28 (recorded) |
-| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 44.72 | 42.39 | 43.30 (recorded) |
-| transistor third harmonic, same record (dBc) | extracted blocks | | -44.7 | -42.4 | -43.3 (recorded) |
-| transistor SNDR over mismatch, seeds 1 to 4 (dB) | extracted blocks | 34 (stretch 35) | | 34.52, 35.87, 35.38, 35.00 | |
+| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.49 | 0.45 | 0.42 |
+| near-Nyquist sine, SNDR of its 100 codes, ideal quantizer's (dB) | extracted blocks | | 37.1, 38.5 | 37.2, 37.7 | 37.5, 37.7 |
+| transistor SNDR, 24.80 MHz, 256 clocks at -0.03 dBFS (dB) | extracted blocks | 35 | 36.33 | 36.03 | 36.37 (recorded) |
+| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 44.48 | 42.27 | 43.48 (recorded) |
+| transistor third harmonic, same record (dBc) | extracted blocks | | -44.5 | -42.3 | -43.5 (recorded) |
+| transistor SNDR over mismatch, seeds 1 to 4 (dB) | extracted blocks | 34 (stretch 35) | | 34.71, 34.91, 34.92, 35.92 | |
 | power, VDD x (supply + ladder current) (mW) | extracted blocks | 10 (stretch 6) | 7.03 | 4.94 | 10.82 |
 | reference current into VREFP, mean over the sine record (uA) | extracted blocks | | 133 | 120 | 148 |
-| bias start-up, settling (us) | schematic | 10 | 0.90 | 1.22 | 0.69 |
+| bias start-up from a supply ramp, settling (us) | schematic | 10 | 0.45 | 0.46 | 0.46 |
+| bias start-up after PD falls, settling (us) | schematic | 1 | 0.49 | 0.71 | 0.27 |
 | bias current, final (uA) | schematic | | 41.7 | 29.5 | 63.3 |
 | SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 36.7 | 36.2 | 36.3 |
-| SFDR, same record (dB) | model | stretch 44 | 46.6 | 44.4 | 44.5 |
+| SFDR, same record (dB) | model | stretch 44 | 46.5 | 44.5 | 44.5 |
 | SNDR, worst and median of 200 draws (dB) | model | 34 (worst) | 35.8, 36.4 | 35.2, 35.8 | 35.4, 36.1 |
 | SNDR, worst of the same draws with every sigma one standard error higher (dB) | model | | 35.6 | 35.0 | 35.2 |
 | ENOB, (SNDR - 1.76) / 6.02 (bits) | model | | 5.80 | 5.72 | 5.73 |
-| Walden figure of merit, P / (2^ENOB fs) (fJ/step) | model | | 2532 | 1874 | 4073 |
+| Walden figure of merit, P / (2^ENOB fs) (fJ/step) | model | | 2533 | 1873 | 4075 |
 | agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.049 | 0.050 | 0.040 |
 | same, largest (LSB) | model | | 0.110 | 0.107 | 0.086 |
-| preamp offset sigma, 17 preamps of one drawn array (mV) | model | | 1.11 | 1.11 | 1.12 |
-| folder pair sigma, 20 pairs of one drawn run (mV) | model | | 2.84 | 2.84 | 2.84 |
+| preamp offset sigma, 17 preamps of one drawn array (mV) | model | | 1.01 | 1.02 | 1.01 |
+| folder pair sigma, 20 pairs of one drawn run (mV) | model | | 3.29 | 3.29 | 3.29 |
 | ladder unit sigma, 32 units of one drawn ladder (%) | model | | 0.52 | 0.52 | 0.51 |
 | fine comparator offset sigma, 16 comparators, one draw (mV) | model | goal 1.17 at slow_cold | 1.38 | 1.46 | 1.36 |
-| gain of both amplifier stages on the cyclic pattern (V/V) | model | | 9.41 | 8.11 | 10.52 |
+| gain of both amplifier stages on the cyclic pattern (V/V) | model | | 9.40 | 8.10 | 10.51 |
 | input-referred noise, estimate (mV rms) | model | | 0.33 | 0.35 | 0.32 |
 | encoder testbench mismatches | RTL | 0 | 0 | | |
 | encoder outputs unknown after reset | RTL | 0 | 0 | | |
 | encoder flow, routing and DRC violations | routed | 0 | 0 | | |
-| encoder worst slack, slow corner, 20 ns, 5% derate (ns) | routed | 0 | 0.35 | | |
-| encoder worst slack, fast corner, 20 ns, 5% derate (ns) | routed | 0 | 0.31 | | |
+| encoder worst slack, slow corner, 20 ns, 5% derate (ns) | routed | 0 | 0.64 | | |
+| encoder worst slack, fast corner, 20 ns, 5% derate (ns) | routed | 0 | 0.12 | | |
+| encoder power at 50 MHz with PD high, typical corner (uW) | routed | 10 | 5.45 | | |
+| VDD current, PD high (uA) | extracted blocks | 10 at tt, 100 at fast_hot | 0.37 | 0.26 | 22.1 |
+| latch outputs undecided in power-down | extracted blocks | 0 | 0 | 0 | 0 |
+| wake-up, codes within 1 LSB after PD falls (us) | extracted blocks | 1 | 0.175 | 0.155 | 0.155 |
+| samples with READY high before the codes are valid | extracted blocks | 0 | 0 | 0 | 0 |
+| OVR errors, 150% sine | extracted blocks | 0 | 0 | 0 | 0 |
+| codes beyond full scale not at 0 or 63, 150% sine | extracted blocks | 0 | 0 | 0 | 0 |
+| second sample after an overload, largest code error (LSB) | extracted blocks | 1 | 1 | 1 | 0 |
+| OVR errors, ramp over 110% of full scale | extracted blocks | 0 | 0 | | |
 
 The static figures come from .dc zero-crossings of the 16 interpolated fine signals at the ring, so they
 exclude the comparator offset, and are measured against the endpoint line. The same sweep also gives the
@@ -246,12 +258,12 @@ its 100 codes beside that of the ideal quantizer of the same samples.
 The transistor SNDR record (`sndr`) is 127 cycles in 256 clocks (24.80 MHz) at -0.03 dBFS through 50 ohm on
 the whole converter with the encoder, without mismatch or noise, and its SNDR counts every bin but DC. Its
 rows are held at tt and slow_cold; the fast_hot figures come from `signoff sim signoff/quefold.toml sndr
---corner fast_hot` on the cells of 3821314, which 9aadfe5 keeps. With the plain ring and the folders and ring from their
-schematics, the same record read 36.14, 35.79 and 36.16 dB of SNDR (the record "Corrected interpolation ring
-against the plain one"). On this circuit the error model reads 37.03 dB of SNDR and 47.11 dB of SFDR at tt,
-and 36.26 and 42.37 dB at slow_cold, on the transistors' own record, against their 36.54 and 44.72 dB and
-36.01 and 42.39 dB (the records "Model against the transistor SNDR record", `make model-sndr` of 2026-12-23
-on the cells of 5705691).
+--corner fast_hot` on 46c9851 (the record "Transistor SNDR at fast_hot"). With the plain ring and the folders
+and ring from their schematics, the same record read 36.14, 35.79 and 36.16 dB of SNDR (the record "Corrected
+interpolation ring against the plain one"). On the cells of 5705691, before the modes' devices, the error
+model read 37.03 dB of SNDR and 47.11 dB of SFDR at tt, and 36.26 and 42.37 dB at slow_cold, on the
+transistors' own record, against their 36.54 and 44.72 dB and 36.01 and 42.39 dB (the records "Model against
+the transistor SNDR record", `make model-sndr` of 2026-12-23 on the cells of 5705691).
 
 The model's record is 1021 cycles in 2048 samples (24.93 MHz) at -0.03 dBFS, where an ideal 6-bit quantizer
 reads 37.9 dB. It carries the ladder's mismatch (one draw, seed 11), the 16 comparator offsets (one draw,
@@ -287,9 +299,12 @@ the 16 amplifiers as load, held to 90% of the schematic folder's 231.0 MHz at sl
 
 The converter has no trim, so the SNDR over the kit's mismatch is that of the transistors' own draws. The
 `sndr` record and the slow record `sndr_slow` (13 cycles in 256 clocks, 2.54 MHz, the same amplitude) were run
-at slow_cold, where the slope at the flattest crossing is lowest, on eight fixed seeds (`make sndr-draws` on 2eed37e,
-the record "Transistor SNDR over mismatch at slow_cold"). The first four seeds of the near-Nyquist record are held
-in CI at 34 dB each, the specification's limit, and at 35 dB as a stretch row.
+at slow_cold, where the slope at the flattest crossing is lowest, on eight fixed seeds (`make sndr-draws` on
+2eed37e, the record "Transistor SNDR over mismatch at slow_cold"). The first four seeds of the near-Nyquist
+record are held in CI at 34 dB each, the specification's limit, and at 35 dB as a stretch row. A seed's draws
+depend on the whole netlist, so the devices added since gave each seed new draws: in the run named under
+Characteristics, after the modes' devices, seeds 1 to 4 read 34.71, 34.91, 34.92 and 35.92 dB (mean 35.12),
+where the record below, on the earlier netlist, read 34.52, 35.87, 35.38 and 35.00 dB.
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -326,15 +341,15 @@ From `signoff/pending`, which CI prints:
 
 | item | figure | reason |
 |---|---|---|
-| near-Nyquist goal, 36 dB SNDR and 44 dB SFDR at every corner | SFDR 42.39 dB at slow_cold and 43.30 dB at fast_hot | the SNDR goal is met at every corner; the transistor SFDR stretch row holds the same 44 dB and gates nothing |
+| near-Nyquist goal, 36 dB SNDR and 44 dB SFDR at every corner | SFDR 42.27 dB at slow_cold and 43.48 dB at fast_hot | the SNDR goal is met at every corner; the transistor SFDR stretch row holds the same 44 dB and gates nothing |
 | fine comparators' offset, goal 1.17 mV at the ring at slow_cold | 1.46 mV (16 comparators, model deck) | five attempts recorded; more gain or area costs bandwidth at the averaging node or current |
-| every transistor draw of the eight-seed record at 35 dB or more | lowest 34.52 dB (seed 1), seed 4 at 35.00 dB | the stretch row on seeds 1 to 4 misses on the same two seeds |
+| every transistor draw of the eight-seed record at 35 dB or more | lowest 34.52 dB (seed 1), seed 4 at 35.00 dB | on the present netlist the stretch row on seeds 1 to 4 misses on seeds 1, 2 and 3 (34.71, 34.91 and 34.92 dB) |
 | model's draws against the transistors' near Nyquist | spread 0.26 dB against 0.64 dB | cause found: the end transitions' small margin at the input's peaks and their wider draws, which the model lacks; no model term that closes it has been found |
 | fine amplifier array and latch drawn | | not built; the lock's limits for both are copied |
 | power stretch row, 6 mW at tt | 7.03 mW | the two-stage comparator's current |
 | folder bandwidth against the architecture's 500 MHz budget | 231.8, 213.9 and 249.5 MHz drawn | the folder output with the converter's load; the near-Nyquist figures that it sets are judged on the sndr bench |
-| CI wall time | 50 minutes on 9aadfe5 | against the 30 minutes that the specification aims at |
-| label of the rows that hold the extracted blocks | | tool: signoff labels the rows of static, ramp, sine, sndr and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array, the folders and the ring from their Magic extractions, as each run's netlist states in its first lines; this datasheet names them extracted-block figures on that evidence |
+| CI wall time | 49 minutes on 46c9851 | against the 30 minutes that the specification aims at |
+| label of the rows that hold the extracted blocks | | tool: signoff labels the rows of static, ramp, sine, sndr, hysteresis, powerdown, wakeup, overload and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array, the folders and the ring from their Magic extractions, as each run's netlist states in its first lines; this datasheet names them extracted-block figures on that evidence |
 
 Every row of the specification was met at every corner that it names. The preamp array, the folders and
 the interpolation ring are drawn; the ladder, bias, amplifier stages with their averaging ring and the latches have no layout, and every
@@ -375,5 +390,6 @@ below and the two straight 5.73/77.9 loads above.
 The drawn interpolation ring, 320 by 28 um, and its left 60 um enlarged: four tracks of eight units, folded so
 that the columns hold the fine signals 0, 15, 1, 14 .. 7, 8, with outer-grade dummies at the track ends.
 
-The first three plots are made by `make plots` (`quefold/plots.py`) from the tables of that run, the last
-three by `make layout-plot` (`layout/plot.py`).
+The three plots above and the wake-up plot under Modes are made by `make plots` (`quefold/plots.py`) from
+the tables of the `signoff run` named under Characteristics, the last three by `make layout-plot`
+(`layout/plot.py`).

@@ -649,6 +649,12 @@ the 1 us ramp at every corner (scratch runs of the start-up bench at the three c
 out the branch and the kicks, a bias with no start device at all. The branch stays: the kicks act only on
 an edge, and a supply that rises slowly enough gives them too little current to lift NG.
 
+### CI past the hour
+The CI run of 6348847 took 69 minutes. The modes' benches added about 1900 s of simulation to the spec
+check, and the closing-resistor fault then ran the model bench's eleven decks at three corners one after
+another for 1203 s on an otherwise idle machine. The model bench now runs four decks at a time, and the
+comparators' .dc takes 2 mV steps. The faults took 339 s and the whole run 49 minutes on 46c9851.
+
 ### Block currents in power-down
 `benches/diagnosis/pd_blocks.py` reruns a power-down run with each block's VDD pin on a 0 V source of its
 own. At fast_hot it reads the leakage by block (the record "Power-down current by block"). At tt and
@@ -675,14 +681,17 @@ where the power-down current stays at 0.37 uA at tt.
   38 ps at fast_hot, read at the fine amplifier outputs (the model bench's delay deck in the CI run of
   8a96c6b), against the 20 ps that the plan gave the ring. It is a fixed pattern, which the error model
   carries as each transition's own delay.
-- The near-Nyquist goal of 36 dB SNDR holds at every corner (36.54, 36.01 and 36.28 dB at tt, slow_cold and
-  fast_hot, the CI run of a5338ef and the fast_hot figure of 3821314), and the 44 dB SFDR at tt only (44.72,
-  42.39 and 43.30 dB). The two-stage comparator lowered the SFDR at every corner (46.10, 43.79 and 45.06 dB
+- The near-Nyquist goal of 36 dB SNDR holds at every corner (36.33, 36.03 and 36.37 dB at tt, slow_cold and
+  fast_hot, the CI run of 46c9851 and the record "Transistor SNDR at fast_hot"), and the 44 dB SFDR at tt only
+  (44.48, 42.27 and 43.48 dB). The modes' devices moved the tt figures from 36.54 and 44.72 dB. The two-stage
+  comparator lowered the SFDR at every corner (46.10, 43.79 and 45.06 dB
   before). What is left is mostly the peak codes that the front end swallows.
-- At slow_cold every .dc point of `static`, `array` and the drawn blocks' `transfer` chains still needs gmin
-  stepping and many Newton iterations, while the same sweep with NB held by a fixed source converges in a
-  few. The bias loop is the cause. With six sndr records and the closing-resistor fault's model runs, CI on
-  a5338ef took 45 minutes against the 30 that it aims at.
+- At slow_cold and fast_hot every .dc point of `static`, `array` and the drawn blocks' `transfer` chains still
+  needs gmin stepping and many Newton iterations (at fast_hot on 9aadfe5 too, a scratch run of `static`),
+  while the same sweep with NB held by a fixed source converges in a few. The bias loop is the cause. A
+  larger `itl2` did not remove the stepping (scratch runs of the model's chain deck at slow_cold with 200
+  and 1000), nor did a 1 Tohm `rshunt` on every node over the first 69 points of a scratch `static` run at
+  fast_hot, which was stopped there. CI on 46c9851 took 49 minutes against the 30 that it aims at.
 - The folder output's bandwidth with the converter's load misses the architecture's 500 MHz budget (the
   section on the folder drawn), and `signoff/pending` lists it.
 - The model's worst of 200 draws reads 35.25 dB at slow_cold, and 34.95 dB with every sigma one standard
