@@ -676,6 +676,18 @@ devices gated by PD and a 1/4 device from VDD to NB under SU did not. The bias l
 capacitors alone, with the first start-up branch unchanged, and PG floats up through its diode in power-down,
 where the power-down current stays at 0.37 uA at tt.
 
+## Near-Nyquist sine at slow transistors and 125 C
+The sine row was held at tt, slow_cold and fast_hot only, and `make crossings` did not run the sine. At ss,
+1.71 V and 125 C with high resistors and capacitors, a corner inside the specification's ranges, the sine
+record at exactly full scale on the pins (0.25023 V a side at the source) with the clock's first edge at
+5.06 ns read a largest code error of 2 LSB (`signoff sim signoff/quefold.toml sine_phase --corner slow_cold
+--at temp=125` on the circuits of 1a660f9). Samples 0.15 LSB beyond t63 read 61 and samples 0.15 LSB beyond
+t1 read 2. The committed sine deck drives 0.1% under full scale at the pins, and its one clock phase leaves a
+window of fitted delay in which the error stays at 1 LSB, so it passed there. Cause: the front end is slowest
+at this corner, where the resistive loads are highest (high corner at 125 C) and the devices slowest, and it
+loses more than one code of amplitude at the input's peaks. The `sine_slow_hot` row now holds the failing
+case, the slow_cold corner at 125 C, beside the sine row.
+
 ## Open items
 - The front end's delay spread over the 63 transitions is 48 ps rms at tt, 59 ps at slow_cold and
   38 ps at fast_hot, read at the fine amplifier outputs (the model bench's delay deck in the CI run of
