@@ -26,7 +26,7 @@ build/layout/%.gds: FORCE
 FORCE:
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/preamp_array.gds doc/preamp_array.png 1600 175
+	$(PYTHON_EXE) layout/plot.py build/layout/preamp_array.gds doc/preamp_array.png 1600 120
 	$(PYTHON_EXE) layout/plot.py build/layout/folder.gds doc/folder.png 1000 50
 	$(PYTHON_EXE) layout/plot.py build/layout/interp_ring.gds doc/interp_ring.png 1000 60
 

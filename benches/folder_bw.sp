@@ -16,8 +16,9 @@ vmid mid 0 1.2
 xreplica mid mid mid mid rp rn nb vdd 0 preamp
 bcommon level 0 v = (v(rp) + v(rn)) / 2
 
-* pair 0 driven through 3 kohm a side, about a preamp output's resistance, the other pairs balanced,
-* and every input with its 84 fF line from the array
+* pair 0 driven through 3 kohm a side, the other pairs balanced, and every input with 84 fF. This drive is
+* slower than a preamp output (about 2 kohm with its averaging neighbours, and a 63 fF line), so the row
+* keeps the conditions that its schematic figure was taken in
 vdrive drive 0 dc 0 ac 1
 ep0 sp0 level drive 0 0.5
 en0 sn0 level drive 0 -0.5

@@ -4,9 +4,9 @@ bias start-up from a fast and a slow supply ramp
 vramp1 vdd1 0 pwl(0 0 0.1u 0 1.1u {vdd})
 vsense1 vdd1 vb1 0
 xbias1 nb1 0 vb1 0 bias
-* preamp tails, 34 x 20/1, drains near 0.5 V through the load
-xtails1 dt1 nb1 0 0 sky130_fd_pr__nfet_01v8 w=680 l=1 nf=34 ad=98.6 as=98.6 pd=704.7 ps=704.7
-rtails1 vdd1 dt1 750
+* preamp tails, 34 x 30/1, drains near 0.5 V through the load
+xtails1 dt1 nb1 0 0 sky130_fd_pr__nfet_01v8 w=1020 l=1 nf=34 ad=147.9 as=147.9 pd=1057 ps=1057
+rtails1 vdd1 dt1 510
 * folder tails, 20 of four 16/1 in series-parallel, 80 devices on NB as in the folders
 xfold1a df1 nb1 sf1a 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 xfold1b sf1a nb1 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
@@ -21,8 +21,8 @@ ramp1 vdd1 da1 1.27k
 vramp2 vdd2 0 pwl(0 0 0.1u 0 1000.1u {vdd})
 vsense2 vdd2 vb2 0
 xbias2 nb2 0 vb2 0 bias
-xtails2 dt2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=680 l=1 nf=34 ad=98.6 as=98.6 pd=704.7 ps=704.7
-rtails2 vdd2 dt2 750
+xtails2 dt2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=1020 l=1 nf=34 ad=147.9 as=147.9 pd=1057 ps=1057
+rtails2 vdd2 dt2 510
 xfold2a df2 nb2 sf2a 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 xfold2b sf2a nb2 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 xfold2c df2 nb2 sf2c 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
@@ -36,8 +36,8 @@ ramp2 vdd2 da2 1.27k
 vdd3 vdd3 0 {vdd}
 vsense3 vdd3 vb3 0
 xbias3 nb3 0 vb3 0 bias
-xtails3 dt3 nb3 0 0 sky130_fd_pr__nfet_01v8 w=680 l=1 nf=34 ad=98.6 as=98.6 pd=704.7 ps=704.7
-rtails3 vdd3 dt3 750
+xtails3 dt3 nb3 0 0 sky130_fd_pr__nfet_01v8 w=1020 l=1 nf=34 ad=147.9 as=147.9 pd=1057 ps=1057
+rtails3 vdd3 dt3 510
 xfold3a df3 nb3 sf3a 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 xfold3b sf3a nb3 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 xfold3c df3 nb3 sf3c 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
@@ -52,8 +52,8 @@ vdd4 vdd4 0 {vdd}
 vsense4 vdd4 vb4 0
 vpd4 pd4 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 xbias4 nb4 pd4 vb4 0 bias
-xtails4 dt4 nb4 0 0 sky130_fd_pr__nfet_01v8 w=680 l=1 nf=34 ad=98.6 as=98.6 pd=704.7 ps=704.7
-rtails4 vdd4 dt4 750
+xtails4 dt4 nb4 0 0 sky130_fd_pr__nfet_01v8 w=1020 l=1 nf=34 ad=147.9 as=147.9 pd=1057 ps=1057
+rtails4 vdd4 dt4 510
 xfold4a df4 nb4 sf4a 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 xfold4b sf4a nb4 0 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 xfold4c df4 nb4 sf4c 0 sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6

@@ -22,51 +22,52 @@ x15 VINP VINN T32 T00 OP15 ON15 NB VDD VSS preamp
 xdummy VINP VINN T00 T32 DP DN NB VDD VSS preamp
 
 * averaging
-* 1.41/51.22: about 12.1 kohm, twice the load
-xra0p DP OP0 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra0n DN ON0 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra1p OP0 OP1 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra1n ON0 ON1 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra2p OP1 OP2 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra2n ON1 ON2 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra3p OP2 OP3 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra3n ON2 ON3 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra4p OP3 OP4 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra4n ON3 ON4 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra5p OP4 OP5 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra5n ON4 ON5 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra6p OP5 OP6 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra6n ON5 ON6 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra7p OP6 OP7 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra7n ON6 ON7 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra8p OP7 OP8 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra8n ON7 ON8 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra9p OP8 OP9 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra9n ON8 ON9 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra10p OP9 OP10 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra10n ON9 ON10 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra11p OP10 OP11 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra11n ON10 ON11 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra12p OP11 OP12 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra12n ON11 ON12 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra13p OP12 OP13 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra13n ON12 ON13 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra14p OP13 OP14 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra14n ON13 ON14 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra15p OP14 OP15 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
-xra15n ON14 ON15 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
+* 1.41/34.12: about 8.15 kohm, twice the load. The units have the load's outline, so they abut as the
+* loads do, where a shorter unit left its guard ring too close to the next one
+xra0p DP OP0 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra0n DN ON0 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra1p OP0 OP1 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra1n ON0 ON1 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra2p OP1 OP2 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra2n ON1 ON2 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra3p OP2 OP3 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra3n ON2 ON3 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra4p OP3 OP4 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra4n ON3 ON4 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra5p OP4 OP5 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra5n ON4 ON5 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra6p OP5 OP6 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra6n ON5 ON6 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra7p OP6 OP7 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra7n ON6 ON7 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra8p OP7 OP8 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra8n ON7 ON8 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra9p OP8 OP9 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra9n ON8 ON9 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra10p OP9 OP10 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra10n ON9 ON10 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra11p OP10 OP11 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra11n ON10 ON11 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra12p OP11 OP12 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra12n ON11 ON12 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra13p OP12 OP13 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra13n ON12 ON13 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra14p OP13 OP14 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra14n ON13 ON14 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra15p OP14 OP15 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
+xra15n ON14 ON15 VSS sky130_fd_pr__res_high_po w=1.41 l=34.12
 
 * crossed closure
-* four 1.41/49.28 in series, about 46.6 kohm or 3.85 RA, so that each piece has the averaging
+* four 1.41/32.81 in series, about 31.4 kohm or 3.85 RA, so that each piece has the averaging
 * resistor's length. The crossed neighbour of preamp 15 and the dummy is saturated where an open
 * array's would sit near -0.4, so RC = RA pulls the end crossings about 1 LSB
-xrcp1 OP15 RCP1 VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
-xrcp2 RCP1 RCP2 VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
-xrcp3 RCP2 RCP3 VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
-xrcp4 RCP3 DN VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
-xrcn1 ON15 RCN1 VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
-xrcn2 RCN1 RCN2 VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
-xrcn3 RCN2 RCN3 VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
-xrcn4 RCN3 DP VSS sky130_fd_pr__res_high_po w=1.41 l=49.28
+xrcp1 OP15 RCP1 VSS sky130_fd_pr__res_high_po w=1.41 l=32.81
+xrcp2 RCP1 RCP2 VSS sky130_fd_pr__res_high_po w=1.41 l=32.81
+xrcp3 RCP2 RCP3 VSS sky130_fd_pr__res_high_po w=1.41 l=32.81
+xrcp4 RCP3 DN VSS sky130_fd_pr__res_high_po w=1.41 l=32.81
+xrcn1 ON15 RCN1 VSS sky130_fd_pr__res_high_po w=1.41 l=32.81
+xrcn2 RCN1 RCN2 VSS sky130_fd_pr__res_high_po w=1.41 l=32.81
+xrcn3 RCN2 RCN3 VSS sky130_fd_pr__res_high_po w=1.41 l=32.81
+xrcn4 RCN3 DP VSS sky130_fd_pr__res_high_po w=1.41 l=32.81
 
 .ends preamp_array

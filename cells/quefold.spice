@@ -14,12 +14,12 @@ xladder VREFP VREFN T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 
 xbias NB PD VDD VSS bias
 * wires between blocks, 0.15 fF/um as extracted on the array's tap tracks, lengths from the floorplan in
 * the design notes
-* bias to the folders and fine amplifiers, 700 um
-cwire_nb NB VSS 105f
-* coarse taps from the ladder under the array up to the coarse latches, 380, 460 and 690 um
-cwire_t08 T08 VSS 57f
+* bias to the folders and fine amplifiers, 550 um
+cwire_nb NB VSS 83f
+* coarse taps from the ladder under the array up to the coarse latches, 310, 460 and 620 um
+cwire_t08 T08 VSS 46f
 cwire_t16 T16 VSS 69f
-cwire_t24 T24 VSS 104f
+cwire_t24 T24 VSS 93f
 * even taps, one 10 um drop from the ladder row into the array
 cwire_t02 T02 VSS 2f
 cwire_t04 T04 VSS 2f
@@ -40,42 +40,42 @@ xarray VINP VINN VREFN T02 T04 T06 T08 T10 T12 T14 T16 T18 T20 T22 T24 T26 T28 T
 + ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 ON9 ON10 ON11 ON12 ON13 ON14 ON15
 + DP DN NB VDD VSS preamp_array
 
-* array outputs to the folders above the row's centre. Every line is drawn 560 um long, the length of the
+* array outputs to the folders above the row's centre. Every line is drawn 420 um long, the length of the
 * longest, so that every preamp output carries the same load and delay
-cwire_dp DP VSS 84f
-cwire_dn DN VSS 84f
-cwire_op0 OP0 VSS 84f
-cwire_on0 ON0 VSS 84f
-cwire_op1 OP1 VSS 84f
-cwire_on1 ON1 VSS 84f
-cwire_op2 OP2 VSS 84f
-cwire_on2 ON2 VSS 84f
-cwire_op3 OP3 VSS 84f
-cwire_on3 ON3 VSS 84f
-cwire_op4 OP4 VSS 84f
-cwire_on4 ON4 VSS 84f
-cwire_op5 OP5 VSS 84f
-cwire_on5 ON5 VSS 84f
-cwire_op6 OP6 VSS 84f
-cwire_on6 ON6 VSS 84f
-cwire_op7 OP7 VSS 84f
-cwire_on7 ON7 VSS 84f
-cwire_op8 OP8 VSS 84f
-cwire_on8 ON8 VSS 84f
-cwire_op9 OP9 VSS 84f
-cwire_on9 ON9 VSS 84f
-cwire_op10 OP10 VSS 84f
-cwire_on10 ON10 VSS 84f
-cwire_op11 OP11 VSS 84f
-cwire_on11 ON11 VSS 84f
-cwire_op12 OP12 VSS 84f
-cwire_on12 ON12 VSS 84f
-cwire_op13 OP13 VSS 84f
-cwire_on13 ON13 VSS 84f
-cwire_op14 OP14 VSS 84f
-cwire_on14 ON14 VSS 84f
-cwire_op15 OP15 VSS 84f
-cwire_on15 ON15 VSS 84f
+cwire_dp DP VSS 63f
+cwire_dn DN VSS 63f
+cwire_op0 OP0 VSS 63f
+cwire_on0 ON0 VSS 63f
+cwire_op1 OP1 VSS 63f
+cwire_on1 ON1 VSS 63f
+cwire_op2 OP2 VSS 63f
+cwire_on2 ON2 VSS 63f
+cwire_op3 OP3 VSS 63f
+cwire_on3 ON3 VSS 63f
+cwire_op4 OP4 VSS 63f
+cwire_on4 ON4 VSS 63f
+cwire_op5 OP5 VSS 63f
+cwire_on5 ON5 VSS 63f
+cwire_op6 OP6 VSS 63f
+cwire_on6 ON6 VSS 63f
+cwire_op7 OP7 VSS 63f
+cwire_on7 ON7 VSS 63f
+cwire_op8 OP8 VSS 63f
+cwire_on8 ON8 VSS 63f
+cwire_op9 OP9 VSS 63f
+cwire_on9 ON9 VSS 63f
+cwire_op10 OP10 VSS 63f
+cwire_on10 ON10 VSS 63f
+cwire_op11 OP11 VSS 63f
+cwire_on11 ON11 VSS 63f
+cwire_op12 OP12 VSS 63f
+cwire_on12 ON12 VSS 63f
+cwire_op13 OP13 VSS 63f
+cwire_on13 ON13 VSS 63f
+cwire_op14 OP14 VSS 63f
+cwire_on14 ON14 VSS 63f
+cwire_op15 OP15 VSS 63f
+cwire_on15 ON15 VSS 63f
 
 * folders
 xfold0 OP0 OP4 OP8 OP12 VREFN ON0 ON4 ON8 ON12 VREFP N00 N16 NB VDD VSS folder
@@ -144,8 +144,8 @@ xlatches N00 N01 N02 N03 N04 N05 N06 N07 N08 N09 N10 N11 N12 N13 N14 N15
 + VINP VINN T08 T24 T16 T16 T24 T08 CLK
 + F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 NB PD VDD VSS latch_array
 
-* input from the array's pins on to the coarse latches, 610 um
-cwire_vinp VINP VSS 92f
-cwire_vinn VINN VSS 92f
+* input from the array's pins on to the coarse latches, 460 um
+cwire_vinp VINP VSS 69f
+cwire_vinn VINN VSS 69f
 
 .ends

@@ -11,7 +11,8 @@ finding that the transistors' mismatch draws read below the model's and one of t
 28 come from one reading of the plan for the SNDR over mismatch, and rows 29 to 36 from one review of the
 two-stage comparator, which read its first attempt (second stage the same 16/0.5 amplifier) by hand and in
 its own short decks. Rows 37 to 42 cover the modes for the radar monitor path: the first three are the plan
-review's findings on power-down and the start-up bench, the rest the modes' own hazards.
+review's findings on power-down and the start-up bench, the rest the modes' own hazards. Row 43 is a corner
+that the sign-off corners left out.
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +364,9 @@ review's findings on power-down and the start-up bench, the rest the modes' own 
        parity, so it reads the same whichever way those bits fall. The testbench applies the edge bit both
        ways beyond both ends, and the ``ovr_under`` fault (OVR only above full scale) fails it.
      - ``encoder_bench``; ``overload_flag`` at every corner; ``ramp_flag``; the ``ovr_under`` fault
+   * - 43
+     - The sine row held only the sign-off corners. At ss, 1.71 V, 125 C, high R and C, the front end
+       lost 1.3 LSB at full scale's peaks and read 2 LSB.
+     - serious
+     - Preamps at 75 uA into 4.04 kohm, for bandwidth.
+     - ``sine_slow_hot``

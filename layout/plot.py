@@ -1,5 +1,5 @@
 """PNG of a drawn block, and below it its left DETAIL um enlarged to the block's width (the preamp array's
-dummy and preamps 0 and 1 at 175 um).
+dummy and preamps 0 and 1 at 120 um).
 
     python layout/plot.py GDS PNG [WIDTH [DETAIL]]
 """

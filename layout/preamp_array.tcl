@@ -11,20 +11,20 @@ source layout/draw.tcl
 # extracted the other way round made every .dc point of the array take hundreds of Newton iterations.
 set nfet sky130_fd_pr__nfet_01v8
 set pair_w 16
-set tail_w 10
+set tail_w 7.5
 set pair [device $nfet [list w $pair_w l 1 nf 1 botc 0 viagb 100]]
 set pair_dummy [device $nfet [list w $pair_w l 1 nf 1 topc 0 viagb 100]]
 set tail [device $nfet [list w $tail_w l 1 nf 1 botc 0 viagb 100]]
 set tail_dummy [device $nfet [list w $tail_w l 1 nf 1 topc 0 viagb 100]]
-set load [device sky130_fd_pr__res_high_po_2p85 {l 51.81 nx 2}]
-set average [device sky130_fd_pr__res_high_po_1p41 {l 51.22 nx 2}]
-set closure [device sky130_fd_pr__res_high_po_1p41 {l 49.28 nx 2}]
+set load [device sky130_fd_pr__res_high_po_2p85 {l 34.12 nx 2}]
+set average [device sky130_fd_pr__res_high_po_1p41 {l 34.12 nx 2}]
+set closure [device sky130_fd_pr__res_high_po_1p41 {l 32.81 nx 2}]
 
 # resistor heads, from the centre of a turned cell
-set load_head [expr {51.81 / 2 + 1.0}]
+set load_head [expr {34.12 / 2 + 1.0}]
 set load_strip 1.665
-set average_head [expr {51.22 / 2 + 1.0}]
-set closure_head [expr {49.28 / 2 + 1.0}]
+set average_head [expr {34.12 / 2 + 1.0}]
+set closure_head [expr {32.81 / 2 + 1.0}]
 set thin_strip 0.945
 
 # the loads abut, so their outline sets the pitch
@@ -104,7 +104,7 @@ set order {dummy A C B D D B C A dummy}
 array set gate_of {A y_vinp B y_refp C y_vinn D y_refn}
 array set drain_of {A y_outn B y_outp C y_outp D y_outn}
 array set source_of {A y_ta B y_ta C y_tb D y_tb}
-set tail_order {dummy E F F E dummy}
+set tail_order {dummy E F F E E F F E dummy}
 array set tail_drain_of {E y_tail_ta F y_tail_tb}
 
 for {set s 0} {$s <= 16} {incr s} {
@@ -159,8 +159,8 @@ for {set s 0} {$s <= 16} {incr s} {
     }
 
     # tails, sources down to the ring
-    for {set n 0} {$n < 6} {incr n} {
-        set x [expr {$xs + ($n - 2.5) * $column}]
+    for {set n 0} {$n < 10} {incr n} {
+        set x [expr {$xs + ($n - 4.5) * $column}]
         set kind [lindex $tail_order $n]
         if {$kind eq "dummy"} {
             place $tail_dummy $x $y_tail

@@ -139,12 +139,12 @@ rows are the project's own. The model's figures carry noise estimated from .nois
 periodic noise analysis. The three drawn blocks have no DRC error in KLayout or Magic and match their
 schematics in LVS.
 
-The near-Nyquist sine fails at ss, 1.71 V and 125 C with high resistors and capacitors, a corner inside the
-specification's ranges beyond the three sign-off corners. There the `sine_phase` bench, the same record at
-exactly full scale on the pins (0.5000 V at VINP - VINN) with the clock's first edge 60 ps later, reads a
-largest code error of 2 LSB against the limit of 1 LSB (rms 0.68 LSB, `signoff sim signoff/quefold.toml
-sine_phase --corner slow_cold --at temp=125` on the circuits of 1a660f9). The row `sine_slow_hot` holds it in
-`signoff/quefold.toml` and stands in `signoff/pending` until it is met.
+The near-Nyquist sine is also held at ss, 1.71 V and 125 C with high resistors and capacitors, a corner inside
+the specification's ranges beyond the three sign-off corners, where the front end is slowest. There the
+`sine_phase` bench, the same record at exactly full scale on the pins (0.5000 V at VINP - VINN) with the
+clock's first edge 60 ps later, reads a largest code error of 1 LSB (rms 0.46 LSB, `signoff sim
+signoff/quefold.toml sine_phase --corner slow_cold --at temp=125` on the circuits of this change), where the
+preamps of 50 uA into 6.05 kohm read 2 LSB. The row `sine_slow_hot` holds it in `signoff/quefold.toml`.
 
 ## Use
 
@@ -189,7 +189,7 @@ failure on the pending list, `signoff/pending`, which states the reason for each
 | `cells/` | one block a file, hand-written SPICE on nfet_01v8, pfet_01v8 and res_high_po; `quefold.spice` is the top and holds the index maps |
 | `layout/` | one Magic script for each drawn block (preamp array, folder, interpolation ring), the drawing primitives that they share, and the script of their PNGs |
 | `rtl/` | the encoder with its over-range flag, power-down hold and READY count, its d_cosim wrapper and its two Icarus testbenches |
-| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, `sine_phase` (the sine at exactly full scale on the pins, clock 60 ps later), `sndr`, `hysteresis`, `powerdown`, `wakeup`, `overload`, `latch_offset`, `array`, `transfer` (the .dc chain of the drawn blocks' configurations), `ring_delay`, `folder_bw`, `sndr_slow`, the shared supply and clock lines, and the d_cosim fragment; `benches/model/` holds the error model's block decks, and `benches/diagnosis/` the mismatch diagnosis's .dc deck of the converter's own netlist, the scripts that write and start one seed's run folder, and the power-down current by block |
+| `benches/` | plain ngspice decks: `static`, `startup`, `ramp`, `sine`, `sine_phase` (the sine at exactly full scale on the pins, clock 60 ps later), `front_end_ac` (each front-end stage's response at t63, which `signoff/crossings/crossings.toml` runs at any of its corners), `sndr`, `hysteresis`, `powerdown`, `wakeup`, `overload`, `latch_offset`, `array`, `transfer` (the .dc chain of the drawn blocks' configurations), `ring_delay`, `folder_bw`, `sndr_slow`, the shared supply and clock lines, and the d_cosim fragment; `benches/model/` holds the error model's block decks, and `benches/diagnosis/` the mismatch diagnosis's .dc deck of the converter's own netlist, the scripts that write and start one seed's run folder, and the power-down current by block |
 | `quefold/` | the measurements: transitions to DNL, INL, code widths and slopes, the array's crossings, code error with one fitted delay, the over-range flag's errors and the recovery after an overload, the wake-up time and READY's margin (`wakeup.py`), the spectrum of a code record, ramp against .dc agreement, power, and the record writer; the error model (`model.py`, with the interpolation ring's equations and its regrading), its fits (`fit.py`), its bench (`model_bench.py`) and deck runner (`spice.py`); the ring's grading sweep (`grading.py`); the model's draws against transistor seeds (`draws.py`), the model fed with one draw's own transitions and delays on the transistor records' own samples (`model_levels.py`) and the diagnosis's transition shifts at the ends of the range and in its middle (`diagnosis.py`); the reader of the flow's reports |
 | `flow/` | the encoder's OpenROAD flow: its configuration, constraints, a report hook for each corner's slack and the power with PD high, and the make fragment with `flow` and `flow-check` |
 | `tests/` | pytest tests of the measurements and the model, the inputs that they read (`tests/cases/`), and the planted faults (`tests/faults/`) |

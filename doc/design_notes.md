@@ -67,7 +67,7 @@ The first cut sized res_high_po at widths of 1, 2 and 4 um, but the kit draws it
 2.85 and 5.73 um, and Magic has generators for those alone. Every resistor now sits at a kit width with its
 value kept, by the kit model's own head and body terms (R = 345.8 / (w + 0.155) + 325 (l + 0.247) / w):
 
-| resistor | was | now | value | area for matching |
+| resistor | was | kit width | value | area for matching |
 |---|---|---|---|---|
 | preamp load | 2/36 | 2.85/51.81 | 6.05 kohm | 72 to 148 um2 |
 | averaging, RA | 1/36 | 1.41/51.22 | 12.1 kohm | 36 to 72 um2 |
@@ -76,7 +76,8 @@ value kept, by the kit model's own head and body terms (R = 345.8 / (w + 0.155) 
 | ring unit | 2/1.9 | 2.85/3.21 | 510 ohm | 3.8 to 9.1 um2 |
 | bias resistor | 1/27.3 | 1.41/38.95 | 9.26 kohm | 27 to 55 um2 |
 
-Every area grew, so every resistor matches better than before. The closure is four pieces, each as long
+Every area grew, so every resistor matches better than before. The preamp loads, the averaging units and
+the closure were shortened later for bandwidth (the section on the sine at slow transistors and 125 C). The closure is four pieces, each as long
 as RA, so that the drawn closure is four resistor units and its head resistances are in the schematic. At
 tt the static figures did not move. Before the change the CI run of ad8579a read DNL 0.15, INL 0.23 and end
 widths 0.137 LSB, and after it the nominal run of `make mismatch200` at 9617704 (schematic array) reads
@@ -310,7 +311,7 @@ before a rising clock edge, while the latches are in reset. That keeps the latch
 delays (Error model, Crossing delays).
 
 ## Floorplan and wires between blocks
-The preamp array is one row of 17 slots at a 57.1 um pitch, 996 by 76 um, with the dummy in slot 0 and
+The preamp array is one row of 17 slots at a 39.41 um pitch, 695 by 76 um, with the dummy in slot 0 and
 preamp i in slot i + 1. The ladder lies under it as a row of 32 units, so that each even tap drops about
 10 um into the reference column of its slot, and its tap capacitors are drawn over the array and the ladder.
 The four folders sit side by side above the middle of the row (in the order 0, 1, 3, 2, at 100 um pitch), with
@@ -328,20 +329,20 @@ T02 track). These stay until a top cell wires the blocks and is extracted.
 
 | net | count | length (um) | estimate (fF) |
 |---|---|---|---|
-| array output to its folder | 34 | 560, matched | 84 |
+| array output to its folder | 34 | 420, matched | 63 |
 | folder output to the ring | 8 | 150, matched | 23 |
 | ring node to its fine amplifier | 32 | 20 | 3 |
 | amplifier output to its latch | 32 | 10 | 2 |
 | even tap into the array | 15 | 10 | 2 |
-| coarse taps T08, T16, T24 to the coarse latches | 3 | 380, 460, 690 | 57, 69, 104 |
-| input from the array's pins to the coarse latches | 2 | 610 | 92 |
-| NB to the folders and amplifiers | 1 | 700 | 105 |
+| coarse taps T08, T16, T24 to the coarse latches | 3 | 310, 460, 620 | 46, 69, 93 |
+| input from the array's pins to the coarse latches | 2 | 460 | 69 |
+| NB to the folders and amplifiers | 1 | 550 | 83 |
 | clock to the 19 latches | 1 | 400 | 60 |
 
-The array's outputs to the folders run from 70 to 560 um, and every line is drawn as long as the longest, so
+The array's outputs to the folders run up to 420 um, and every line is drawn as long as the longest, so
 that every preamp output carries the same load. The preamp outputs set most of the front end's delay: a
-spatially smooth pattern across the array sees only the loads, so its time constant is the 6 kohm load times
-the node's capacitance, and each 10 fF there adds about 60 ps. Two other arrangements were tried on
+spatially smooth pattern across the array sees only the loads, so its time constant is the 4 kohm load times
+the node's capacitance, and each 10 fF there adds about 40 ps. Two other arrangements were tried on
 transistors before the fix was sized (the record "Near-Nyquist exploration on transistors"). Lines of their
 own lengths give the end preamps, whose crossings the record's peaks barely pass, the most load. Folders
 spread along the row, each pair over its own preamp, leave 5 fF on the array outputs but 150 fF on every
@@ -683,10 +684,53 @@ record at exactly full scale on the pins (0.25023 V a side at the source) with t
 5.06 ns read a largest code error of 2 LSB (`signoff sim signoff/quefold.toml sine_phase --corner slow_cold
 --at temp=125` on the circuits of 1a660f9). Samples 0.15 LSB beyond t63 read 61 and samples 0.15 LSB beyond
 t1 read 2. The committed sine deck drives 0.1% under full scale at the pins, and its one clock phase leaves a
-window of fitted delay in which the error stays at 1 LSB, so it passed there. Cause: the front end is slowest
-at this corner, where the resistive loads are highest (high corner at 125 C) and the devices slowest, and it
-loses more than one code of amplitude at the input's peaks. The `sine_slow_hot` row now holds the failing
-case, the slow_cold corner at 125 C, beside the sine row.
+window of fitted delay in which the error stays at 1 LSB, so it passed there. The `sine_slow_hot` row holds
+the failing case, the slow_cold corner at 125 C, beside the sine row.
+
+The cause is the front end's loss of amplitude at 24.5 MHz, which no fitted delay takes back at the input's
+peaks. `benches/front_end_ac.sp` holds the input at t63 and takes each stage's response from the pins,
+scaled to its own gain at 1 MHz (`signoff sim signoff/crossings/crossings.toml front_end_ac`, the corner
+slow_hot_high_passives being the one above). On the circuits of 569c763:
+
+| corner | preamp 15 output, -3 dB (MHz) | latch driver 11 output, -3 dB (MHz) | amplitude lost at the peaks (LSB) |
+|---|---|---|---|
+| tt | 126 | 96.5 | 0.87 |
+| slow_cold | 112 | 85.1 | 1.09 |
+| fast_hot | 142 | 109 | 0.71 |
+| ss, 1.71 V, 125 C, high R and C | 101 | 78.0 | 1.32 |
+
+Of the 4.1% lost at the last corner, the preamp outputs took 3.1 points, the folders 0.6 and the fine
+amplifiers 0.5. The load resistors there are 20% above their typical value (high corner, and the body's
+temperature coefficient at 125 C). Each preamp output carried 6.05 kohm against about 200 fF: a folder
+pair's gate, its own drains and overlaps, the resistors' bodies, 23 to 37 fF of the array's drawn wiring and
+the 84 fF line to the folders. The drawn array's outputs read 101 to 113 MHz where its schematic read 138 to
+141 MHz at the same corner.
+
+The preamps now run 75 uA a side into 4.04 kohm (2.85/34.12), the same 0.3 V drop, so the gain in vd stays
+near drop / (4 n UT) and the output pole moves up by 1.5 times. The tails are 30/1, drawn as four fingers
+of 7.5 um in an EFFE EFFE row between dummies. The averaging units follow at 1.41/34.12 (8.15 kohm, 2.02
+times the load) and the closure at four 1.41/32.81 (3.85 RA). The shorter loads set a 39.41 um pitch, so
+the array is 695 um long instead of 996, and the floorplan's wires shrink with it (the longest array output
+from 560 to 420 um, 63 fF). The preamps' current rises from 1.70 to 2.55 mA, about 1.5 mW at tt. On the
+same deck the fixed array reads:
+
+| corner | preamp 15 output, -3 dB (MHz) | latch driver 11 output, -3 dB (MHz) | amplitude lost at the peaks (LSB) |
+|---|---|---|---|
+| tt | 222 | 128 | 0.49 |
+| slow_cold | 198 | 113 | 0.59 |
+| fast_hot | 251 | 144 | 0.42 |
+| ss, 1.71 V, 125 C, high R and C | 178 | 104 | 0.74 |
+
+At ss, 1.71 V and 125 C the `sine_phase` deck then reads a largest code error of 1 LSB and an rms code error
+of 0.46 LSB, and copies of it with the clock's first edge at 5.00, 5.10 and 5.20 ns read 1 LSB each (rms
+0.51, 0.46 and 0.50 LSB), where the circuits of 569c763 read 1, 2 and 1 LSB (rms 0.77, 0.73 and 0.67 LSB)
+at the same phases (`signoff sim` of the deck and its copies at slow_cold at 125 C; the copies were not
+kept).
+
+A first drawing with averaging units of 1.41/33.79 (exactly twice the load) failed KLayout's difftap.3 and
+licon.2 and Magic's li.3 between neighbouring units, because a unit's outline was 0.33 um shorter than the
+pitch and its guard ring came too close to the next one. The units now have the load's length, so they
+abut as the loads do.
 
 ## Open items
 - The front end's delay spread over the 63 transitions is 48 ps rms at tt, 59 ps at slow_cold and
