@@ -353,7 +353,7 @@ that the sign-off corners left out.
        the bias and the front end take longest.
      - serious
      - READY's count, 38 clocks or 0.795 us after PD falls, follows the bias current's settling to 2% at
-       the slowest corner (0.71 us), four to five times the codes' own wake-up, and the wake-up
+       the slowest corner (0.71 us), about four times the codes' own wake-up, and the wake-up
        bench counts the samples on which READY is high before the codes stay within 1 LSB.
      - ``wakeup_ready_early`` and ``wakeup_time`` at every corner
    * - 42

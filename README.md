@@ -50,8 +50,8 @@ codes are right again on the second sample after an overload of 150% of full sca
 ## Results
 
 The figures below come from `signoff run` on all four configurations as `.ci/run` runs them (`make signoff`),
-on commit 46c9851 in a fresh clone with ../shared beside it and an empty HOME, on 2026-12-24 (the whole of
-`.ci/run` took 49 minutes on 8 cores). Every configuration ended SIGNOFF PASS, and every row of the
+on commit 21a871c in a fresh clone with ../shared beside it and an empty HOME, started on 2026-12-24 (the
+whole of `.ci/run` took 92 minutes on 8 cores). Every configuration ended SIGNOFF PASS, and every row of the
 specification and of the project was met at its corners; the stretch rows that missed are named below. The
 eight planted faults were caught: the bias without its start-up branch and release kicks, an averaging
 resistor wired to the wrong neighbour in the array's layout, a fold index that wraps in the encoder, OVR
@@ -60,27 +60,27 @@ resistor equal to the averaging one (which the model's SNDR row catches), two ri
 swapped in the ring's layout, and one folder pair's drains crossed in the folder's layout. The column "from"
 says what was simulated: extracted blocks, estimated wiring between blocks (the preamp array, the four folders
 and the interpolation ring from their Magic extractions, every other block from its schematic; the benches
-static, ramp, sine, sndr, hysteresis, powerdown, wakeup and overload; signoff labels these rows "met on the
+static, ramp, sine, sine_phase, sndr, hysteresis, powerdown, wakeup and overload; signoff labels these rows "met on the
 schematic", and `signoff/pending` holds that as a tool row), a drawn block's own configuration with that block
 extracted, schematics alone, the error model fitted from block decks of the same run, or the encoder's RTL and
 routed netlist. The datasheet (`doc/datasheet.md`) has every figure with its conditions.
 
 | figure | from | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DNL, largest (LSB) | extracted blocks | 0.5 | 0.054 | 0.059 | 0.082 |
-| INL, largest, endpoint fit (LSB) | extracted blocks | 0.75 | 0.148 | 0.213 | 0.185 |
-| code 1 and code 62 width error (LSB) | extracted blocks | 0.2 | 0.015 | 0.031 | 0.048 |
-| DNL after the amplifiers' averaging (LSB) | extracted blocks | 0.5 | 0.039 | 0.077 | 0.123 |
-| INL after the amplifiers' averaging (LSB) | extracted blocks | 0.75 | 0.077 | 0.217 | 0.201 |
-| code 1 and code 62 width error after the amplifiers (LSB) | extracted blocks | 0.2 | 0.039 | 0.009 | 0.123 |
-| largest transition error, absolute (LSB) | extracted blocks | | 0.28 | 0.39 | 0.19 |
-| transition shift at +20 mV common mode (LSB) | extracted blocks | | 0.054 | 0.070 | 0.048 |
-| slope at the fine crossings (V/V at the ring) | extracted blocks | | 0.89 to 1.07 | 0.75 to 0.98 | 1.02 to 1.25 |
-| worst transition sigma, 20 draws (LSB) | extracted blocks | 0.167 | 0.102 (t32) | | |
-| array alone, INL of its 17 crossings (LSB) | drawn array | 0.75 | 0.044 | 0.162 | 0.274 |
-| ring alone drawn, DNL of the .dc chain (LSB) | drawn ring | 0.5 | 0.050 | 0.054 | 0.081 |
+| DNL, largest (LSB) | extracted blocks | 0.5 | 0.061 | 0.057 | 0.110 |
+| INL, largest, endpoint fit (LSB) | extracted blocks | 0.75 | 0.106 | 0.183 | 0.298 |
+| code 1 and code 62 width error (LSB) | extracted blocks | 0.2 | 0.007 | 0.025 | 0.089 |
+| DNL after the amplifiers' averaging (LSB) | extracted blocks | 0.5 | 0.068 | 0.058 | 0.175 |
+| INL after the amplifiers' averaging (LSB) | extracted blocks | 0.75 | 0.081 | 0.162 | 0.320 |
+| code 1 and code 62 width error after the amplifiers (LSB) | extracted blocks | 0.2 | 0.068 | 0.022 | 0.175 |
+| largest transition error, absolute (LSB) | extracted blocks | | 0.20 | 0.35 | 0.19 |
+| transition shift at +20 mV common mode (LSB) | extracted blocks | | 0.050 | 0.066 | 0.044 |
+| slope at the fine crossings (V/V at the ring) | extracted blocks | | 0.84 to 1.02 | 0.75 to 0.93 | 0.94 to 1.19 |
+| worst transition sigma, 20 draws (LSB) | extracted blocks | 0.167 | 0.117 (t01) | | |
+| array alone, INL of its 17 crossings (LSB) | drawn array | 0.75 | 0.084 | 0.104 | 0.410 |
+| ring alone drawn, DNL of the .dc chain (LSB) | drawn ring | 0.5 | 0.058 | 0.051 | 0.109 |
 | ring delay spread, amplifier array as load (ps) | drawn ring | plain ring's: 59.3, 65.0, 54.4 | 54.3 | 60.4 | 49.0 |
-| folders alone drawn, INL of the .dc chain (LSB) | drawn folder | 0.75 | 0.147 | 0.214 | 0.185 |
+| folders alone drawn, INL of the .dc chain (LSB) | drawn folder | 0.75 | 0.105 | 0.174 | 0.298 |
 | folder output bandwidth with the converter's load (MHz) | drawn folder | 208 | 231.8 | 213.9 | 249.5 |
 | fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.15 | | |
 | fine comparator offset sigma, 16 comparators of one draw (mV) | model deck | goal 1.17 at slow_cold | 1.38 | 1.46 | 1.36 |
@@ -88,28 +88,29 @@ routed netlist. The datasheet (`doc/datasheet.md`) has every figure with its con
 | hysteresis, clocked ramp up and down across t35 and t36 (LSB) | extracted blocks | 0.1 | 0.050 | 0.000 | 0.000 |
 | ramp, largest code error (LSB) | extracted blocks | 1 | 1 | | |
 | near-Nyquist sine, largest code error (LSB) | extracted blocks | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.49 | 0.45 | 0.42 |
-| transistor SNDR, 24.80 MHz, 256 clocks (dB) | extracted blocks | 35 | 36.33 | 36.03 | 36.37 (recorded) |
-| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 44.48 | 42.27 | 43.48 (recorded) |
-| transistor SNDR over mismatch, seeds 1 to 4 (dB) | extracted blocks | 34 (stretch 35) | | 34.71, 34.91, 34.92, 35.92 | |
-| power, VDD x (supply + ladder current) (mW) | extracted blocks | 10 (stretch 6) | 7.03 | 4.94 | 10.82 |
+| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.41 | 0.35 | 0.37 |
+| same sine at full scale on the pins, clock 60 ps later, at ss, 1.71 V, 125 C, high R and C: largest code error (LSB) | extracted blocks | 1 | 1 (rms 0.46) | | |
+| transistor SNDR, 24.80 MHz, 256 clocks (dB) | extracted blocks | 35 | 37.12 | 37.19 | 36.29 (recorded) |
+| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 45.59 | 46.52 | 42.60 (recorded) |
+| transistor SNDR over mismatch, seeds 1 to 4 (dB) | extracted blocks | 34 (stretch 35) | | 36.60, 36.78, 36.34, 36.95 | |
+| power, VDD x (supply + ladder current) (mW) | extracted blocks | 10 (stretch 6) | 8.66 | 6.04 | 13.40 |
 | bias start-up from a supply ramp, settling (us) | schematic | 10 | 0.45 | 0.46 | 0.46 |
 | bias start-up after PD falls, settling (us) | schematic | 1 | 0.49 | 0.71 | 0.27 |
 | VDD current, PD high (uA) | extracted blocks | 10 at tt, 100 at fast_hot | 0.37 | 0.26 | 22.1 |
 | latch outputs undecided in power-down | extracted blocks | 0 | 0 | 0 | 0 |
-| wake-up, codes within 1 LSB after PD falls (us) | extracted blocks | 1 | 0.175 | 0.155 | 0.155 |
+| wake-up, codes within 1 LSB after PD falls (us) | extracted blocks | 1 | 0.215 | 0.195 | 0.175 |
 | samples with READY high before the codes are valid | extracted blocks | 0 | 0 | 0 | 0 |
 | OVR errors, 150% sine | extracted blocks | 0 | 0 | 0 | 0 |
 | codes beyond full scale not at 0 or 63, 150% sine | extracted blocks | 0 | 0 | 0 | 0 |
-| second sample after an overload, largest code error (LSB) | extracted blocks | 1 | 1 | 1 | 0 |
+| second sample after an overload, largest code error (LSB) | extracted blocks | 1 | 1 | 0 | 1 |
 | OVR errors, ramp over 110% of full scale | extracted blocks | 0 | 0 | | |
-| SNDR, 24.93 MHz, 2048 samples (dB) | model | 34 | 36.7 | 36.2 | 36.3 |
-| SFDR, same record (dB) | model | stretch 44 | 46.5 | 44.5 | 44.5 |
-| SNDR, worst of 200 draws (dB) | model | 34 | 35.8 | 35.2 | 35.4 |
-| same, every sigma one standard error higher (dB) | model | | 35.6 | 35.0 | 35.2 |
-| ENOB (bits) | model | | 5.80 | 5.72 | 5.73 |
-| Walden figure of merit (fJ/step) | model | | 2533 | 1873 | 4075 |
-| agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.049 | 0.050 | 0.040 |
+| SNDR, 24.93 MHz, 2048 samples (dB) | model | 34 | 37.2 | 37.0 | 36.7 |
+| SFDR, same record (dB) | model | stretch 44 | 49.5 | 48.3 | 46.1 |
+| SNDR, worst of 200 draws (dB) | model | 34 | 36.2 | 36.0 | 35.5 |
+| same, every sigma one standard error higher (dB) | model | | 35.9 | 35.6 | 35.2 |
+| ENOB (bits) | model | | 5.89 | 5.86 | 5.80 |
+| Walden figure of merit (fJ/step) | model | | 2919 | 2081 | 4824 |
+| agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.046 | 0.048 | 0.046 |
 | encoder testbench mismatches | RTL | 0 | 0 | | |
 | encoder outputs unknown after reset | RTL | 0 | 0 | | |
 | encoder flow violations | routed | 0 | 0 | | |
@@ -118,33 +119,31 @@ routed netlist. The datasheet (`doc/datasheet.md`) has every figure with its con
 
 The transistor SNDR and SFDR come from the `sndr` bench, 127 cycles in 256 clocks at -0.03 dBFS on the whole
 converter with the encoder, without noise. Its rows without mismatch are held at tt and slow_cold, and the
-fast_hot figures come from `signoff sim signoff/quefold.toml sndr --corner fast_hot` on 46c9851 (the record
+fast_hot figures come from `signoff sim signoff/quefold.toml sndr --corner fast_hot` on 21a871c (the record
 "Transistor SNDR at fast_hot"), and are recorded, not held. The rows over mismatch hold four fixed seeds at
-slow_cold, where the ring's slope is flattest. A seed's draws depend on the whole netlist, so the modes'
-devices gave each seed new draws: 34.71, 34.91, 34.92 and 35.92 dB in this run. Eight seeds on the earlier
-netlist (`make sndr-draws` on 2eed37e, the record "Transistor SNDR over mismatch at slow_cold") read a mean of
-35.58 dB, a spread of 0.64 dB and a lowest draw of 34.52 dB near Nyquist, and 36.60 and 0.23 dB on a slow
-record of 13 cycles (2.54 MHz). The model's 200 draws on the same 256 clocks without noise read 35.88 and 0.26
-dB near Nyquist and 36.87 and 0.23 dB on the slow record, so the model reproduces the transistors' spread on
-the slow record but not near Nyquist. The record "SNDR cost of mismatch at slow_cold" finds the cause: near
-Nyquist the input passes the end transitions t1 and t63 at its peaks by only 0.15 to 0.4 LSB after the front
-end's loss, so their draw decides whole groups of peak codes, while the model passes them by about 0.8 LSB.
-The same record splits the cost between the front end and the comparators, which share it, and the latches,
-which take little. Before the two-stage comparator, six seeds of the same record read 33.75 to 35.56 dB and
-the record without mismatch 36.47, 35.75 and 36.28 dB. Stretch rows missed in this run: power at 6 mW (7.03
-mW), the transistors' SFDR at slow_cold, the draws at 35 dB on seeds 1, 2 and 3, and the comparators' offset
-goal of 1.17 mV at slow_cold; `signoff/pending` lists them with the other open goals. Power is judged at tt
-only. The comparator, hysteresis, after-the-amplifiers, transistor, draws, delay spread, bandwidth and modes'
-rows are the project's own. The model's figures carry noise estimated from .noise, since ngspice has no
+slow_cold, where the ring's slope is flattest. A seed's draws depend on the whole netlist, so the preamps'
+change gave each seed new draws: 36.60, 36.78, 36.34 and 36.95 dB in this run, where the CI run of 46c9851 read
+34.71, 34.91, 34.92 and 35.92 dB with the preamps at 50 uA into 6.05 kohm. Eight seeds on an earlier netlist
+(`make sndr-draws` on 2eed37e, the record "Transistor SNDR over mismatch at slow_cold") read a mean of 35.58
+dB, a spread of 0.64 dB and a lowest draw of 34.52 dB near Nyquist, and 36.60 and 0.23 dB on a slow record of
+13 cycles (2.54 MHz); the model's 200 draws on the same 256 clocks without noise read 35.88 and 0.26 dB near
+Nyquist and 36.87 and 0.23 dB on the slow record. The record "SNDR cost of mismatch at slow_cold" finds the
+cause of the wider spread near Nyquist: the input passed the end transitions t1 and t63 at its peaks by only
+0.15 to 0.4 LSB after the front end's loss, so their draw decided whole groups of peak codes. The faster
+preamps now lose 0.59 LSB of the peaks at slow_cold, where they lost 1.09 LSB (the design notes' section on
+the sine at slow transistors and 125 C); the eight-seed record has not been run on the present netlist.
+Stretch rows missed in this run: power at 6 mW (8.66 mW) and the comparators' offset goal of 1.17 mV at
+slow_cold; `signoff/pending` lists them with the other open goals. Power is judged at tt only. The
+comparator, hysteresis, after-the-amplifiers, transistor, draws, delay spread, bandwidth, `sine_slow_hot` and
+modes' rows are the project's own. The model's figures carry noise estimated from .noise, since ngspice has no
 periodic noise analysis. The three drawn blocks have no DRC error in KLayout or Magic and match their
 schematics in LVS.
 
 The near-Nyquist sine is also held at ss, 1.71 V and 125 C with high resistors and capacitors, a corner inside
-the specification's ranges beyond the three sign-off corners, where the front end is slowest. There the
+the specification's ranges beyond the three sign-off corners, where the front end is slowest. The
 `sine_phase` bench, the same record at exactly full scale on the pins (0.5000 V at VINP - VINN) with the
-clock's first edge 60 ps later, reads a largest code error of 1 LSB (rms 0.46 LSB, `signoff sim
-signoff/quefold.toml sine_phase --corner slow_cold --at temp=125` on the circuits of this change), where the
-preamps of 50 uA into 6.05 kohm read 2 LSB. The row `sine_slow_hot` holds it in `signoff/quefold.toml`.
+clock's first edge 60 ps later, reads a largest code error of 1 LSB there in the run above (row
+`sine_slow_hot`, the slow_cold corner at 125 C), where the preamps of 50 uA into 6.05 kohm read 2 LSB.
 
 ## Use
 

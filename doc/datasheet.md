@@ -55,7 +55,7 @@ asynchronous reset, rst_n, that clears every register.
 | parameter | value |
 |---|---|
 | sampling instant | rising edge of CLK at the fine and coarse latches; the converter has no sample-and-hold |
-| front-end delay, input to the latch drivers' outputs | 2.70 ns mean at tt (2.97 ns at slow_cold, 2.46 ns at fast_hot), spread over the transitions by 42, 53 and 32 ps rms |
+| front-end delay, input to the latch drivers' outputs | 2.25 ns mean at tt (2.48 ns at slow_cold, 2.05 ns at fast_hot), spread over the transitions by 26, 37 and 20 ps rms |
 | coarse input delay | an RC of 18.7 kohm into about 150 fF of gate, to follow the fine path |
 | F valid after CLK rises | 0.57 ns at tt, 0.84 ns at slow_cold, 0.50 ns at fast_hot, with the input less than 0.2 mV above the comparator's threshold; a smaller input takes longer |
 | F, C held | by each latch's SR stage until its next decision, after the next rising edge of CLK |
@@ -67,7 +67,7 @@ The front-end delays are the model bench's delay deck: the mean of the rising an
 each transition, at the record's amplitude, read at the latch drivers' outputs in the 5 ns before a rising
 clock edge. The decision times are the latch offset bench's `decision_ns`, from the start of a 100 ps clock
 edge driven through 50 ohm to the fine latch's output at half the supply. Both come from the `signoff run` on
-46c9851 named under Characteristics.
+21a871c named under Characteristics.
 
 ## Transfer function
 
@@ -112,7 +112,7 @@ further from the next edge. After reset is released with PD low, READY rises wit
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | bias current within 2% of its final value, after PD falls (us) | 0.49 | 0.71 | 0.27 |
-| codes within 1 LSB of the ideal quantizer, after PD falls (us) | 0.175 | 0.155 | 0.155 |
+| codes within 1 LSB of the ideal quantizer, after PD falls (us) | 0.215 | 0.195 | 0.175 |
 | READY high, after PD falls (us) | 0.795 | 0.795 | 0.795 |
 | samples with READY high before the codes are valid | 0 | 0 | 0 |
 
@@ -141,8 +141,8 @@ quantizer of the input delayed by the delay fitted on the other in-range samples
 |---|---|---|---|
 | OVR errors outside the 1 LSB bands | 0 | 0 | 0 |
 | codes beyond full scale not at 0 or 63 | 0 | 0 | 0 |
-| first sample after a return, largest code error (LSB) | 1 | 1 | 1 |
-| second sample after a return, largest code error (LSB) | 1 | 1 | 0 |
+| first sample after a return, largest code error (LSB) | 1 | 1 | 0 |
+| second sample after a return, largest code error (LSB) | 1 | 0 | 1 |
 
 Every figure in this section comes from the `signoff run` named under Characteristics, except the block
 currents, which name their record.
@@ -150,8 +150,8 @@ currents, which name their record.
 ## Characteristics
 
 Every figure below comes from one `signoff run` of the four configurations (`make signoff`, as `.ci/run` runs
-it) on commit 46c9851 in a fresh clone with an empty HOME and ../shared beside it, on 2026-12-24, unless its
-row names a record. Every
+it) on commit 21a871c in a fresh clone with an empty HOME and ../shared beside it, started on 2026-12-24,
+unless its row names a record. Every
 configuration ended SIGNOFF PASS, and the eight planted faults were caught. The corners are tt (1.80 V, 27 C),
 slow_cold (ss, 1.71 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.89 V, 125 C, low resistance
 and capacitance).
@@ -159,8 +159,8 @@ and capacitance).
 The column "from" says what was simulated:
 - extracted blocks: the preamp array, the four folders and the interpolation ring from their Magic extractions
   (capacitance only), the other blocks from their schematics with junction areas, and the wires between
-  blocks estimated from the floorplan at 0.15 fF/um (the benches static, ramp, sine, sndr, hysteresis,
-  powerdown, wakeup and overload). signoff's own
+  blocks estimated from the floorplan at 0.15 fF/um (the benches static, ramp, sine, sine_phase, sndr,
+  hysteresis, powerdown, wakeup and overload). signoff's own
   table labels these rows "met on the schematic"; the open items below say why they are named here from the
   run's netlist;
 - drawn block: the block's own configuration, with that block extracted and every other block from its
@@ -173,22 +173,22 @@ The column "from" says what was simulated:
 
 | figure | from | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DNL, largest (LSB) | extracted blocks | 0.5 | 0.054 | 0.059 | 0.082 |
-| INL, largest, endpoint fit (LSB) | extracted blocks | 0.75 | 0.148 | 0.213 | 0.185 |
-| code 1 and code 62 width error (LSB) | extracted blocks | 0.2 | 0.015 | 0.031 | 0.048 |
-| largest transition error, absolute (LSB) | extracted blocks | | 0.28 | 0.39 | 0.19 |
-| gain error (%) | extracted blocks | | -0.89 | -1.27 | -0.00 |
-| DNL after the amplifiers' averaging (LSB) | extracted blocks | 0.5 | 0.039 | 0.077 | 0.123 |
-| INL after the amplifiers' averaging (LSB) | extracted blocks | 0.75 | 0.077 | 0.217 | 0.201 |
-| code 1 and code 62 width error after the amplifiers (LSB) | extracted blocks | 0.2 | 0.039 | 0.009 | 0.123 |
-| transition shift at +20 mV common mode (LSB) | extracted blocks | | 0.054 | 0.070 | 0.048 |
-| slope at the fine crossings (V/V at the ring) | extracted blocks | | 0.89 to 1.07 | 0.75 to 0.98 | 1.02 to 1.25 |
-| worst transition sigma, 20 draws (LSB) | extracted blocks | 0.167 | 0.102 (t32) | | |
-| array alone, INL of its 17 crossings (LSB) | drawn array | 0.75 | 0.044 | 0.162 | 0.274 |
-| ring drawn, DNL of the .dc chain (LSB) | drawn ring | 0.5 | 0.050 | 0.054 | 0.081 |
+| DNL, largest (LSB) | extracted blocks | 0.5 | 0.061 | 0.057 | 0.110 |
+| INL, largest, endpoint fit (LSB) | extracted blocks | 0.75 | 0.106 | 0.183 | 0.298 |
+| code 1 and code 62 width error (LSB) | extracted blocks | 0.2 | 0.007 | 0.025 | 0.089 |
+| largest transition error, absolute (LSB) | extracted blocks | | 0.20 | 0.35 | 0.19 |
+| gain error (%) | extracted blocks | | -0.59 | -1.11 | 0.53 |
+| DNL after the amplifiers' averaging (LSB) | extracted blocks | 0.5 | 0.068 | 0.058 | 0.175 |
+| INL after the amplifiers' averaging (LSB) | extracted blocks | 0.75 | 0.081 | 0.162 | 0.320 |
+| code 1 and code 62 width error after the amplifiers (LSB) | extracted blocks | 0.2 | 0.068 | 0.022 | 0.175 |
+| transition shift at +20 mV common mode (LSB) | extracted blocks | | 0.050 | 0.066 | 0.044 |
+| slope at the fine crossings (V/V at the ring) | extracted blocks | | 0.84 to 1.02 | 0.75 to 0.93 | 0.94 to 1.19 |
+| worst transition sigma, 20 draws (LSB) | extracted blocks | 0.167 | 0.117 (t01) | | |
+| array alone, INL of its 17 crossings (LSB) | drawn array | 0.75 | 0.084 | 0.104 | 0.410 |
+| ring drawn, DNL of the .dc chain (LSB) | drawn ring | 0.5 | 0.058 | 0.051 | 0.109 |
 | ring delay spread between 1.53 and 153 MHz, amplifier array as load (ps) | drawn ring | 59.3, 65.0, 54.4 | 54.3 | 60.4 | 49.0 |
 | ring mean delay, same bench (ps) | drawn ring | | 488 | 543 | 436 |
-| folders drawn, INL of the .dc chain (LSB) | drawn folder | 0.75 | 0.147 | 0.214 | 0.185 |
+| folders drawn, INL of the .dc chain (LSB) | drawn folder | 0.75 | 0.105 | 0.174 | 0.298 |
 | folder output -3 dB bandwidth with the converter's load (MHz) | drawn folder | 208 | 231.8 | 213.9 | 249.5 |
 | fine comparator offset sigma, 20 draws (mV) | schematic | 2.5 | 1.15 | | |
 | hysteresis, clocked ramp up and down across t35 and t36 (LSB) | extracted blocks | 0.1 | 0.050 | 0.000 | 0.000 |
@@ -200,31 +200,31 @@ The column "from" says what was simulated:
 | ramp, over-range samples not clamped | extracted blocks | | 0 | | |
 | ramp, codes not seen at 0.88 LSB a clock | extracted blocks | | 0 | | |
 | near-Nyquist sine, largest code error (LSB) | extracted blocks | 1 | 1 | 1 | 1 |
-| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.49 | 0.45 | 0.42 |
-| near-Nyquist sine, SNDR of its 100 codes, ideal quantizer's (dB) | extracted blocks | | 37.1, 38.5 | 37.2, 37.7 | 37.5, 37.7 |
-| transistor SNDR, 24.80 MHz, 256 clocks at -0.03 dBFS (dB) | extracted blocks | 35 | 36.33 | 36.03 | 36.37 (recorded) |
-| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 44.48 | 42.27 | 43.48 (recorded) |
-| transistor third harmonic, same record (dBc) | extracted blocks | | -44.5 | -42.3 | -43.5 (recorded) |
-| transistor SNDR over mismatch, seeds 1 to 4 (dB) | extracted blocks | 34 (stretch 35) | | 34.71, 34.91, 34.92, 35.92 | |
-| power, VDD x (supply + ladder current) (mW) | extracted blocks | 10 (stretch 6) | 7.03 | 4.94 | 10.82 |
+| near-Nyquist sine, rms code error (LSB) | extracted blocks | | 0.41 | 0.35 | 0.37 |
+| near-Nyquist sine, SNDR of its 100 codes, ideal quantizer's (dB) | extracted blocks | | 36.1, 37.4 | 38.2, 37.8 | 37.7, 37.7 |
+| transistor SNDR, 24.80 MHz, 256 clocks at -0.03 dBFS (dB) | extracted blocks | 35 | 37.12 | 37.19 | 36.29 (recorded) |
+| transistor SFDR, same record (dB) | extracted blocks | stretch 44 | 45.59 | 46.52 | 42.60 (recorded) |
+| transistor third harmonic, same record (dBc) | extracted blocks | | -45.6 | -46.5 | -42.6 (recorded) |
+| transistor SNDR over mismatch, seeds 1 to 4 (dB) | extracted blocks | 34 (stretch 35) | | 36.60, 36.78, 36.34, 36.95 | |
+| power, VDD x (supply + ladder current) (mW) | extracted blocks | 10 (stretch 6) | 8.66 | 6.04 | 13.40 |
 | reference current into VREFP, mean over the sine record (uA) | extracted blocks | | 133 | 120 | 148 |
 | bias start-up from a supply ramp, settling (us) | schematic | 10 | 0.45 | 0.46 | 0.46 |
 | bias start-up after PD falls, settling (us) | schematic | 1 | 0.49 | 0.71 | 0.27 |
 | bias current, final (uA) | schematic | | 41.7 | 29.5 | 63.3 |
-| SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 36.7 | 36.2 | 36.3 |
-| SFDR, same record (dB) | model | stretch 44 | 46.5 | 44.5 | 44.5 |
-| SNDR, worst and median of 200 draws (dB) | model | 34 (worst) | 35.8, 36.4 | 35.2, 35.8 | 35.4, 36.1 |
-| SNDR, worst of the same draws with every sigma one standard error higher (dB) | model | | 35.6 | 35.0 | 35.2 |
-| ENOB, (SNDR - 1.76) / 6.02 (bits) | model | | 5.80 | 5.72 | 5.73 |
-| Walden figure of merit, P / (2^ENOB fs) (fJ/step) | model | | 2533 | 1873 | 4075 |
-| agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.049 | 0.050 | 0.040 |
-| same, largest (LSB) | model | | 0.110 | 0.107 | 0.086 |
-| preamp offset sigma, 17 preamps of one drawn array (mV) | model | | 1.01 | 1.02 | 1.01 |
+| SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 37.2 | 37.0 | 36.7 |
+| SFDR, same record (dB) | model | stretch 44 | 49.5 | 48.3 | 46.1 |
+| SNDR, worst and median of 200 draws (dB) | model | 34 (worst) | 36.2, 36.9 | 36.0, 36.6 | 35.5, 36.4 |
+| SNDR, worst of the same draws with every sigma one standard error higher (dB) | model | | 35.9 | 35.6 | 35.2 |
+| ENOB, (SNDR - 1.76) / 6.02 (bits) | model | | 5.89 | 5.86 | 5.80 |
+| Walden figure of merit, P / (2^ENOB fs) (fJ/step) | model | | 2919 | 2081 | 4824 |
+| agreement with the transistors' .dc transitions, rms (LSB) | model | 0.15 | 0.046 | 0.048 | 0.046 |
+| same, largest (LSB) | model | | 0.106 | 0.106 | 0.090 |
+| preamp offset sigma, 17 preamps of one drawn array (mV) | model | | 1.37 | 1.34 | 1.43 |
 | folder pair sigma, 20 pairs of one drawn run (mV) | model | | 3.29 | 3.29 | 3.29 |
 | ladder unit sigma, 32 units of one drawn ladder (%) | model | | 0.52 | 0.52 | 0.51 |
 | fine comparator offset sigma, 16 comparators, one draw (mV) | model | goal 1.17 at slow_cold | 1.38 | 1.46 | 1.36 |
 | gain of both amplifier stages on the cyclic pattern (V/V) | model | | 9.40 | 8.10 | 10.51 |
-| input-referred noise, estimate (mV rms) | model | | 0.33 | 0.35 | 0.32 |
+| input-referred noise, estimate (mV rms) | model | | 0.34 | 0.35 | 0.32 |
 | encoder testbench mismatches | RTL | 0 | 0 | | |
 | encoder outputs unknown after reset | RTL | 0 | 0 | | |
 | encoder flow, routing and DRC violations | routed | 0 | 0 | | |
@@ -233,11 +233,11 @@ The column "from" says what was simulated:
 | encoder power at 50 MHz with PD high, typical corner (uW) | routed | 10 | 5.45 | | |
 | VDD current, PD high (uA) | extracted blocks | 10 at tt, 100 at fast_hot | 0.37 | 0.26 | 22.1 |
 | latch outputs undecided in power-down | extracted blocks | 0 | 0 | 0 | 0 |
-| wake-up, codes within 1 LSB after PD falls (us) | extracted blocks | 1 | 0.175 | 0.155 | 0.155 |
+| wake-up, codes within 1 LSB after PD falls (us) | extracted blocks | 1 | 0.215 | 0.195 | 0.175 |
 | samples with READY high before the codes are valid | extracted blocks | 0 | 0 | 0 | 0 |
 | OVR errors, 150% sine | extracted blocks | 0 | 0 | 0 | 0 |
 | codes beyond full scale not at 0 or 63, 150% sine | extracted blocks | 0 | 0 | 0 | 0 |
-| second sample after an overload, largest code error (LSB) | extracted blocks | 1 | 1 | 1 | 0 |
+| second sample after an overload, largest code error (LSB) | extracted blocks | 1 | 1 | 0 | 1 |
 | OVR errors, ramp over 110% of full scale | extracted blocks | 0 | 0 | | |
 
 The static figures come from .dc zero-crossings of the 16 interpolated fine signals at the ring, so they
@@ -252,20 +252,25 @@ t36 (fine signals 15 and 0, which meet at the averaging ring's crossed closure) 
 scale at 0.88 LSB a clock, so a narrow code can be stepped over without being missing. The sine is 49 cycles
 in 100 clocks (24.5 MHz), full scale through 50 ohm, judged against an ideal quantizer of the input delayed
 by one fitted time. The code is read 5 ns after each clock edge and was sampled at the edge before, so the
-fitted time of about 27.0 ns holds about 2.0 ns of front-end delay. The sine bench also gives the spectrum of
+fitted time of about 26.9 ns holds about 1.9 ns of front-end delay. The sine bench also gives the spectrum of
 its 100 codes beside that of the ideal quantizer of the same samples.
 
 The near-Nyquist sine is also held at ss, 1.71 V and 125 C with high resistors and capacitors, a corner inside
 the specification's ranges beyond the three sign-off corners, where the front end is slowest. The
 `sine_phase` bench runs the sine record at exactly full scale on the pins (0.25023 V a side at the source,
 0.5000 V at VINP - VINN) with the clock's first edge at 5.06 ns, and at that corner it reads a largest code
-error of 1 LSB and an rms code error of 0.46 LSB (`signoff sim signoff/quefold.toml sine_phase --corner
-slow_cold --at temp=125`).
+error of 1 LSB, an rms code error of 0.46 LSB and a fitted time of 27.24 ns, in the same run.
+
+| figure at ss, 1.71 V, 125 C, high resistors and capacitors | from | limit | value |
+|---|---|---|---|
+| near-Nyquist sine at full scale on the pins, clock 60 ps later, largest code error (LSB) | extracted blocks | 1 | 1 |
+| same, rms code error (LSB) | extracted blocks | | 0.46 |
+| same, power (mW) | extracted blocks | | 8.55 |
 
 The transistor SNDR record (`sndr`) is 127 cycles in 256 clocks (24.80 MHz) at -0.03 dBFS through 50 ohm on
 the whole converter with the encoder, without mismatch or noise, and its SNDR counts every bin but DC. Its
 rows are held at tt and slow_cold; the fast_hot figures come from `signoff sim signoff/quefold.toml sndr
---corner fast_hot` on 46c9851 (the record "Transistor SNDR at fast_hot"). With the plain ring and the folders
+--corner fast_hot` on 21a871c (the record "Transistor SNDR at fast_hot"). With the plain ring and the folders
 and ring from their schematics, the same record read 36.14, 35.79 and 36.16 dB of SNDR (the record "Corrected
 interpolation ring against the plain one"). On the cells of 5705691, before the modes' devices, the error
 model read 37.03 dB of SNDR and 47.11 dB of SFDR at tt, and 36.26 and 42.37 dB at slow_cold, on the
@@ -309,9 +314,11 @@ The converter has no trim, so the SNDR over the kit's mismatch is that of the tr
 at slow_cold, where the slope at the flattest crossing is lowest, on eight fixed seeds (`make sndr-draws` on
 2eed37e, the record "Transistor SNDR over mismatch at slow_cold"). The first four seeds of the near-Nyquist
 record are held in CI at 34 dB each, the specification's limit, and at 35 dB as a stretch row. A seed's draws
-depend on the whole netlist, so the devices added since gave each seed new draws: in the run named under
-Characteristics, after the modes' devices, seeds 1 to 4 read 34.71, 34.91, 34.92 and 35.92 dB (mean 35.12),
-where the record below, on the earlier netlist, read 34.52, 35.87, 35.38 and 35.00 dB.
+depend on the whole netlist, so the devices changed since gave each seed new draws: in the run named under
+Characteristics, with the preamps at 75 uA into 4.04 kohm, seeds 1 to 4 read 36.60, 36.78, 36.34 and 36.95 dB
+(mean 36.67), where the CI run of 46c9851, with the modes' devices and the preamps at 50 uA into 6.05 kohm,
+read 34.71, 34.91, 34.92 and 35.92 dB (mean 35.12), and the record below, on the earlier netlist, 34.52,
+35.87, 35.38 and 35.00 dB. The eight-seed record has not been run on the present netlist.
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -335,8 +342,11 @@ transitions wider than the others (0.17 against 0.11 LSB rms after the amplifier
 draw decides whether whole groups of peak samples read the end codes. The model passes t1 and t63 by about
 0.8 LSB and draws every transition alike, so its lowest draw reads high. On seeds 1, 4 and 7 the comparators'
 mismatch costs about as much as the front end's, and the latches' own little. The model's row over 200
-draws with noise (`model_draws_sndr`, 35.25 dB at slow_cold) is therefore optimistic near Nyquist; the
-transistor rows on fixed seeds are the ones that hold the specification's 34 dB over mismatch.
+draws with noise (`model_draws_sndr`, 35.25 dB at slow_cold on that netlist) was therefore optimistic near
+Nyquist; the transistor rows on fixed seeds are the ones that hold the specification's 34 dB over mismatch.
+The preamps at 75 uA lose 0.59 LSB of the peaks at slow_cold where they lost 1.09 LSB (the design notes'
+section on the sine at slow transistors and 125 C), so the end transitions now have more margin, and the
+model's worst draw reads 35.99 dB there, under each of the four transistor seeds.
 
 Before the two-stage comparator six seeds of the near-Nyquist record read 33.75 to 35.56 dB (mean 34.35),
 and the comparator's offset was 2.43 mV at the ring, where it is now 1.46 mV (the model's comparator deck,
@@ -348,15 +358,15 @@ From `signoff/pending`, which CI prints:
 
 | item | figure | reason |
 |---|---|---|
-| near-Nyquist goal, 36 dB SNDR and 44 dB SFDR at every corner | SFDR 42.27 dB at slow_cold and 43.48 dB at fast_hot | the SNDR goal is met at every corner; the transistor SFDR stretch row holds the same 44 dB and gates nothing |
+| near-Nyquist goal, 36 dB SNDR and 44 dB SFDR at every corner | SFDR 42.60 dB at fast_hot | the SNDR goal is met at every corner and the SFDR goal at tt and slow_cold; the transistor SFDR stretch row holds the same 44 dB at tt and slow_cold and gates nothing |
 | fine comparators' offset, goal 1.17 mV at the ring at slow_cold | 1.46 mV (16 comparators, model deck) | five attempts recorded; more gain or area costs bandwidth at the averaging node or current |
-| every transistor draw of the eight-seed record at 35 dB or more | lowest 34.52 dB (seed 1), seed 4 at 35.00 dB | on the present netlist the stretch row on seeds 1 to 4 misses on seeds 1, 2 and 3 (34.71, 34.91 and 34.92 dB) |
+| every transistor draw of the eight-seed record at 35 dB or more | lowest 34.52 dB (seed 1) on the earlier netlist | on the present netlist the stretch row holds on seeds 1 to 4 (36.34 to 36.95 dB); the eight-seed record has not been run again |
 | model's draws against the transistors' near Nyquist | spread 0.26 dB against 0.64 dB | cause found: the end transitions' small margin at the input's peaks and their wider draws, which the model lacks; no model term that closes it has been found |
 | fine amplifier array and latch drawn | | not built; the lock's limits for both are copied |
-| power stretch row, 6 mW at tt | 7.03 mW | the two-stage comparator's current |
+| power stretch row, 6 mW at tt | 8.66 mW | the two-stage comparator's current, and the preamps' 75 uA that the near-Nyquist sine needs at ss, 1.71 V and 125 C |
 | folder bandwidth against the architecture's 500 MHz budget | 231.8, 213.9 and 249.5 MHz drawn | the folder output with the converter's load; the near-Nyquist figures that it sets are judged on the sndr bench |
-| CI wall time | 49 minutes on 46c9851 | against the 30 minutes that the specification aims at |
-| label of the rows that hold the extracted blocks | | tool: signoff labels the rows of static, ramp, sine, sndr, hysteresis, powerdown, wakeup, overload and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array, the folders and the ring from their Magic extractions, as each run's netlist states in its first lines; this datasheet names them extracted-block figures on that evidence |
+| CI wall time | 92 minutes on 21a871c | against the 30 minutes that the specification aims at |
+| label of the rows that hold the extracted blocks | | tool: signoff labels the rows of static, ramp, sine, sine_phase, sndr, hysteresis, powerdown, wakeup, overload and model "met on the schematic" (netlist "schematic" in its values) although their benches simulate the preamp array, the folders and the ring from their Magic extractions, as each run's netlist states in its first lines; this datasheet names them extracted-block figures on that evidence |
 
 Every row of the specification was met at every corner that it names, and the near-Nyquist sine also at ss, 1.71 V and 125 C. The preamp array, the folders and
 the interpolation ring are drawn; the ladder, bias, amplifier stages with their averaging ring and the latches have no layout, and every

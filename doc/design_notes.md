@@ -625,9 +625,9 @@ fast_hot, and the kick on NG also shortens the start from a supply ramp to 0.45,
 The encoder synchronises PD with two flops on the free-running clock and then stops every other register's
 clock with a latch-based gate, clearing DOUT, OVR, READY and the wake-up count. READY rises 38 gated clocks
 after PD's synchronised fall, about 0.8 us after PD falls, which follows the bias's own settling at the
-slowest corner with a margin. The codes are within 1 LSB 0.175, 0.155 and 0.155 us after PD falls at
-tt, slow_cold and fast_hot, long before the bias current has settled to 2%, so READY is four to five times
-later than the codes need.
+slowest corner with a margin. The codes are within 1 LSB 0.215, 0.195 and 0.175 us after PD falls at
+tt, slow_cold and fast_hot (the CI run of 21a871c), long before the bias current has settled to 2%, so READY
+is about four times later than the codes need.
 
 ### NB boost on a detector
 The first release kept the core's start from SU and added a boost on NB: four more mirror units from PG into
@@ -682,8 +682,7 @@ The sine row was held at tt, slow_cold and fast_hot only, and `make crossings` d
 1.71 V and 125 C with high resistors and capacitors, a corner inside the specification's ranges, the sine
 record at exactly full scale on the pins (0.25023 V a side at the source) with the clock's first edge at
 5.06 ns read a largest code error of 2 LSB (`signoff sim signoff/quefold.toml sine_phase --corner slow_cold
---at temp=125` on the circuits of 1a660f9). Samples 0.15 LSB beyond t63 read 61 and samples 0.15 LSB beyond
-t1 read 2. The committed sine deck drives 0.1% under full scale at the pins, and its one clock phase leaves a
+--at temp=125` on the circuits of 1a660f9). The committed sine deck drives 0.1% under full scale at the pins, and its one clock phase leaves a
 window of fitted delay in which the error stays at 1 LSB, so it passed there. The `sine_slow_hot` row holds
 the failing case, the slow_cold corner at 125 C, beside the sine row.
 
@@ -704,14 +703,14 @@ amplifiers 0.5. The load resistors there are 20% above their typical value (high
 temperature coefficient at 125 C). Each preamp output carried 6.05 kohm against about 200 fF: a folder
 pair's gate, its own drains and overlaps, the resistors' bodies, 23 to 37 fF of the array's drawn wiring and
 the 84 fF line to the folders. The drawn array's outputs read 101 to 113 MHz where its schematic read 138 to
-141 MHz at the same corner.
+141 MHz at the same corner (the same deck with `--schematic`).
 
 The preamps now run 75 uA a side into 4.04 kohm (2.85/34.12), the same 0.3 V drop, so the gain in vd stays
 near drop / (4 n UT) and the output pole moves up by 1.5 times. The tails are 30/1, drawn as four fingers
 of 7.5 um in an EFFE EFFE row between dummies. The averaging units follow at 1.41/34.12 (8.15 kohm, 2.02
 times the load) and the closure at four 1.41/32.81 (3.85 RA). The shorter loads set a 39.41 um pitch, so
 the array is 695 um long instead of 996, and the floorplan's wires shrink with it (the longest array output
-from 560 to 420 um, 63 fF). The preamps' current rises from 1.70 to 2.55 mA, about 1.5 mW at tt. On the
+from 560 to 420 um, 63 fF). The preamps' current rises from 1.70 to 2.55 mA, about 1.6 mW at tt. On the
 same deck the fixed array reads:
 
 | corner | preamp 15 output, -3 dB (MHz) | latch driver 11 output, -3 dB (MHz) | amplitude lost at the peaks (LSB) |
@@ -727,31 +726,38 @@ of 0.46 LSB, and copies of it with the clock's first edge at 5.00, 5.10 and 5.20
 at the same phases (`signoff sim` of the deck and its copies at slow_cold at 125 C; the copies were not
 kept).
 
+In the CI run of 21a871c the converter draws 8.66 mW at tt (7.03 mW in the CI run of 46c9851) and 13.40 mW at
+fast_hot. The faster front end took the transistor SNDR to 37.12 and 37.19 dB at tt and slow_cold (36.33 and
+36.03 dB before) and the SFDR to 45.59 and 46.52 dB (44.48 and 42.27 dB), and the four
+mismatch seeds at slow_cold to 36.34 to 36.95 dB, from 34.71 to 35.92 dB. It costs static margin at fast_hot and matching. The INL at fast_hot rose
+from 0.185 to 0.298 LSB, the code 1 and 62 widths after the amplifiers from 0.123 to 0.175 LSB (row at 0.2),
+and the array's own INL from 0.274 to 0.410 LSB, while tt and slow_cold moved little. The preamps' offset
+sigma in the model deck rose from 1.01 to 1.37 mV at tt, most likely because the smaller loads match worse
+and the pairs run at a higher current density, and the worst transition sigma over 20 draws from 0.102 to 0.117 LSB (row at 0.167).
+
 A first drawing with averaging units of 1.41/33.79 (exactly twice the load) failed KLayout's difftap.3 and
 licon.2 and Magic's li.3 between neighbouring units, because a unit's outline was 0.33 um shorter than the
 pitch and its guard ring came too close to the next one. The units now have the load's length, so they
 abut as the loads do.
 
 ## Open items
-- The front end's delay spread over the 63 transitions is 48 ps rms at tt, 59 ps at slow_cold and
-  38 ps at fast_hot, read at the fine amplifier outputs (the model bench's delay deck in the CI run of
-  8a96c6b), against the 20 ps that the plan gave the ring. It is a fixed pattern, which the error model
+- The front end's delay spread over the 63 transitions is 26 ps rms at tt, 37 ps at slow_cold and
+  20 ps at fast_hot, read at the latch drivers' outputs (the model bench's delay deck in the CI run of
+  21a871c), against the 20 ps that the plan gave the ring. It is a fixed pattern, which the error model
   carries as each transition's own delay.
-- The near-Nyquist goal of 36 dB SNDR holds at every corner (36.33, 36.03 and 36.37 dB at tt, slow_cold and
-  fast_hot, the CI run of 46c9851 and the record "Transistor SNDR at fast_hot"), and the 44 dB SFDR at tt only
-  (44.48, 42.27 and 43.48 dB). The modes' devices moved the tt figures from 36.54 and 44.72 dB. The two-stage
-  comparator lowered the SFDR at every corner (46.10, 43.79 and 45.06 dB
-  before). What is left is mostly the peak codes that the front end swallows.
+- The near-Nyquist goal of 36 dB SNDR holds at every corner (37.12, 37.19 and 36.29 dB at tt, slow_cold and
+  fast_hot, the CI run of 21a871c and the record "Transistor SNDR at fast_hot"), and the 44 dB SFDR at tt and
+  slow_cold (45.59 and 46.52 dB) but not at fast_hot (42.60 dB).
 - At slow_cold and fast_hot every .dc point of `static`, `array` and the drawn blocks' `transfer` chains still
   needs gmin stepping and many Newton iterations (at fast_hot on 9aadfe5 too, a scratch run of `static`),
   while the same sweep with NB held by a fixed source converges in a few. The bias loop is the cause. A
   larger `itl2` did not remove the stepping (scratch runs of the model's chain deck at slow_cold with 200
   and 1000), nor did a 1 Tohm `rshunt` on every node over the first 69 points of a scratch `static` run at
-  fast_hot, which was stopped there. CI on 46c9851 took 49 minutes against the 30 that it aims at.
+  fast_hot, which was stopped there. CI on 21a871c took 92 minutes against the 30 that it aims at.
 - The folder output's bandwidth with the converter's load misses the architecture's 500 MHz budget (the
   section on the folder drawn), and `signoff/pending` lists it.
-- The model's worst of 200 draws reads 35.25 dB at slow_cold, and 34.95 dB with every sigma one standard
-  error higher (`make sndr-draws` on 3821314), so the row holds with the sigmas' uncertainty as margin. The
+- The model's worst of 200 draws reads 35.99 dB at slow_cold, and 35.63 dB with every sigma one standard
+  error higher (the CI run of 21a871c), so the row holds with the sigmas' uncertainty as margin. The
   model's draws spread less than the transistors' (the section above).
 - The amplifier row follows the ring's folded column order, so the fine latches' outputs reach the encoder
   in that order, which the top cell will have to wire.

@@ -1,10 +1,10 @@
 # Transistor SNDR at fast_hot
 
-Run on 2026-12-24, by hand, on the cells and benches of 46c9851 (the work tree differed from it in
+Run on 2026-12-25, by hand, on the cells and benches of 21a871c (the work tree differed from it in
 documents only):
 
 ```
-signoff sim signoff/quefold.toml sndr --corner fast_hot --samples 0 -j 1 --out build/sndr_fh
+signoff sim signoff/quefold.toml sndr --corner fast_hot --samples 0 --out build/work/sndr_fast_hot
 ```
 
 The `sndr` record, 127 cycles in 256 clocks (24.80 MHz) at -0.03 dBFS on the whole converter with the
@@ -13,10 +13,10 @@ CI holds this record at tt and slow_cold only, so the fast_hot figures are recor
 
 | figure at fast_hot | value |
 |---|---|
-| SNDR (dB) | 36.37 |
-| SFDR (dB) | 43.48 |
-| third harmonic (dBc) | -43.48 |
-| fitted delay (ns) | 27.12 |
-| power, VDD x (supply + ladder current) (mW) | 10.82 |
+| SNDR (dB) | 36.29 |
+| SFDR (dB) | 42.60 |
+| third harmonic (dBc) | -42.60 |
+| fitted delay (ns) | 26.70 |
+| power, VDD x (supply + ladder current) (mW) | 13.40 |
 
-The same record on the cells of 3821314, before the modes' devices, read 36.28 and 43.30 dB.
+The same record read 36.37 and 43.48 dB on the cells of 46c9851, with the preamps at 50 uA into 6.05 kohm.
