@@ -210,7 +210,7 @@ The column "from" says what was simulated:
 | reference current into VREFP, mean over the sine record (uA) | extracted blocks | | 133 | 120 | 148 |
 | bias start-up from a supply ramp, settling (us) | schematic | 10 | 0.45 | 0.46 | 0.46 |
 | bias start-up after PD falls, settling (us) | schematic | 1 | 0.49 | 0.71 | 0.27 |
-| bias current, final (uA) | schematic | | 41.7 | 29.5 | 63.3 |
+| bias current, final (uA) | schematic | | 41.7 | 29.5 | 63.6 |
 | SNDR, 24.93 MHz at -0.03 dBFS (dB) | model | 34 | 37.2 | 37.0 | 36.7 |
 | SFDR, same record (dB) | model | stretch 44 | 49.5 | 48.3 | 46.1 |
 | SNDR, worst and median of 200 draws (dB) | model | 34 (worst) | 36.2, 36.9 | 36.0, 36.6 | 35.5, 36.4 |
